@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who read only the requirements and the plan, and a second set of cases was filed later from a reading of the plan. Each entry below gives the case that fails, its severity, the fix taken (or why none was taken) and the test or run that covers it. Where the covering part is not built yet, the entry names the part of the project that will add it, and the case stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The delay spread comes from ICTRL, not from the capacitors, because the kit's models move gate capacitance by only about 0.2 %. At ff_high_rc ICTRL is about 18 % low, and an element at 8.4 ns at tt reaches 9.7 to 10.3 ns, outside 6 to 10 ns.
+     - serious
+     - The sizing engine will aim at the largest smallest margin over the B1 rows at every locked corner rather than at 8.0 ns at tt, and the reference will use nfet_01v8. Until the reference exists the element is fed by an ideal current, so this spread is not seen yet.
+     - The engine's prediction check and signoff's B1 rows at all ten corners, once the reference is built (sizing engine and reference issues).
+   * - R2
+     - The shared source node CS sits at VSS between edges and takes 6 to 11 fC from the armed node when a clock switch closes. If it is refilled from VDD on one edge only, the mean rise-minus-fall skew exceeds 0.5 ns.
+     - serious
+     - Both clock switches come from one matched pair (two inverters for CLK_I, a pass gate and an inverter for CLKB_I). Each restore NAND is fed by the opposite phase through two identical inverters, so each precharge device releases the same delay after its own switch closes, and CS is refilled through it on both edges. The schematic gives a skew of -0.04 ns at tt.
+     - ``tests/element.test``, skew-tt (below 0.1 ns at tt); signoff's B4 row.
+   * - R3
+     - Removing the Q_CHARGE device may move the falling delay by only 0.25 to 0.31 ns, inside the ±0.4 ns window, so the fault may go uncaught.
+     - serious
+     - With R2's timing the restore device supplies CS's charge on the falling edge. The shift will be measured at the chosen t'd, and if it stays inside the window the fault is listed as a miss. The design is not weakened to catch it.
+     - The Q_CHARGE fault entry (matched layout and faults issue).
+   * - R4
+     - With NMOS gate capacitors alone, the charging node's window at 1.62 V lies below the NMOS threshold, and S_V reaches 0.38 to 0.48.
+     - serious
+     - Each node carries a pfet_01v8 gate to VDD (W 1, L 1) and an nfet_01v8 gate to VSS (W 1.6, L 1). A schematic sweep with an ideal 7 µA current gave the largest S_V over tt, ss and ff at 0 °C and sf and fs at 27 °C of 0.15, against 0.31 with the PMOS gate alone and 0.19 with nfet_01v8_lvt in place of nfet_01v8.
+     - The schematic supply study in the closing note of this issue; signoff's B2 rows once the supply bench exists.
+   * - R5
+     - The sizing flow is open loop. δt fitted on trial sizes misses the sized element, and 3 fF of wiring a node moves the delay by 0.5 ns.
+     - serious
+     - The engine will repeat size, schematic and fit until the tt delay is within 0.1 ns of the target, and run one more round on the extracted netlist. The first layout showed the hazard in full: about 23 fF of wiring on each node roughly doubled the first term.
+     - The sizing engine issue; the delay bench on the extracted netlist.
+   * - R6
+     - A NAND latch wired straight to Q and QB switches on the linear discharge, 3.7 ns before regeneration.
+     - minor
+     - Q and QB reach the latch through inverters, so only the node that charges at regeneration sets or resets it.
+     - ``tests/element.test``, latch-order-ss_cold.
+   * - R7
+     - A temperature null at tt leaves about +650 ppm/°C at sf and -640 ppm/°C at fs.
+     - minor
+     - The reference's inversion level will be chosen for the smallest largest S_T over the ten corners.
+     - The temperature bench at every corner (reference and co-sizing issues).
+   * - R8
+     - The reference gate's time constant grows as L², so L of 3.5 µm or more misses the 1 µs wake-up.
+     - minor
+     - The engine will bound the reference's L by that time constant.
+     - The wakeup bench at every corner (reference issue).
+   * - R9
+     - A short t'd leaves the discharged node floating at 0.15 to 0.32 V when its thyristor is disarmed.
+     - minor
+     - The discharged node is now held at VSS by an NMOS stack while the other node is precharged, so it never floats between edges. t'd (three long-channel inverters) still follows regeneration, which pulls the node to VSS first.
+     - ``tests/element.test``, functional at ss_cold and ff_hot_lowv, with the clock stopped for 1 µs high and low.
+   * - R10
+     - The supply budget missed the nfet capacitor at the end of the first window and the shared source node, which follows VDD and moves the mirror current by about 11 %/V. S_V was 0.35 at ss_cold.
+     - serious
+     - The node capacitor mix of R4 was chosen from S_V at 1.62, 1.80 and 1.98 V with the real mirror (W 2, L 2) in place. A wider mirror (W 4) lowered S_V at tt but raised it to 0.18 at ss_cold, so the narrower one stays.
+     - The schematic supply study; the supply bench on the extracted netlist (supply and temperature issue).
+   * - R11
+     - The mirror cannot stay saturated down to the lowest node voltage, so a rule that asks for it never closes.
+     - serious
+     - The engine will size the mirror for a current ratio at stated instants at ss_cold and exit non-zero when no size meets it.
+     - An engine test with an unreachable ratio (sizing engine issue).
+   * - R12
+     - The Q_CHARGE fault is caught only for a short t'd.
+     - serious
+     - As for R3. The fault will be run at the chosen t'd and at both ends of its window, and the shifts will be entered here.
+     - The Q_CHARGE fault entry (matched layout and faults issue).
+   * - R13
+     - Printing skew as a magnitude hides a B4 failure. A zero-mean skew with σ = 0.17 ns passes as a magnitude and fails signed.
+     - serious
+     - The delay bench prints skew_ns signed, as td_rise_ns minus td_fall_ns.
+     - ``tests/element.test``, skew-sign-negative and skew-sign-positive.
+
+Found while drawing the element
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - With each enable switch on the rail side of its thyristor device, the disarmed thyristor's M1 and M2 channels float, and the discharging node's ramp couples into the other node through their full gate capacitance. In a schematic run at tt Q was pulled to -0.48 V.
+     - serious
+     - Each enable switch is placed between its device and the node, so the disarmed devices' channels stay at a rail.
+     - ``tests/element.test``, functional at three corners.
+   * - D2
+     - Without a hold on the discharged node, a stopped clock leaves it floating, and leakage can raise it to the armed thyristor's Vtn, which turns M2 on against the precharge device.
+     - serious
+     - The NMOS hold stacks described under R9.
+     - ``tests/element.test``, functional with the clock stopped for 1 µs high and low, including the delay of the first edge after the stop.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - CLK stops low and PD rises on the same edge. The mirror turns off before the discharging node has fallen by one threshold, both nodes float and OUT keeps the old level. A schematic run at tt (``tests/cases/pd_during_edge.sp``) held OUT at 1.8 V and Q at 1.65 V through 240 ns of power-down, and OUT fell 12.5 ns after PD was released.
+     - serious
+     - CLK must be still from 20 ns before PD rises until PD falls. The rule is in the port table of the README, and will go into the Verilog model and the datasheet. The standby bench, when it is built, must complete an edge to each level before PD is asserted.
+     - ``tests/element.test``, pd-after-edge-tt; the standby bench (reference issue), which stands in ``signoff/pending`` under B5.
+   * - S2
+     - The latch drives the outputs directly and the benches have no load, so a user's 50 fF shifts the edges by 0.3 to 0.5 ns and the skew by 0.2 ns while every row still passes.
+     - serious
+     - OUT and OUTB each have a two-inverter buffer after the latch, outside the enable path, and every bench loads both with 50 fF. At tt the delays moved by 0.15 ns (rise) and 0.11 ns (fall) and the skew by 0.04 ns between 1 fF and 50 fF.
+     - ``benches/delay.sp`` and every test deck carry the 50 fF load.

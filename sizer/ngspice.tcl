@@ -1,0 +1,66 @@
+# ngspice runs
+
+namespace eval ::komdelay::ngspice {
+    variable timeout_seconds 900
+}
+
+# Run one deck in its own folder and return its log
+proc ::komdelay::ngspice::run {folder deck} {
+    variable timeout_seconds
+    file mkdir $folder
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel $deck
+    close $channel
+
+    # Use the kit's init file so that nf and the area expressions read as the kit intends.
+    file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech combined spinit] \
+        [file join $folder .spiceinit]
+
+    set log [file join $folder run.log]
+    set status [catch {
+        exec -ignorestderr sh -c "cd [list $folder] && exec timeout $timeout_seconds ngspice -b deck.sp >run.log 2>&1"
+    } message]
+    set text ""
+    if {[file readable $log]} {
+        set channel [open $log r]
+        set text [read $channel]
+        close $channel
+    }
+    if {$status != 0} {
+        error "ngspice: run in $folder failed ([string trim $message]); see $log"
+    }
+    # ngspice goes on after some faults with only a warning, so those fail the run too.
+    foreach pattern {{(?im)^\s*error\M} {(?i)fatal} {(?i)timestep too small} {(?i)simulation\(s\) aborted}
+            {(?i)not a valid} {(?i)ignored!} {(?i)could not find} {(?i)undefined (parameter|variable|vector)}} {
+        if {[regexp $pattern $text line]} {
+            error "ngspice: run in $folder reports '[string trim $line]'; see $log"
+        }
+    }
+    return $text
+}
+
+# Read every 'name = number' line of a log
+proc ::komdelay::ngspice::figures {log} {
+    set figures [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                error "ngspice: figure $name is not a number: '$value'"
+            }
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# Take the named figures, failing on any that is missing
+proc ::komdelay::ngspice::pick {figures names} {
+    set result [dict create]
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "ngspice: figure $name was not printed"
+        }
+        dict set result $name [dict get $figures $name]
+    }
+    return $result
+}

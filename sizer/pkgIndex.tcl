@@ -1,0 +1,7 @@
+# komdelay package index
+package ifneeded komdelay 0.1 [list apply {{dir} {
+    foreach part {corners ngspice} {
+        source [file join $dir $part.tcl]
+    }
+    package provide komdelay 0.1
+}} $dir]

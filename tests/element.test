@@ -1,0 +1,92 @@
+# Element tests at schematic level
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# Check that a figure lies inside a window
+proc within {figures name low high} {
+    set value [dict get $figures $name]
+    if {$value < $low || $value > $high} {
+        return "$name = $value, outside $low to $high"
+    }
+    return ok
+}
+
+# Functional checks at three corners
+foreach corner {tt ss_cold ff_hot_lowv} {
+    test functional-$corner "both edges come out, not inverted, and hold with the clock stopped, at $corner" -body {
+        set figures [run_element functional $corner tests/cases/functional.sp]
+        set vdd [dict get $::corners $corner vdd]
+        set high [expr {0.9 * $vdd}]
+        set low [expr {0.1 * $vdd}]
+        set result {}
+        foreach {name low_limit high_limit} [list \
+            td_rise_ns 4 16  td_fall_ns 4 16  td_rise_outb_ns 4 16 \
+            out_rise_v $high 2  outb_rise_v -0.1 $low  out_fall_v -0.1 $low  outb_fall_v $high 2 \
+            out_high_v $high 2  outb_high_v -0.1 $low  out_low_v -0.1 $low  outb_low_v $high 2 \
+            idd_high_na 0 1000  idd_low_na 0 1000] {
+            set verdict [within $figures $name $low_limit $high_limit]
+            if {$verdict ne "ok"} {
+                lappend result $verdict
+            }
+        }
+
+        # The first edge after 1 us stopped high must have the usual delay.
+        set stop [dict get $figures td_stop_high_ns]
+        set usual [dict get $figures td_fall_ns]
+        if {abs($stop - $usual) > 0.05 * $usual} {
+            lappend result "td_stop_high_ns = $stop against td_fall_ns = $usual"
+        }
+        join $result \n
+    } -result {}
+}
+
+# Sense latch switches after regeneration, not on the linear discharge
+test latch-order-ss_cold "OUT falls only after QB has risen, and rises only after Q has, at ss_cold" -body {
+    set figures [run_element latch_order ss_cold tests/cases/latch_order.sp]
+    list [expr {[dict get $figures out_after_qb_ns] > 0}] [expr {[dict get $figures out_after_q_ns] > 0}]
+} -result {1 1}
+
+# Power-down after a completed edge
+test pd-after-edge-tt "with CLK still from 20 ns before PD, OUT keeps its level through the power-down and after it" -body {
+    set figures [run_element pd_after_edge tt tests/cases/pd_after_edge.sp]
+    list [within $figures out_fall_ns 4 16] [within $figures out_in_pd_v -0.1 0.18] [within $figures out_after_v -0.1 0.18]
+} -result {ok ok ok}
+
+# Rise and fall match without mismatch
+test skew-tt "the rise-minus-fall delay at tt is below 0.1 ns" -body {
+    set figures [run_element delay tt benches/delay.sp]
+    expr {abs([dict get $figures skew_ns]) < 0.1}
+} -result 1
+
+# Skew keeps its sign
+test skew-sign-negative "a longer fall delay gives a negative skew_ns" -body {
+    set figures [run_element skew_negative tt benches/delay.sp -extra "Cextra Q VSS 20f"]
+    set skew [dict get $figures skew_ns]
+    set difference [expr {[dict get $figures td_rise_ns] - [dict get $figures td_fall_ns]}]
+    list [expr {$skew < -1.0}] [expr {abs($skew - $difference) < 1e-4}]
+} -result {1 1}
+
+test skew-sign-positive "a longer rise delay gives a positive skew_ns" -body {
+    set figures [run_element skew_positive tt benches/delay.sp -extra "Cextra QB VSS 20f"]
+    set skew [dict get $figures skew_ns]
+    set difference [expr {[dict get $figures td_rise_ns] - [dict get $figures td_fall_ns]}]
+    list [expr {$skew > 1.0}] [expr {abs($skew - $difference) < 1e-4}]
+} -result {1 1}
+
+# Delay measurement against equation (8)'s first term
+#
+# 20 fF more on QB adds C*|Vtp|/ICTRL = 20 fF * 0.96 V / 7 uA = 2.74 ns to the
+# rising edge by the first term. The second term grows too, as C1^(2/3), so the
+# measured step may lie up to 60 % above it. The falling edge sees the added
+# capacitance only as C2, inside the second term's cube root.
+test hand-first-term "the delay bench's step for 20 fF more on QB agrees with C*|Vtp|/ICTRL on the rising edge only" -body {
+    set base [run_element hand_base tt benches/delay.sp]
+    set loaded [run_element hand_loaded tt benches/delay.sp -extra "Cextra QB VSS 20f"]
+    set hand [expr {20e-15 * 0.96 / 7e-6 * 1e9}]
+    set rise_ratio [expr {([dict get $loaded td_rise_ns] - [dict get $base td_rise_ns]) / $hand}]
+    set fall_ratio [expr {([dict get $loaded td_fall_ns] - [dict get $base td_fall_ns]) / $hand}]
+    puts "  rising step [format %.2f $rise_ratio] and falling step [format %.2f $fall_ratio] times the hand figure of [format %.2f $hand] ns"
+    list [expr {$rise_ratio > 1.0 && $rise_ratio < 1.6}] [expr {abs($fall_ratio) < 0.4}]
+} -result {1 1}
+
+cleanupTests

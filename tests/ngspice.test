@@ -1,0 +1,34 @@
+# ngspice runner tests
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+test figures-read "print lines are read and measure lines with more text are not" -body {
+    komdelay::ngspice::figures "td_rise_s           =  8.6e-09 targ=  6.8e-08 trig=  6.0e-08\ntd_rise_ns = 8.601738e+00\nskew_ns = -1.053650e-01\n"
+} -result {td_rise_ns 8.601738e+00 skew_ns -1.053650e-01}
+
+test figures-garbled "a figure that is not a number fails" -body {
+    komdelay::ngspice::figures "td_rise_ns = 8.6e+0x\n"
+} -returnCodes error -result {ngspice: figure td_rise_ns is not a number: '8.6e+0x'}
+
+test figures-missing "a figure that was not printed fails" -body {
+    komdelay::ngspice::pick {td_rise_ns 8.6} {td_rise_ns td_fall_ns}
+} -returnCodes error -result {ngspice: figure td_fall_ns was not printed}
+
+test run-error "a deck that ngspice cannot read fails" -body {
+    komdelay::ngspice::run [file join $::project build tests ngspice_error] "* broken deck\nR1 a 0\n.control\nop\n.endc\n.end"
+} -returnCodes error -match glob -result {ngspice: run in * reports *}
+
+test run-good "a small deck runs and prints its figure" -body {
+    set log [komdelay::ngspice::run [file join $::project build tests ngspice_good] "* divider\nV1 a 0 2\nR1 a b 1k\nR2 b 0 1k\n.control\nop\nlet half_v = v(b)\nprint half_v\n.endc\n.end"]
+    komdelay::ngspice::pick [komdelay::ngspice::figures $log] half_v
+} -result {half_v 1.000000e+00}
+
+test run-no-tool "a run without ngspice on the path fails" -body {
+    set saved $::env(PATH)
+    set ::env(PATH) /nonexistent
+    set status [catch {komdelay::ngspice::run [file join $::project build tests ngspice_absent] "* divider\nV1 a 0 1\n.end"} message]
+    set ::env(PATH) $saved
+    list $status [string match {ngspice: run in * failed*} $message]
+} -result {1 1}
+
+cleanupTests

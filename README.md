@@ -1,0 +1,66 @@
+# komdelay-sizer
+
+komdelay-sizer sizes, draws and signs off current-controlled CMOS thyristor delay elements and their bias reference on SKY130 at 1.8 V. The elements serve a duty-cycled sensor interface that needs non-overlapping clocks and self-timed strobes which hold over supply and temperature, draw no static current and are valid within 1 µs of wake-up.
+
+The first block is `komdelay_8n`, an 8 ns element of the charge-sharing-cancelled form described in "A Low Power Thyristor-Based CMOS Programmable Delay Element" (Section II, Fig. 4), with its current mirror. Its schematic is in `xschem/`, its device sizes in `sizes/komdelay_8n.tcl`, and its layout is drawn by the Magic script `layout/komdelay_8n.tcl`. The sizing engine, the bias reference and the 4 ns and 16 ns variants are not built yet. `signoff/pending` lists every part that is still open.
+
+## Quick start
+
+On a fresh machine with the tools listed below, two commands do all the work:
+
+```
+make          # netlists the 8 ns element from its schematic
+make test     # runs the project's own tests
+```
+
+`make layout` draws the element into `build/gds/komdelay_8n.gds`, and `make signoff` draws it and runs the sign-off. `make lock` copies the locked specification from the shared folder, and `make clean` removes `build/`.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the machine. It runs the kit's DRC and LVS, extracts the layout, runs the benches in `benches/` on the extracted netlist at every corner of the locked specification and holds each figure against its limit. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only items that stand in `signoff/pending`, and it is not signed off.
+
+The configuration is `signoff/komdelay.toml`. It includes `signoff/komdelay.limits.toml`, the locked specification, which you must never edit.
+
+## The element
+
+The element delays both edges of CLK by the time that one shared current source takes to discharge a node by one PMOS threshold, plus the regeneration of a CMOS thyristor. The rising edge is delayed by the left thyristor, which discharges QB, and the falling edge by the right one, which discharges Q.
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | input | Clock to be delayed |
+| OUT | output | Delayed clock, buffered |
+| OUTB | output | Inverse of OUT, buffered |
+| IREF | input | Mirror input current from the reference |
+| PD | input | Power-down, asserted high, holds the mirror gate at VSS |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+
+CLK must be held still from 20 ns before PD is asserted until PD is released. An edge that is still in progress when the mirror turns off leaves both nodes floating, and OUT would then change at an undefined time.
+
+The benches load OUT and OUTB with 50 fF each. The delays in the specification hold at that load.
+
+The element contains:
+
+- Two thyristors. Each enable switch is placed between its thyristor device and the node, so that the disarmed thyristor's channels are held at a rail and do not couple one node's ramp into the other.
+- Two discharge paths, each an enable switch next to the node and a clock switch next to the shared current source.
+- A restore NAND and PMOS precharge device on each node, and an NMOS hold stack that keeps the discharged node at VSS while the other node is precharged, so that no node floats while the clock is stopped.
+- A matched clock pair (two inverters for CLK, a pass gate and an inverter for its inverse). Each precharge device releases two inverter delays after its own clock switch has closed, on both edges, so the shared source node is refilled from VDD and not from the node.
+- Node capacitors of a pfet_01v8 gate to VDD and an nfet_01v8 gate to VSS on each node. One of the two is inverted in each voltage window, which keeps the capacitance flat at 1.62 V and at 1.98 V.
+- A NAND sense latch driven through inverters, so it switches only after regeneration, followed by separate output buffers and an enable delay.
+- A 1:1 mirror, W = 2 µm and L = 2 µm, with an NMOS pull-down on its gate for power-down.
+
+## Tests
+
+`make test` runs `tests/all.tcl`, which runs every `tests/*.test` file and ends with a line such as `20 passed, 0 failed`. Test cases that fail and stay in the suite are listed in `tests/misses.txt` with their reason, are printed as listed misses, and do not fail the run. The element tests simulate the schematic netlist in ngspice, one thread a run, each in its own folder under `build/tests/`.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| xschem 3.4 | schematic and netlist |
+| ngspice 45 | benches and tests, with the kit's combined models |
+| Magic 8.3 | layout generation and extraction |
+| netgen, KLayout | LVS and DRC inside `signoff` |
+| tclsh 8.6 with tcllib | tests and the sizing engine |
+| signoff | the sign-off command |
+
+The kit is sky130A in `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs what CI needs and runs the whole flow.
