@@ -23,7 +23,7 @@ First review
    * - R2
      - The shared source node CS sits at VSS between edges and takes 6 to 11 fC from the armed node when a clock switch closes. If it is refilled from VDD on one edge only, the mean rise-minus-fall skew exceeds 0.5 ns.
      - serious
-     - Both clock switches come from one matched pair (two inverters for CLK_I, a pass gate and an inverter for CLKB_I). Each restore NAND is fed by the opposite phase through two identical inverters, so each precharge device releases the same delay after its own switch closes, and CS is refilled through it on both edges. The schematic gives a skew of -0.04 ns at tt.
+     - Both clock switches come from one matched pair behind an input inverter (a pass gate and an inverter for CLK_I, two inverters for CLKB_I). Each restore NAND is fed by the opposite phase through two identical inverters, so each precharge device releases the same delay after its own switch closes, and CS is refilled through it on both edges. The schematic gives a skew of -0.05 ns at tt.
      - ``tests/element.test``, skew-tt (below 0.1 ns at tt); signoff's B4 row.
    * - R3
      - Removing the Q_CHARGE device may move the falling delay by only 0.25 to 0.31 ns, inside the ±0.4 ns window, so the fault may go uncaught.
@@ -58,7 +58,7 @@ First review
    * - R9
      - A short t'd leaves the discharged node floating at 0.15 to 0.32 V when its thyristor is disarmed.
      - minor
-     - The discharged node is now held at VSS by an NMOS stack while the other node is precharged, so it never floats between edges. t'd (three long-channel inverters) still follows regeneration, which pulls the node to VSS first.
+     - The discharged node is now held at VSS by an NMOS device, driven by the inverse of the other node's restore signal, while the other node is precharged, so it never floats between edges. t'd (three long-channel inverters) still follows regeneration, which pulls the node to VSS first.
      - ``tests/element.test``, functional at ss_cold and ff_hot_lowv, with the clock stopped for 1 µs high and low.
    * - R10
      - The supply budget missed the nfet capacitor at the end of the first window and the shared source node, which follows VDD and moves the mirror current by about 11 %/V. S_V was 0.35 at ss_cold.
@@ -101,7 +101,7 @@ Found while drawing the element
    * - D2
      - Without a hold on the discharged node, a stopped clock leaves it floating, and leakage can raise it to the armed thyristor's Vtn, which turns M2 on against the precharge device.
      - serious
-     - The NMOS hold stacks described under R9.
+     - The NMOS holds described under R9.
      - ``tests/element.test``, functional with the clock stopped for 1 µs high and low, including the delay of the first edge after the stop.
 
 Second review
@@ -126,3 +126,43 @@ Second review
      - serious
      - OUT and OUTB each have a two-inverter buffer after the latch, outside the enable path, and every bench loads both with 50 fF. At tt the delays moved by 0.15 ns (rise) and 0.11 ns (fall) and the skew by 0.04 ns between 1 fF and 50 fF.
      - ``benches/delay.sp`` and every test deck carry the 50 fF load.
+
+Review of the drawn element
+---------------------------
+
+The element as first drawn (input pass gate without an input inverter, two-input restore NANDs, two-device hold stacks, no keepers) was reviewed by a reviewer who had no part in it, with simulations at schematic level and an ideal 7 µA reference current. The cases below are that review's, with the fixes that followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - CLKB_I came from CLK through a pass gate and one inverter, so its edge followed the CLK slope. With 1 ns edges the skew was +0.22 ns at tt, and 24 mismatch samples gave a mean plus three sigma of +0.62 ns. With 10 ns edges at ss_cold Q's precharge released 185 ps before its clock switch closed.
+     - serious
+     - One input inverter now drives both branches, and its PMOS is three times the NMOS width so that its threshold sits near half supply. With 1 ns edges the skew moved by at most 0.03 ns at tt, ss_cold and ff_cold. The port rules limit CLK edges to 0.8 ns (10 to 90 %).
+     - ``tests/element.test``, skew-slow-edges-tt.
+   * - E2
+     - A short clock phase let the other phase turn the precharge and the hold back on before PENABLE had fallen, which flipped the thyristor back. At ss_cold a high time of 8.22 ns or less swallowed the pulse, and at 25 % duty the falling delay was 2.5 ns.
+     - serious
+     - Each restore NAND has a third input from the sense latch (LATCH_QB for QB_CHARGE, LATCH_Q for Q_CHARGE), and each hold is driven by the inverse of the other node's restore signal. A high or low phase of 8.5 ns at ss_cold now gives one output pulse. The port rules ask for phases of at least 12 ns, where the next delay is within 2 % of the usual one.
+     - ``tests/element.test``, short-high-12ns, short-high-8ns, short-low-12ns and short-low-8ns.
+   * - E3
+     - The precharge device does not refill CS completely. About 2.6 fC a edge still comes from the armed node, worth 0.36 ns on both edges alike.
+     - minor
+     - None, because it is equal on both edges and does not move the skew (-0.02 to -0.07 ns). It is part of δt, and it will be counted in the expected shift of the Q_CHARGE fault.
+     - The Q_CHARGE fault entry (matched layout and faults issue).
+   * - E4
+     - The first edge after a long stop is 1.0 to 1.4 % slower than at 25 MHz, high or low, at five corners.
+     - minor
+     - None in the circuit. The wakeup bench must start from a long stop rather than from a running clock, and the 2 % budget of B6 must hold this.
+     - The wakeup bench (reference issue), noted under B6 in ``signoff/pending``.
+   * - E5
+     - The inner nodes of the disarmed thyristor floated. LEFT_P and RIGHT_P reached VDD + 0.4 V (2.30 V at ff_cold), which forward-biases the drain junction and puts 2.3 V across M3. LEFT_N and RIGHT_N reached -0.19 V.
+     - minor
+     - A PMOS keeper from each P node to VDD and an NMOS keeper from each N node to VSS, gated by the enable that disarms the thyristor. In the schematic the P nodes now stay within 0.07 V of VDD and the N nodes within 0.03 V of VSS. The nodes between enable and clock switch (LEFT_D, RIGHT_D) still reach -0.30 V at ff_cold for a short time. They have no keeper, because that junction stays below its turn-on voltage.
+     - ``tests/element.test``, inner-nodes-ss_cold and inner-nodes-ff_cold.

@@ -9,51 +9,63 @@ set iref_ua 7.0
 
 # sizes by role
 array set role_size {
-    tg_n       {W 0.42 L 0.15 nf 1}
-    tg_p       {W 0.84 L 0.15 nf 1}
+    input_n    {W 0.84 L 0.15 nf 1}
+    input_p    {W 2.52 L 0.15 nf 1}
+    tg_n       {W 0.84 L 0.15 nf 1}
+    tg_p       {W 1.68 L 0.15 nf 1}
     inv_n      {W 0.42 L 0.15 nf 1}
+    clock_n    {W 0.84 L 0.15 nf 1}
+    clock_p    {W 1.68 L 0.15 nf 1}
     inv_p      {W 0.84 L 0.15 nf 1}
-    release_n  {W 0.42 L 0.3  nf 1}
-    release_p  {W 0.84 L 0.3  nf 1}
-    m1         {W 2    L 1    nf 1}
-    m2         {W 1    L 0.5  nf 1}
-    m3         {W 2    L 0.15 nf 1}
-    m4         {W 1    L 0.15 nf 1}
+    release_n  {W 0.42 L 0.15 nf 1}
+    release_p  {W 0.84 L 0.15 nf 1}
+    m1         {W 4    L 0.5  nf 1}
+    m2         {W 2    L 0.3  nf 1}
+    m3         {W 4    L 0.15 nf 1}
+    m4         {W 2    L 0.15 nf 1}
     switch     {W 1    L 0.15 nf 1}
     mirror     {W 2    L 2    nf 1}
     pulldown   {W 0.42 L 0.15 nf 1}
     nand_n     {W 0.84 L 0.15 nf 1}
+    latch_n    {W 1    L 0.15 nf 1}
+    latch_p    {W 1    L 0.15 nf 1}
     nand_p     {W 0.84 L 0.15 nf 1}
+    nand3_n    {W 1.26 L 0.15 nf 1}
+    keeper_n   {W 0.42 L 0.15 nf 1}
+    keeper_p   {W 0.42 L 0.15 nf 1}
     precharge  {W 1    L 0.15 nf 1}
     hold       {W 0.42 L 0.15 nf 1}
     cap_n      {W 1.6  L 1    nf 1}
     cap_p      {W 1    L 1    nf 1}
-    buf_n      {W 1    L 0.15 nf 1}
-    buf_p      {W 2    L 0.15 nf 1}
+    buf_n      {W 2    L 0.15 nf 1}
+    sense_n    {W 0.84 L 0.15 nf 1}
+    sense_p    {W 1.68 L 0.15 nf 1}
+    buf_p      {W 4    L 0.15 nf 1}
     slow_n     {W 0.42 L 1    nf 1}
     slow_p     {W 0.42 L 1    nf 1}
 }
 
 # role of each schematic device
 array set device_role {
-    MTGN tg_n  MTGP tg_p
-    MCKBN inv_n  MCKBP inv_p  MCKNN inv_n  MCKNP inv_p  MCKIN inv_n  MCKIP inv_p
-    MRELB1N release_n  MRELB1P release_p  MRELB2N release_n  MRELB2P release_p
-    MREL1N release_n  MREL1P release_p  MREL2N release_n  MREL2P release_p
-    M1L m1  M1R m1  M2L m2  M2R m2  M3L m3  M3R m3  M4L m4  M4R m4
-    M5L switch  M6L switch  M5R switch  M6R switch
+    MCKINN input_n  MCKINP input_p  MTGN tg_n  MTGP tg_p  MCKIN clock_n  MCKIP clock_p 
+    MCKNN clock_n  MCKNP clock_p  MCKBN clock_n  MCKBP clock_p  MRELB1N release_n 
+    MRELB1P release_p  MRELB2N release_n  MRELB2P release_p  MREL1N release_n 
+    MREL1P release_p  MREL2N release_n  MREL2P release_p
+    M1L m1  M3L m3  M4L m4  M2L m2  M5L switch  M6L switch  MKPL keeper_p  MKNL keeper_n
+    M1R m1  M3R m3  M4R m4  M2R m2  M5R switch  M6R switch  MKPR keeper_p  MKNR keeper_n
     MMIRIN mirror  MMIROUT mirror  MPD pulldown
-    MQBCHPA nand_p  MQBCHPB nand_p  MQBCHNA nand_n  MQBCHNB nand_n
-    MQCHPA nand_p  MQCHPB nand_p  MQCHNA nand_n  MQCHNB nand_n
-    MPREQB precharge  MPREQ precharge
-    MHOLDQBA hold  MHOLDQBB hold  MHOLDQA hold  MHOLDQB hold
-    MCQP cap_p  MCQBP cap_p  MCQN cap_n  MCQBN cap_n
-    MSETN inv_n  MSETP inv_p  MRESETN inv_n  MRESETP inv_p
-    MLQPA nand_p  MLQPB nand_p  MLQNA nand_n  MLQNB nand_n
-    MLQBPA nand_p  MLQBPB nand_p  MLQBNA nand_n  MLQBNB nand_n
-    MOUT1N inv_n  MOUT1P inv_p  MOUT2N buf_n  MOUT2P buf_p
-    MOUTB1N inv_n  MOUTB1P inv_p  MOUTB2N buf_n  MOUTB2P buf_p
-    MEN1N slow_n  MEN1P slow_p  MEN2N slow_n  MEN2P slow_p  MEN3N slow_n  MEN3P slow_p
+    MQBCHPA nand_p  MQBCHPB nand_p  MQBCHPC nand_p  MQBCHNA nand3_n  MQBCHNB nand3_n 
+    MQBCHNC nand3_n  MQCHPA nand_p  MQCHPB nand_p  MQCHPC nand_p  MQCHNA nand3_n 
+    MQCHNB nand3_n  MQCHNC nand3_n  MPREQB precharge  MPREQ precharge
+    MHOLDQBIN inv_n  MHOLDQBIP inv_p  MHOLDQB hold  MHOLDQIN inv_n  MHOLDQIP inv_p 
+    MHOLDQ hold
+    MCQP cap_p  MCQN cap_n  MCQBP cap_p  MCQBN cap_n
+    MSETN inv_n  MSETP inv_p  MRESETN inv_n  MRESETP inv_p  MLQPA nand_p  MLQPB nand_p 
+    MLQNA nand_n  MLQNB nand_n  MLQBPA nand_p  MLQBPB nand_p  MLQBNA nand_n 
+    MLQBNB nand_n
+    MOUT1N inv_n  MOUT1P inv_p  MOUT2N buf_n  MOUT2P buf_p  MOUTB1N inv_n  MOUTB1P inv_p 
+    MOUTB2N buf_n  MOUTB2P buf_p
+    MEN1N slow_n  MEN1P slow_p  MEN2N slow_n  MEN2P slow_p  MEN3N slow_n  MEN3P slow_p 
     MEN4N inv_n  MEN4P inv_p  MEN5N inv_n  MEN5P inv_p
 }
 

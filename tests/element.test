@@ -58,6 +58,44 @@ test skew-tt "the rise-minus-fall delay at tt is below 0.1 ns" -body {
     expr {abs([dict get $figures skew_ns]) < 0.1}
 } -result 1
 
+# Slow clock edges
+test skew-slow-edges-tt "with 1 ns clock edges the rise-minus-fall delay at tt stays below 0.1 ns" -body {
+    set figures [run_element delay_slow_edges tt tests/cases/slow_edges.sp]
+    expr {abs([dict get $figures skew_ns]) < 0.1}
+} -result 1
+
+# Short clock phases
+foreach {phase deck figure pulse} {high short_high td_short_fall_ns out_high_ns low short_low td_short_rise_ns out_low_ns} {
+    test short-$phase-12ns "a $phase phase of 12 ns at ss_cold gives the usual delay on the next edge" -body {
+        set figures [run_element $deck ss_cold tests/cases/$deck.sp]
+        set usual [dict get $figures td_normal_ns]
+        expr {abs([dict get $figures $figure] - $usual) < 0.02 * $usual}
+    } -result 1
+
+    test short-$phase-8ns "a $phase phase of 8.5 ns at ss_cold still gives one output pulse" -body {
+        set text [project_file tests/cases/$deck.sp]
+        set shorter [string map [list "t_$phase=12n" "t_$phase=8.5n"] $text]
+        if {$shorter eq $text} {
+            error "no t_$phase parameter in tests/cases/$deck.sp"
+        }
+        set folder [file join $::project build tests $deck-8ns]
+        file mkdir $folder
+        set channel [open [file join $folder deck_8ns.sp] w]
+        puts $channel $shorter
+        close $channel
+        set figures [run_element ${deck}_8ns ss_cold [file join build tests $deck-8ns deck_8ns.sp]]
+        expr {[dict get $figures $pulse] > 4.0}
+    } -result 1
+}
+
+# Keepers on the disarmed thyristor
+foreach corner {ss_cold ff_cold} {
+    test inner-nodes-$corner "the inner nodes of the disarmed thyristor stay near their rails at $corner" -body {
+        set figures [run_element inner_nodes $corner tests/cases/inner_nodes.sp]
+        list [within $figures p_over_vdd_v -0.1 0.1] [within $figures left_n_min -0.1 0.1] [within $figures left_d_min -0.4 0.1]
+    } -result {ok ok ok}
+}
+
 # Skew keeps its sign
 test skew-sign-negative "a longer fall delay gives a negative skew_ns" -body {
     set figures [run_element skew_negative tt benches/delay.sp -extra "Cextra Q VSS 20f"]

@@ -1,0 +1,49 @@
+# komdelay_8n layout
+
+# The lower two rows hold the thyristor pair, its switches, node capacitors,
+# precharge and mirror; the upper two hold the clock, latch, output and enable
+# logic. The library orders each pair of rows itself. Devices on Q take the
+# left half of the core and their twins on QB the right, mirrored about a centre
+# line, so the two nodes get mirror-image wiring.
+if {[catch {
+    source layout/lib/build.tcl
+    source sizes/komdelay_8n.tcl
+    komlayout::build komdelay_8n \
+        -netlist netlist/komdelay_8n.spice \
+        -gds build/gds/komdelay_8n.gds \
+        -magdir build/layout/komdelay_8n \
+        -rows {
+            {nmos XMMIRIN XMMIROUT XMPD XM2L XM2R XM4L XM4R XM5L XM5R XM6L XM6R
+                  XMKNL XMKNR XMCQN XMCQBN XMHOLDQ XMHOLDQB XMSETN XMRESETN}
+            {pmos XM1L XM1R XM3L XM3R XMKPL XMKPR XMCQP XMCQBP XMPREQ XMPREQB XMSETP XMRESETP}
+            {pmos -south XMCKINP XMTGP XMCKBP XMCKNP XMCKIP XMRELB1P XMRELB2P XMREL1P XMREL2P
+                  XMQCHPA XMQCHPB XMQCHPC XMQBCHPA XMQBCHPB XMQBCHPC XMHOLDQIP XMHOLDQBIP
+                  XMLQPA XMLQPB XMLQBPA XMLQBPB XMOUT1P XMOUT2P XMOUTB1P XMOUTB2P
+                  XMEN1P XMEN2P XMEN3P XMEN4P XMEN5P}
+            {nmos -north XMCKINN XMTGN XMCKBN XMCKNN XMCKIN XMRELB1N XMRELB2N XMREL1N XMREL2N
+                  XMQCHNA XMQCHNB XMQCHNC XMQBCHNA XMQBCHNB XMQBCHNC XMHOLDQIN XMHOLDQBIN
+                  XMLQNA XMLQNB XMLQBNA XMLQBNB XMOUT1N XMOUT2N XMOUTB1N XMOUTB2N
+                  XMEN1N XMEN2N XMEN3N XMEN4N XMEN5N}
+        } \
+        -twins {
+            XM1L XM1R XM2L XM2R XM3L XM3R XM4L XM4R XM5L XM5R XM6L XM6R
+            XMKPL XMKPR XMKNL XMKNR
+            XMCQN XMCQBN XMCQP XMCQBP XMPREQ XMPREQB XMHOLDQ XMHOLDQB
+            XMHOLDQIN XMHOLDQBIN XMHOLDQIP XMHOLDQBIP
+            XMSETN XMRESETN XMSETP XMRESETP
+            XMQCHNA XMQBCHNA XMQCHNB XMQBCHNB XMQCHNC XMQBCHNC
+            XMQCHPA XMQBCHPA XMQCHPB XMQBCHPB XMQCHPC XMQBCHPC
+            XMCKIN XMCKBN XMCKIP XMCKBP XMREL1N XMRELB1N XMREL2N XMRELB2N
+            XMREL1P XMRELB1P XMREL2P XMRELB2P XMLQNA XMLQBNA XMLQNB XMLQBNB
+            XMLQPA XMLQBPA XMLQPB XMLQBPB XMOUT1N XMOUTB1N XMOUT2N XMOUTB2N
+            XMOUT1P XMOUTB1P XMOUT2P XMOUTB2P
+        } \
+        -clusters {Q QB} \
+        -weights {Q 10 QB 10 CS 4} \
+        -quiet {Q QB} -seed 4 \
+        -ports {CLK OUT OUTB IREF PD VDD VSS}
+} message]} {
+    puts stderr "komdelay_8n: $::errorInfo"
+    exit 1
+}
+exit 0

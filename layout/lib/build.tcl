@@ -1,0 +1,122 @@
+# Cell build entry
+
+namespace eval komlayout {
+    variable library [file dirname [file normalize [info script]]]
+    variable cell_name ""
+}
+
+foreach part {netlist devices place arrange route draw} {
+    source [file join $komlayout::library $part.tcl]
+}
+
+# Print one progress line
+proc komlayout::say {text} {
+    variable cell_name
+    puts stdout "layout $cell_name: $text"
+    flush stdout
+}
+
+# Build one cell from its netlist, sizes and placement
+proc komlayout::build {cell args} {
+    variable cell_name $cell
+    set options [dict create -supply VDD -ground VSS -sizes sizes \
+        -gds build/gds/$cell.gds -magdir build/layout/$cell -drc 1 \
+        -weights {} -twins {} -clusters {} -quiet {} -seed 1 -passes 40]
+    foreach {key value} $args {
+        if {![dict exists $options $key] && $key ni {-netlist -rows -ports}} {
+            error "unknown option $key"
+        }
+        dict set options $key $value
+    }
+    foreach key {-netlist -rows -ports} {
+        if {![dict exists $options $key]} {
+            error "option $key is required"
+        }
+    }
+    set supply [dict get $options -supply]
+    set ground [dict get $options -ground]
+    set ports [dict get $options -ports]
+    set magdir [dict get $options -magdir]
+
+    # Read and check inputs
+    komlayout::say "reading [dict get $options -netlist]"
+    set netlist [komlayout::read_netlist [dict get $options -netlist] $cell]
+    if {[lsort $ports] ne [lsort [dict get $netlist ports]]} {
+        error "port list {$ports} differs from the netlist's {[dict get $netlist ports]}"
+    }
+    komlayout::check_sizes $netlist [dict get $options -sizes]
+    set rows [komlayout::row_plan [dict get $options -rows] $netlist $supply $ground]
+    komlayout::say "[dict size [dict get $netlist devices]] devices in [llength $rows] rows, sizes agree"
+
+    # Generate device cells
+    file mkdir $magdir [file dirname [dict get $options -gds]]
+    foreach old [glob -nocomplain -directory $magdir *.mag] {
+        file delete $old
+    }
+    units internal
+    snap internal
+    set shapes [dict create]
+    foreach row $rows {
+        set side [expr {[dict get $row rail] eq "south" ? "north" : "south"}]
+        foreach instance [dict get $row devices] {
+            set device [dict get $netlist devices $instance]
+            dict set shapes $instance [komlayout::device_cell $instance $device $side $magdir]
+        }
+    }
+    komlayout::say "generated [llength [lsort -unique [lmap {key value} $shapes {dict get $value cell}]]] device cells"
+
+    # Order, place and route
+    set arranged [komlayout::arrange $rows $netlist $shapes $options]
+    dict for {instance -} [dict get $arranged flipped] {
+        dict set shapes $instance [komlayout::mirror_shapes [dict get $shapes $instance]]
+    }
+    set plan [komlayout::plan $rows $netlist $shapes $arranged $options]
+
+    # Draw the cell
+    cellname create $cell
+    load $cell -silent
+    komlayout::draw_devices $plan $shapes
+    komlayout::draw_rails_and_routes $plan $shapes $supply $ground $ports
+    select top cell
+    set width [komlayout::microns_text [dict get $plan width]]
+    set height [komlayout::microns_text [dict get $plan height]]
+    komlayout::say "drawn, $width um x $height um"
+
+    # Write views
+    cellname filepath $cell $magdir
+    save
+    gds write [dict get $options -gds]
+    komlayout::say "wrote [dict get $options -gds]"
+
+    if {[dict get $options -drc]} {
+        komlayout::check_drc
+    }
+    return $plan
+}
+
+# Draw everything but the devices
+proc komlayout::draw_rails_and_routes {plan shapes supply ground ports} {
+    komlayout::draw_gates $plan $shapes
+    komlayout::draw_strips $plan $shapes
+    set spines [komlayout::draw_rails $plan $supply $ground]
+    set tracks [komlayout::draw_routes $plan $supply $ground]
+    komlayout::draw_labels $ports $spines $tracks $supply $ground
+}
+
+# Run Magic's full rules on the cell
+proc komlayout::check_drc {} {
+    drc style drc(full)
+    select top cell
+    drc check
+    drc catchup
+    set count [drc listall count total]
+    if {$count == 0} {
+        komlayout::say "magic drc(full): no errors"
+        return
+    }
+    foreach {why boxes} [drc listall why] {
+        set corner [lmap value [lrange [lindex $boxes 0] 0 3] {komlayout::microns_text $value}]
+        komlayout::say "drc: $why at $corner um ([llength $boxes] places)"
+    }
+    error "magic drc(full) found $count errors"
+}

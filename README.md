@@ -34,7 +34,15 @@ The element delays both edges of CLK by the time that one shared current source 
 | PD | input | Power-down, asserted high, holds the mirror gate at VSS |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
-CLK must be held still from 20 ns before PD is asserted until PD is released. An edge that is still in progress when the mirror turns off leaves both nodes floating, and OUT would then change at an undefined time.
+CLK must obey these rules:
+
+| Rule | Value | Reason |
+|---|---|---|
+| CLK rise and fall time, 10 to 90 % | at most 0.8 ns | The input inverter's threshold turns slower edges into rise-minus-fall skew |
+| CLK high time and low time | at least 12 ns | The next edge must find the other thyristor armed, which takes the delay plus t'd |
+| CLK still before PD is asserted | from 20 ns before PD rises until PD falls | An edge still in progress when the mirror turns off leaves both nodes floating, and OUT would change at an undefined time |
+
+A phase shorter than 12 ns still gives one output pulse, but the edge after it may come up to about 1 ns early or late.
 
 The benches load OUT and OUTB with 50 fF each. The delays in the specification hold at that load.
 
@@ -42,8 +50,10 @@ The element contains:
 
 - Two thyristors. Each enable switch is placed between its thyristor device and the node, so that the disarmed thyristor's channels are held at a rail and do not couple one node's ramp into the other.
 - Two discharge paths, each an enable switch next to the node and a clock switch next to the shared current source.
-- A restore NAND and PMOS precharge device on each node, and an NMOS hold stack that keeps the discharged node at VSS while the other node is precharged, so that no node floats while the clock is stopped.
-- A matched clock pair (two inverters for CLK, a pass gate and an inverter for its inverse). Each precharge device releases two inverter delays after its own clock switch has closed, on both edges, so the shared source node is refilled from VDD and not from the node.
+- A restore NAND and PMOS precharge device on each node, and an NMOS hold that keeps the discharged node at VSS while the other node is precharged, so that no node floats while the clock is stopped.
+- An input inverter, then a matched clock pair (a pass gate and an inverter for CLK_I, two inverters for CLKB_I). Each precharge device releases two inverter delays after its own clock switch has closed, on both edges, so the shared source node is refilled from VDD and not from the node.
+- Restore NANDs with a third input from the sense latch, so that a clock phase shorter than the delay plus t'd cannot precharge a node that has just regenerated. The hold on each node is driven by the inverse of the other node's restore signal.
+- Keepers that tie the inner nodes of the disarmed thyristor to their rails, so that they do not float above VDD or below VSS.
 - Node capacitors of a pfet_01v8 gate to VDD and an nfet_01v8 gate to VSS on each node. One of the two is inverted in each voltage window, which keeps the capacitance flat at 1.62 V and at 1.98 V.
 - A NAND sense latch driven through inverters, so it switches only after regeneration, followed by separate output buffers and an enable delay.
 - A 1:1 mirror, W = 2 µm and L = 2 µm, with an NMOS pull-down on its gate for power-down.
