@@ -8,7 +8,7 @@
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
 Vhalf half 0 {vdd/2}
-Iref vdd iref 7u
+Iref vdd iref 19u
 
 * 25 MHz clock, first rising edge at 20 ns, second cycle measured
 Vclk clk 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)

@@ -1,10 +1,15 @@
 # komdelay_8n layout
 
 # The lower two rows hold the thyristor pair, its switches, node capacitors,
-# precharge and mirror; the upper two hold the clock, latch, output and enable
-# logic. The library orders each pair of rows itself. Devices on Q take the
-# left half of the core and their twins on QB the right, mirrored about a centre
-# line, so the two nodes get mirror-image wiring.
+# precharge, hold devices and mirror; the upper two hold the clock, release,
+# restore NAND, latch, output and enable logic. The library orders each pair of
+# rows itself. Devices on Q take the left half of the core and their twins on QB
+# the right, mirrored about a centre line that the logic rows share, so twin
+# nets get mirror-image wiring in both pairs of rows.
+#
+# The enable chain and the clock input stage have no twins and stay on the
+# centre line. Twin nets are not split at the line: a split would join the
+# halves of NENABLE and PENABLE through the core channel, beside Q and QB.
 if {[catch {
     source layout/lib/build.tcl
     source sizes/komdelay_8n.tcl
@@ -14,21 +19,21 @@ if {[catch {
         -magdir build/layout/komdelay_8n \
         -rows {
             {nmos XMMIRIN XMMIROUT XMPD XM2L XM2R XM4L XM4R XM5L XM5R XM6L XM6R
-                  XMKNL XMKNR XMCQN XMCQBN XMHOLDQ XMHOLDQB XMSETN XMRESETN}
-            {pmos XM1L XM1R XM3L XM3R XMKPL XMKPR XMCQP XMCQBP XMPREQ XMPREQB XMSETP XMRESETP}
+                  XMKNL XMKNR XMCQN XMCQBN XMHOLDQ XMHOLDQB XMSETN XMRESETN XMHOLDQIN XMHOLDQBIN}
+            {pmos XM1L XM1R XM3L XM3R XMKPL XMKPR XMPREQ XMPREQB XMSETP XMRESETP XMHOLDQIP XMHOLDQBIP}
             {pmos -south XMCKINP XMTGP XMCKBP XMCKNP XMCKIP XMRELB1P XMRELB2P XMREL1P XMREL2P
-                  XMQCHPA XMQCHPB XMQCHPC XMQBCHPA XMQBCHPB XMQBCHPC XMHOLDQIP XMHOLDQBIP
+                  XMQCHPA XMQCHPB XMQCHPC XMQBCHPA XMQBCHPB XMQBCHPC
                   XMLQPA XMLQPB XMLQBPA XMLQBPB XMOUT1P XMOUT2P XMOUTB1P XMOUTB2P
                   XMEN1P XMEN2P XMEN3P XMEN4P XMEN5P}
             {nmos -north XMCKINN XMTGN XMCKBN XMCKNN XMCKIN XMRELB1N XMRELB2N XMREL1N XMREL2N
-                  XMQCHNA XMQCHNB XMQCHNC XMQBCHNA XMQBCHNB XMQBCHNC XMHOLDQIN XMHOLDQBIN
+                  XMQCHNA XMQCHNB XMQCHNC XMQBCHNA XMQBCHNB XMQBCHNC
                   XMLQNA XMLQNB XMLQBNA XMLQBNB XMOUT1N XMOUT2N XMOUTB1N XMOUTB2N
                   XMEN1N XMEN2N XMEN3N XMEN4N XMEN5N}
         } \
         -twins {
             XM1L XM1R XM2L XM2R XM3L XM3R XM4L XM4R XM5L XM5R XM6L XM6R
             XMKPL XMKPR XMKNL XMKNR
-            XMCQN XMCQBN XMCQP XMCQBP XMPREQ XMPREQB XMHOLDQ XMHOLDQB
+            XMCQN XMCQBN XMPREQ XMPREQB XMHOLDQ XMHOLDQB
             XMHOLDQIN XMHOLDQBIN XMHOLDQIP XMHOLDQBIP
             XMSETN XMRESETN XMSETP XMRESETP
             XMQCHNA XMQBCHNA XMQCHNB XMQBCHNB XMQCHNC XMQBCHNC
@@ -39,8 +44,16 @@ if {[catch {
             XMOUT1P XMOUTB1P XMOUT2P XMOUTB2P
         } \
         -clusters {Q QB} \
-        -weights {Q 10 QB 10 CS 4} \
-        -quiet {Q QB} -seed 4 \
+        -weights {
+            Q 10 QB 10 CS 4 CLK_I 6 CLKB_I 6
+            CLK_BAR 3 CLK_PASS 3 CLK_N 3 CLK_DLY 3 CLKB_DLY 3 CLK_D 3 CLKB_D 3
+            Q_CHARGE 3 QB_CHARGE 3 Q_CHARGE_N 2 QB_CHARGE_N 2
+            SET_N 3 RESET_N 3 LATCH_Q 3 LATCH_QB 3 OUT_PRE 3 OUTB_PRE 3
+        } \
+        -quiet {Q QB} \
+        -centre 1 \
+        -split 0 \
+        -restarts 6 \
         -ports {CLK OUT OUTB IREF PD VDD VSS}
 } message]} {
     puts stderr "komdelay_8n: $::errorInfo"

@@ -5,7 +5,7 @@
 # stops on any difference. Widths and lengths are in um.
 
 set target_delay_ns 8.0
-set iref_ua 7.0
+set iref_ua 19.0
 
 # sizes by role
 array set role_size {
@@ -17,29 +17,30 @@ array set role_size {
     clock_n    {W 0.84 L 0.15 nf 1}
     clock_p    {W 1.68 L 0.15 nf 1}
     inv_p      {W 0.84 L 0.15 nf 1}
-    release_n  {W 0.42 L 0.15 nf 1}
-    release_p  {W 0.84 L 0.15 nf 1}
+    release_n  {W 0.84 L 0.15 nf 1}
+    release_p  {W 1.68 L 0.15 nf 1}
     m1         {W 4    L 0.5  nf 1}
     m2         {W 2    L 0.3  nf 1}
     m3         {W 4    L 0.15 nf 1}
     m4         {W 2    L 0.15 nf 1}
     switch     {W 1    L 0.15 nf 1}
-    mirror     {W 2    L 2    nf 1}
+    mirror     {W 6    L 2    nf 1}
     pulldown   {W 0.42 L 0.15 nf 1}
     nand_n     {W 0.84 L 0.15 nf 1}
-    latch_n    {W 1    L 0.15 nf 1}
-    latch_p    {W 1    L 0.15 nf 1}
+    latch_n    {W 2    L 0.15 nf 1}
+    latch_p    {W 2    L 0.15 nf 1}
     nand_p     {W 0.84 L 0.15 nf 1}
     nand3_n    {W 1.26 L 0.15 nf 1}
     keeper_n   {W 0.42 L 0.15 nf 1}
     keeper_p   {W 0.42 L 0.15 nf 1}
     precharge  {W 1    L 0.15 nf 1}
     hold       {W 0.42 L 0.15 nf 1}
-    cap_n      {W 1.6  L 1    nf 1}
-    cap_p      {W 1    L 1    nf 1}
+    cap_n      {W 8    L 1    nf 4}
     buf_n      {W 2    L 0.15 nf 1}
-    sense_n    {W 0.84 L 0.15 nf 1}
-    sense_p    {W 1.68 L 0.15 nf 1}
+    sense_n    {W 1.26 L 0.15 nf 1}
+    outbuf_n   {W 1    L 0.15 nf 1}
+    outbuf_p   {W 2    L 0.15 nf 1}
+    sense_p    {W 2.52 L 0.15 nf 1}
     buf_p      {W 4    L 0.15 nf 1}
     slow_n     {W 0.42 L 1    nf 1}
     slow_p     {W 0.42 L 1    nf 1}
@@ -59,13 +60,13 @@ array set device_role {
     MQCHNB nand3_n  MQCHNC nand3_n  MPREQB precharge  MPREQ precharge
     MHOLDQBIN inv_n  MHOLDQBIP inv_p  MHOLDQB hold  MHOLDQIN inv_n  MHOLDQIP inv_p 
     MHOLDQ hold
-    MCQP cap_p  MCQN cap_n  MCQBP cap_p  MCQBN cap_n
+    MCQN cap_n  MCQBN cap_n
     MSETN inv_n  MSETP inv_p  MRESETN inv_n  MRESETP inv_p  MLQPA nand_p  MLQPB nand_p 
     MLQNA nand_n  MLQNB nand_n  MLQBPA nand_p  MLQBPB nand_p  MLQBNA nand_n 
     MLQBNB nand_n
-    MOUT1N inv_n  MOUT1P inv_p  MOUT2N buf_n  MOUT2P buf_p  MOUTB1N inv_n  MOUTB1P inv_p 
+    MOUT1N outbuf_n  MOUT1P outbuf_p  MOUT2N buf_n  MOUT2P buf_p  MOUTB1N outbuf_n  MOUTB1P outbuf_p 
     MOUTB2N buf_n  MOUTB2P buf_p
-    MEN1N slow_n  MEN1P slow_p  MEN2N slow_n  MEN2P slow_p  MEN3N slow_n  MEN3P slow_p 
+    MEN1N inv_n  MEN1P inv_p  MEN2N slow_n  MEN2P slow_p  MEN3N slow_n  MEN3P slow_p 
     MEN4N inv_n  MEN4P inv_p  MEN5N inv_n  MEN5P inv_p
 }
 

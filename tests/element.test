@@ -98,14 +98,14 @@ foreach corner {ss_cold ff_cold} {
 
 # Skew keeps its sign
 test skew-sign-negative "a longer fall delay gives a negative skew_ns" -body {
-    set figures [run_element skew_negative tt benches/delay.sp -extra "Cextra Q VSS 20f"]
+    set figures [run_element skew_negative tt benches/delay.sp -extra "Cextra Q VSS 40f"]
     set skew [dict get $figures skew_ns]
     set difference [expr {[dict get $figures td_rise_ns] - [dict get $figures td_fall_ns]}]
     list [expr {$skew < -1.0}] [expr {abs($skew - $difference) < 1e-4}]
 } -result {1 1}
 
 test skew-sign-positive "a longer rise delay gives a positive skew_ns" -body {
-    set figures [run_element skew_positive tt benches/delay.sp -extra "Cextra QB VSS 20f"]
+    set figures [run_element skew_positive tt benches/delay.sp -extra "Cextra QB VSS 40f"]
     set skew [dict get $figures skew_ns]
     set difference [expr {[dict get $figures td_rise_ns] - [dict get $figures td_fall_ns]}]
     list [expr {$skew > 1.0}] [expr {abs($skew - $difference) < 1e-4}]
@@ -113,14 +113,18 @@ test skew-sign-positive "a longer rise delay gives a positive skew_ns" -body {
 
 # Delay measurement against equation (8)'s first term
 #
-# 20 fF more on QB adds C*|Vtp|/ICTRL = 20 fF * 0.96 V / 7 uA = 2.74 ns to the
-# rising edge by the first term. The second term grows too, as C1^(2/3), so the
-# measured step may lie up to 60 % above it. The falling edge sees the added
-# capacitance only as C2, inside the second term's cube root.
-test hand-first-term "the delay bench's step for 20 fF more on QB agrees with C*|Vtp|/ICTRL on the rising edge only" -body {
+# 40 fF more on QB adds C*|Vtp|/ICTRL to the rising edge by the first term, with
+# |Vtp| taken as 0.96 V and ICTRL as the bench's stand-in current. The second
+# term grows too, as C1^(2/3), so the measured step may lie up to 60 % above it.
+# The falling edge sees the added capacitance only as C2, inside the second
+# term's cube root.
+test hand-first-term "the delay bench's step for 40 fF more on QB agrees with C*|Vtp|/ICTRL on the rising edge only" -body {
+    if {![regexp {\nIref vdd iref ([0-9.]+)u\n} [project_file benches/delay.sp] -> stand_in]} {
+        error "no stand-in current in benches/delay.sp"
+    }
     set base [run_element hand_base tt benches/delay.sp]
-    set loaded [run_element hand_loaded tt benches/delay.sp -extra "Cextra QB VSS 20f"]
-    set hand [expr {20e-15 * 0.96 / 7e-6 * 1e9}]
+    set loaded [run_element hand_loaded tt benches/delay.sp -extra "Cextra QB VSS 40f"]
+    set hand [expr {40e-15 * 0.96 / ($stand_in * 1e-6) * 1e9}]
     set rise_ratio [expr {([dict get $loaded td_rise_ns] - [dict get $base td_rise_ns]) / $hand}]
     set fall_ratio [expr {([dict get $loaded td_fall_ns] - [dict get $base td_fall_ns]) / $hand}]
     puts "  rising step [format %.2f $rise_ratio] and falling step [format %.2f $fall_ratio] times the hand figure of [format %.2f $hand] ns"

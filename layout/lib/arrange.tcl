@@ -592,6 +592,7 @@ proc komlayout::arrange {rows netlist shapes options} {
     set supply [dict get $options -supply]
     set ground [dict get $options -ground]
     set groups [komlayout::row_groups $rows]
+    set centred [dict get $options -centre]
     set twins [komlayout::twin_map [dict get $options -twins] $netlist $rows]
     set net_twins [komlayout::net_twins $twins $netlist]
     set sides [komlayout::cluster_sides [dict get $options -clusters] $netlist $net_twins]
@@ -629,12 +630,12 @@ proc komlayout::arrange {rows netlist shapes options} {
         if {$side > 0 || ($side == 0 && $id < $twin)} {
             dict with state $channel {lappend half $id}
         }
-        if {$side != 0} {
+        if {$side != 0 || $centred} {
             dict set state $channel pinned 1
         }
     }
 
-    # Keep the other columns of a clustered group on the centre line, off both clusters
+    # Keep the other columns of a clustered or centred group on the centre line, so they load both halves alike
     dict for {channel group} $state {
         if {[dict get $group pinned]} {
             dict set state $channel centre [dict get $group free]

@@ -21,7 +21,7 @@ proc komlayout::build {cell args} {
     variable cell_name $cell
     set options [dict create -supply VDD -ground VSS -sizes sizes \
         -gds build/gds/$cell.gds -magdir build/layout/$cell -drc 1 \
-        -weights {} -twins {} -clusters {} -quiet {} -seed 1 -passes 40]
+        -weights {} -twins {} -clusters {} -quiet {} -seed 1 -passes 40 -restarts 1 -centre 0 -split 1]
     foreach {key value} $args {
         if {![dict exists $options $key] && $key ni {-netlist -rows -ports}} {
             error "unknown option $key"
@@ -65,12 +65,45 @@ proc komlayout::build {cell args} {
     }
     komlayout::say "generated [llength [lsort -unique [lmap {key value} $shapes {dict get $value cell}]]] device cells"
 
-    # Order, place and route
-    set arranged [komlayout::arrange $rows $netlist $shapes $options]
-    dict for {instance -} [dict get $arranged flipped] {
-        dict set shapes $instance [komlayout::mirror_shapes [dict get $shapes $instance]]
+    # Route each seed, keep the least wire
+    set restarts [dict get $options -restarts]
+    if {![string is integer -strict $restarts] || $restarts < 1} {
+        error "option -restarts must be a positive integer, not '$restarts'"
     }
-    set plan [komlayout::plan $rows $netlist $shapes $arranged $options]
+    set best ""
+    set failures {}
+    for {set start 0} {$start < $restarts} {incr start} {
+        set trial $options
+        dict set trial -seed [expr {[dict get $options -seed] + $start}]
+        set arranged [komlayout::arrange $rows $netlist $shapes $trial]
+        set flipped $shapes
+        dict for {instance -} [dict get $arranged flipped] {
+            dict set flipped $instance [komlayout::mirror_shapes [dict get $shapes $instance]]
+        }
+
+        # Skip unroutable seeds while others remain
+        if {[catch {komlayout::plan $rows $netlist $flipped $arranged $trial} plan]} {
+            if {$restarts == 1} {
+                error $plan $::errorInfo
+            }
+            komlayout::say "seed [dict get $trial -seed] failed: $plan"
+            lappend failures "seed [dict get $trial -seed]: $plan"
+            continue
+        }
+        lassign [komlayout::wire_length $plan $supply $ground [dict get $options -weights]] wire weighted
+        if {$best eq "" || $weighted < $best} {
+            lassign [list $weighted $wire $plan $flipped [dict get $trial -seed]] best kept_wire kept kept_shapes seed
+        }
+    }
+    if {$best eq ""} {
+        error "no seed gave a routed plan: [join $failures {; }]"
+    }
+    set plan $kept
+    set shapes $kept_shapes
+    if {$restarts > 1} {
+        set last [expr {[dict get $options -seed] + $restarts - 1}]
+        komlayout::say "kept seed $seed of seeds [dict get $options -seed] to $last, [komlayout::microns_text $kept_wire] um of wire, [komlayout::microns_text $best] um weighted"
+    }
 
     # Draw the cell
     cellname create $cell

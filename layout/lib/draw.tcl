@@ -177,7 +177,8 @@ proc komlayout::draw_rails {plan supply ground} {
 
     # Merge the wells of neighbouring PMOS rows
     for {set index 1} {$index < [llength $rows]} {incr index} {
-        if {[dict get [lindex $rows $index] kind] eq "pmos" && [dict get [lindex $rows $index-1] kind] eq "pmos"} {
+        if {[dict get [lindex $rows $index] kind] eq "pmos" && [dict get [lindex $rows $index-1] kind] eq "pmos"
+                && [lindex [dict get $plan heights] $index] > 0} {
             set base [lindex [dict get $plan bases] $index]
             komlayout::fill nwell 0 $base $width [expr {$base + [lindex [dict get $plan heights] $index]}]
         }
@@ -186,7 +187,7 @@ proc komlayout::draw_rails {plan supply ground} {
     # Collect supply track spans
     foreach pin [dict get $plan pins] {
         set net [dict get $pin net]
-        if {$net in [list $supply $ground]} {
+        if {$net in [list $supply $ground] && [dict get $pin track_y] ne ""} {
             set y [dict get $pin track_y]
             dict lappend spans $net [list [expr {$y - 28}] [expr {$y + 28}]]
         }
@@ -221,6 +222,8 @@ proc komlayout::draw_rails {plan supply ground} {
 # Draw tracks, columns, stacks and risers
 proc komlayout::draw_routes {plan supply ground} {
     variable track_end
+    variable pad_half
+    variable local_half
     set width [dict get $plan width]
 
     # Find the extent of each track
@@ -259,8 +262,36 @@ proc komlayout::draw_routes {plan supply ground} {
         dict set tracks $net [list metal2 $rect]
     }
 
-    # Stack each terminal up to its column and down onto its track
+    # Drop metal1 columns onto their tracks
     foreach pin [dict get $plan pins] {
+        if {[dict get $pin layer] ne "metal1"} {
+            continue
+        }
+        set x [komlayout::slot_x [dict get $pin slot]]
+        set rect [list [expr {$x - $local_half}] [dict get $pin low] [expr {$x + $local_half}] [dict get $pin high]]
+        komlayout::fill metal1 {*}$rect
+        set track [dict get $pin track_y]
+        if {$track ne ""} {
+            komlayout::fill metal1 [expr {$x - $pad_half}] [expr {$track - $pad_half}] [expr {$x + $pad_half}] [expr {$track + $pad_half}]
+            komlayout::fill metal2 [expr {$x - 38}] [expr {$track - 28}] [expr {$x + 38}] [expr {$track + 28}]
+            komlayout::fill via1 [expr {$x - 26}] [expr {$track - 26}] [expr {$x + 26}] [expr {$track + 26}]
+        } elseif {![dict exists $tracks [dict get $pin net]]} {
+            dict set tracks [dict get $pin net] [list metal1 $rect]
+        }
+    }
+
+    # Join linked neighbours on metal1
+    foreach jog [dict get $plan jogs] {
+        set y [dict get $jog y]
+        komlayout::fill metal1 [expr {[dict get $jog low] - $local_half}] [expr {$y - $local_half}] \
+            [expr {[dict get $jog high] + $local_half}] [expr {$y + $local_half}]
+    }
+
+    # Stack metal3 terminals onto their tracks
+    foreach pin [dict get $plan pins] {
+        if {[dict get $pin layer] ne "metal3"} {
+            continue
+        }
         set x [komlayout::slot_x [dict get $pin slot]]
         komlayout::fill metal3 [expr {$x - 33}] [dict get $pin low] [expr {$x + 33}] [dict get $pin high]
         foreach y [dict get $pin ends] {

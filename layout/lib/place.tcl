@@ -18,6 +18,7 @@ namespace eval komlayout {
     variable implant_space 76
     variable implant_margin 16
     variable axis_tries 8
+    variable line_rounds 4
 }
 
 # Check the rows against the netlist and set their rails
@@ -85,7 +86,7 @@ proc komlayout::place_columns {rows arranged shapes netlist padding} {
     variable row_margin
     variable far_margin
     variable pitch
-    variable axis_tries
+    variable line_rounds
     set updated {}
     foreach row $rows {
         set half 0
@@ -97,10 +98,10 @@ proc komlayout::place_columns {rows arranged shapes netlist padding} {
         lappend updated $row
     }
 
-    # Place every group, then shift and re-place mirrored groups until they share one line
+    # Shift mirrored groups onto one line
     set shifts [dict create]
     set floors [dict create]
-    for {set round 1} {$round <= $axis_tries} {incr round} {
+    for {set round 1} {$round <= $line_rounds} {incr round} {
         lassign [komlayout::place_groups $updated $arranged $shapes $netlist $padding $shifts $floors] placed axes ends
         set lines [lsort -integer -unique [dict values $axes]]
         if {[llength $lines] <= 1} {
@@ -118,10 +119,10 @@ proc komlayout::place_columns {rows arranged shapes netlist padding} {
             dict set floors $channel $common
         }
     }
-    error "mirrored groups found no common line in $axis_tries rounds, lines at x = [lmap line $lines {komlayout::microns_text $line}] um"
+    error "mirrored groups found no common line in $line_rounds rounds, lines at x = [lmap line $lines {komlayout::microns_text $line}] um"
 }
 
-# Place each group once, returning the devices, the mirror lines and the end of each row
+# Place each group once
 proc komlayout::place_groups {rows arranged shapes netlist padding shifts floors} {
     variable first_device
     set placed [dict create]

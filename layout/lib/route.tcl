@@ -11,7 +11,10 @@ namespace eval komlayout {
     variable column_pad 33
     variable column_length 146
     variable column_space 60
-    variable attempts 400
+    variable pad_half 32
+    variable local_half 17
+    variable attempts 120
+    variable shrink_tries 200
     variable far_away 1000000000
 }
 
@@ -77,6 +80,90 @@ proc komlayout::collect_pins {rows placed netlist shapes} {
     return [list $pins $placed]
 }
 
+# Tie supply pins to the facing rail
+proc komlayout::find_ties {pins rows supply ground} {
+    set marked {}
+    foreach pin $pins {
+        set tie ""
+        if {[dict get $pin net] in [list $supply $ground] && [llength [dict get $pin terminals]] == 1} {
+            set index 0
+            foreach row $rows {
+                if {$index != [dict get $pin row] && [dict get $row channel] == [dict get $pin channel]
+                        && [dict get $row net] eq [dict get $pin net]} {
+                    set tie $index
+                }
+                incr index
+            }
+        }
+        dict set pin tie $tie
+        lappend marked $pin
+    }
+    return $marked
+}
+
+# Mark two-pin nets of neighbouring columns for a metal1 jog
+proc komlayout::find_links {pins placed arranged supply ground} {
+    set channels [dict create]
+    foreach pin $pins {
+        dict lappend channels [dict get $pin net] [dict get $pin channel]
+    }
+    set position [dict create]
+    dict for {channel sequence} [dict get $arranged arrangement] {
+        set index 0
+        foreach id $sequence {
+            dict set position $id $index
+            incr index
+        }
+    }
+
+    # Collect two-pin local nets
+    set candidates [dict create]
+    set index 0
+    foreach pin $pins {
+        set net [dict get $pin net]
+        set eligible [expr {$net ni [list $supply $ground] && [dict get $pin tie] eq ""
+            && [llength [dict get $channels $net]] == 2 && [llength [lsort -unique [dict get $channels $net]]] == 1}]
+        foreach terminal [dict get $pin terminals] {
+            if {[lindex $terminal 1] eq "near"} {
+                set eligible 0
+            }
+        }
+        if {$eligible} {
+            dict lappend candidates $net $index
+        }
+        incr index
+    }
+
+    set marked [lmap pin $pins {dict replace $pin link ""}]
+    dict for {net indices} $candidates {
+        if {[llength $indices] != 2} {
+            continue
+        }
+        set order {}
+        set ids {}
+        foreach index $indices {
+            set column [dict get $placed [dict get [lindex $pins $index] instance] column]
+            lappend order [list [dict get $position $column] $index]
+            lappend ids $column
+        }
+        lassign [lsort -integer -index 0 $order] left right
+
+        # Skip neighbours that are each other's mirror images, whose twin link would need the same slots
+        lassign $ids first second
+        if {[lindex $right 0] - [lindex $left 0] != 1
+                || ([dict exists $arranged columns $first twin] && [dict get $arranged columns $first twin] == $second)} {
+            continue
+        }
+
+        # Hold the pins to the facing slots of the two columns, so no other metal1 column lies between
+        set pin [lindex $marked [lindex $left 1]]
+        lset marked [lindex $left 1] [dict replace $pin link right slots [lrange [dict get $pin slots] end end]]
+        set pin [lindex $marked [lindex $right 1]]
+        lset marked [lindex $right 1] [dict replace $pin link left slots [lrange [dict get $pin slots] 0 0]]
+    }
+    return $marked
+}
+
 # Mirror a track part across the line
 proc komlayout::mirror_part {part} {
     return [dict get {"" "" left right right left} $part]
@@ -84,7 +171,7 @@ proc komlayout::mirror_part {part} {
 
 # Split a twin net's track in a mirrored channel at the line when it also runs in another channel,
 # so that risers, not a crossing track, join its halves
-proc komlayout::split_parts {pins axes net_twins supply ground} {
+proc komlayout::split_parts {pins axes net_twins supply ground enabled} {
     set channels [dict create]
     foreach pin $pins {
         dict set channels [dict get $pin net] [dict get $pin channel] 1
@@ -94,7 +181,7 @@ proc komlayout::split_parts {pins axes net_twins supply ground} {
         set net [dict get $pin net]
         set channel [dict get $pin channel]
         set part ""
-        if {[dict exists $axes $channel] && [dict size [dict get $channels $net]] > 1
+        if {$enabled && [dict exists $axes $channel] && [dict size [dict get $channels $net]] > 1
                 && $net ni [list $supply $ground] && [komlayout::twin_net $net_twins $net] ne $net} {
             set slots [dict get $pin slots]
             set middle [expr {([komlayout::slot_x [lindex $slots 0]] + [komlayout::slot_x [lindex $slots end]]) / 2}]
@@ -298,7 +385,7 @@ proc komlayout::pack_tracks {segments channel_count net_twins axes} {
     return [list $counts $placement]
 }
 
-# Seat a channel's units on a given number of tracks, returning whether all fit and their tracks
+# Seat a channel's units on its tracks
 proc komlayout::fit_units {units segments count crossing} {
     variable track_gap
     set tracks [lrepeat $count {}]
@@ -462,6 +549,7 @@ proc komlayout::track_free {segments tracks track segment gap} {
 
 # Stack channels and rows from the bottom
 proc komlayout::stack {rows counts} {
+    variable rail_height
     variable track_pitch
     variable track_offset
     variable track_width
@@ -477,6 +565,14 @@ proc komlayout::stack {rows counts} {
         set height [expr {$channel == 0 || $channel == $count ? $outer_channel : $inner_channel}]
         if {$tracks > 0} {
             set height [expr {max($height, 2 * $track_offset - ($track_pitch - $track_width) + $tracks * $track_pitch)}]
+        } elseif {$channel > 0 && $channel < $count} {
+            # Merge facing rails of one net
+            set below [lindex $rows [expr {$channel - 1}]]
+            set above [lindex $rows $channel]
+            if {[dict get $below rail] eq "north" && [dict get $above rail] eq "south"
+                    && [dict get $below net] eq [dict get $above net]} {
+                set height [expr {-$rail_height}]
+            }
         }
         lappend bases $y
         lappend heights $height
@@ -502,16 +598,48 @@ proc komlayout::track_centre {bases channel index} {
 # Test a slot for an item against the columns taken
 proc komlayout::slot_clear {taken slot item} {
     variable column_space
+    variable pad_half
     if {![dict exists $taken $slot]} {
         return 1
     }
+    set low [dict get $item low]
+    set high [dict get $item high]
     foreach span [dict get $taken $slot] {
-        lassign $span other_low other_high
-        if {[dict get $item low] < $other_high + $column_space && $other_low < [dict get $item high] + $column_space} {
+        lassign $span other_low other_high other_quiet other_layer other_drops
+        if {$low >= $other_high + $column_space || $other_low >= $high + $column_space} {
+            continue
+        }
+
+        # Keep quiet columns out from under other metal, whose overlap couples hard
+        if {[dict get $item layer] eq $other_layer || $other_quiet || [dict get $item quiet]} {
             return 0
+        }
+
+        # Let a metal1 column pass a metal3 column except where the metal3 one drops to metal1
+        if {$other_layer eq "metal1"} {
+            lassign [list $other_low $other_high [komlayout::drops $item]] column_low column_high drops
+        } else {
+            lassign [list $low $high $other_drops] column_low column_high drops
+        }
+        foreach y $drops {
+            if {$y + $pad_half > $column_low - $column_space && $y - $pad_half < $column_high + $column_space} {
+                return 0
+            }
         }
     }
     return 1
+}
+
+# List the heights where a metal3 column drops to metal1
+proc komlayout::drops {item} {
+    return [expr {[dict exists $item ends] ? [dict get $item ends] : {}}]
+}
+
+# Record an item's column in a slot
+proc komlayout::take_slot {taken slot item} {
+    dict lappend taken $slot [list [dict get $item low] [dict get $item high] [dict get $item quiet] \
+        [dict get $item layer] [komlayout::drops $item]]
+    return $taken
 }
 
 # Count the columns beside a slot that run along an item, where either is quiet
@@ -535,15 +663,16 @@ proc komlayout::slot_crowding {taken slot item} {
 proc komlayout::assign_columns {items} {
     set taken [dict create]
 
-    # Take items by their last slot, longest column first
+    # Take items held to one slot first, then by their last slot, longest column first
     set order {}
     set index 0
     foreach item $items {
         set slots [dict get $item slots]
-        lappend order [list $index [lindex [lsort -integer $slots] end] [expr {[dict get $item low] - [dict get $item high]}]]
+        lappend order [list $index [lindex [lsort -integer $slots] end] [expr {[dict get $item low] - [dict get $item high]}] \
+            [expr {[llength $slots] > 1}]]
         incr index
     }
-    set order [lsort -integer -index 1 [lsort -integer -index 2 [lsort -integer -index 0 $order]]]
+    set order [lsort -integer -index 3 [lsort -integer -index 1 [lsort -integer -index 2 [lsort -integer -index 0 $order]]]]
 
     set done [dict create]
     foreach entry $order {
@@ -563,8 +692,7 @@ proc komlayout::assign_columns {items} {
             if {$twin ne ""} {
                 set image [expr {[dict get $item turn] - $slot}]
                 set other [lindex $items $twin]
-                set trial $taken
-                dict lappend trial $slot [list [dict get $item low] [dict get $item high] [dict get $item quiet]]
+                set trial [komlayout::take_slot $taken $slot $item]
                 if {$image ni [dict get $other slots] || ![komlayout::slot_clear $trial $image $other]} {
                     continue
                 }
@@ -584,7 +712,7 @@ proc komlayout::assign_columns {items} {
         }
         foreach {index slot} $assigned {
             set item [lindex $items $index]
-            dict lappend taken $slot [list [dict get $item low] [dict get $item high] [dict get $item quiet]]
+            set taken [komlayout::take_slot $taken $slot $item]
             dict set item slot $slot
             lset items $index $item
             dict set done $index 1
@@ -666,10 +794,79 @@ proc komlayout::slots_near {slots x} {
     return [lmap entry [lsort -integer -index 0 [lsort -integer -index 1 $order]] {lindex $entry 1}]
 }
 
-# Place and route, widening columns until every column fits
+# Place and route, widening then narrowing columns
 proc komlayout::plan {rows netlist shapes arranged options} {
     variable attempts
+    variable shrink_tries
+    foreach net [dict get $options -quiet] {
+        if {$net ni [komlayout::net_names $netlist]} {
+            error "quiet net $net is not in the netlist"
+        }
+    }
+    set padding [dict create]
+    foreach id [dict keys [dict get $arranged columns]] {
+        dict set padding $id 0
+    }
+
+    # Widen until every column finds a slot
+    set plan ""
+    for {set attempt 1} {$attempt <= $attempts} {incr attempt} {
+        lassign [komlayout::route_once $rows $netlist $shapes $arranged $options $padding] status result
+        if {$status eq "ok"} {
+            set plan $result
+            break
+        }
+        foreach id $result {
+            dict incr padding $id
+        }
+    }
+    if {$plan eq ""} {
+        error "no column arrangement found after $attempts passes"
+    }
+
+    # Take back unneeded padding
+    set tries 0
+    set taken 0
+    foreach id [lsort -integer [dict keys $padding]] {
+        set group [list $id]
+        if {[dict exists $arranged columns $id twin]} {
+            set twin [dict get $arranged columns $id twin]
+            if {$twin < $id} {
+                continue
+            }
+            lappend group $twin
+        }
+        while {[tcl::mathfunc::max {*}[lmap member $group {dict get $padding $member}]] > 0 && $tries < $shrink_tries} {
+            incr tries
+            set trial $padding
+            foreach member $group {
+                dict set trial $member [expr {max(0, [dict get $trial $member] - 1)}]
+            }
+            lassign [komlayout::route_once $rows $netlist $shapes $arranged $options $trial] status result
+            if {$status ne "ok"} {
+                break
+            }
+            set padding $trial
+            set plan $result
+            incr taken
+        }
+    }
+    set pins [llength [dict get $plan pins]]
+    set risers [llength [dict get $plan risers]]
+    set wire [lindex [komlayout::wire_length $plan [dict get $options -supply] [dict get $options -ground] \
+        [dict get $options -weights]] 0]
+    komlayout::say "placed and routed after $attempt pass(es) and $tries narrowing tries, $taken pitches taken back: $pins columns, [llength [dict get $plan jogs]] jogs, $risers risers, [dict get $plan tracks] tracks, width [komlayout::microns_text [dict get $plan width]] um, [komlayout::microns_text $wire] um of wire"
+    dict for {channel axis} [dict get $plan axes] {
+        komlayout::say "channel $channel mirrored about x = [komlayout::microns_text $axis] um"
+    }
+    return $plan
+}
+
+# Place and route once
+proc komlayout::route_once {rows netlist shapes arranged options padding} {
     variable pitch
+    variable pad_half
+    variable rail_height
     variable stack_half
     variable spine_width
     variable far_away
@@ -677,147 +874,226 @@ proc komlayout::plan {rows netlist shapes arranged options} {
     set ground [dict get $options -ground]
     set weights [dict get $options -weights]
     set quiet [dict get $options -quiet]
-    foreach net $quiet {
-        if {$net ni [komlayout::net_names $netlist]} {
-            error "quiet net $net is not in the netlist"
-        }
-    }
     set net_twins [dict get $arranged net_twins]
-    set padding [dict create]
-    foreach id [dict keys [dict get $arranged columns]] {
-        dict set padding $id 0
+    lassign [komlayout::place_columns $rows $arranged $shapes $netlist $padding] placed_rows placed axes
+    lassign [komlayout::collect_pins $placed_rows $placed $netlist $shapes] pins placed
+    set pins [komlayout::split_parts $pins $axes $net_twins $supply $ground [dict get $options -split]]
+    set pins [komlayout::find_ties $pins $placed_rows $supply $ground]
+    set pins [komlayout::find_links $pins $placed $arranged $supply $ground]
+    set routed [lmap pin $pins {expr {[dict get $pin tie] eq "" && [dict get $pin link] eq "" ? $pin : [continue]}}]
+    lassign [komlayout::net_segments $routed $weights $quiet $supply $ground $net_twins $axes] segments risers
+    lassign [komlayout::pack_tracks $segments [expr {[llength $placed_rows] + 1}] $net_twins $axes] counts tracks
+    lassign [komlayout::stack $placed_rows $counts] placed_rows bases heights total
+
+    # Find terminal and track heights
+    set items {}
+    foreach pin $pins {
+        set ends {}
+        foreach terminal [dict get $pin terminals] {
+            lassign $terminal instance side
+            set row [lindex $placed_rows [dict get $placed $instance row]]
+            set half [dict get $shapes $instance half]
+            switch $side {
+                gate {lappend ends [komlayout::gate_level $row $half]}
+                far {lappend ends [expr {([tcl::mathop::+ {*}[komlayout::far_bar $row $half]]) / 2}]}
+                near {lappend ends [expr {([tcl::mathop::+ {*}[komlayout::near_bar $row $half]]) / 2}]}
+            }
+        }
+        if {[dict get $pin tie] ne ""} {
+            lappend ends [expr {([tcl::mathop::+ {*}[komlayout::row_span [lindex $placed_rows [dict get $pin tie]] 0 $rail_height]]) / 2}]
+        }
+        set key [list [dict get $pin net] [dict get $pin channel] [dict get $pin part]]
+        set span $ends
+        set centre [expr {([tcl::mathop::+ {*}$ends]) / [llength $ends]}]
+        set track_y ""
+
+        # Reach the jog or the track
+        if {[dict get $pin link] ne ""} {
+            set channel [dict get $pin channel]
+            set jog [expr {[lindex $bases $channel] + [lindex $heights $channel] / 2}]
+            lappend span $jog
+            dict set pin jog_y $jog
+        }
+        if {[dict exists $tracks $key]} {
+            set track_y [komlayout::track_centre $bases [dict get $pin channel] [dict get $tracks $key]]
+            lappend span $track_y
+            set segment [dict get $segments $key]
+            set centre [expr {([dict get $segment low] + [dict get $segment high]) / 2}]
+        }
+
+        # Reach the twin net's track too in a mirrored channel, so a crossing pair's columns stay mirror images
+        set twin_key [list [komlayout::twin_net $net_twins [dict get $pin net]] [dict get $pin channel] \
+            [komlayout::mirror_part [dict get $pin part]]]
+        if {[dict exists $axes [dict get $pin channel]] && [dict exists $tracks $twin_key]} {
+            lappend span [komlayout::track_centre $bases [dict get $pin channel] [dict get $tracks $twin_key]]
+        }
+        if {[dict get $pin net] eq $ground} {
+            set centre 0
+        } elseif {[dict get $pin net] eq $supply} {
+            set centre $far_away
+        }
+
+        # Run gate and far terminals on metal1
+        set layer [expr {[dict get $pin tie] eq "" ? "metal1" : "metal3"}]
+        foreach terminal [dict get $pin terminals] {
+            if {[lindex $terminal 1] eq "near"} {
+                set layer metal3
+            }
+        }
+        if {$layer eq "metal1"} {
+            set low [expr {[tcl::mathfunc::min {*}$span] - $pad_half}]
+            set high [expr {[tcl::mathfunc::max {*}$span] + $pad_half}]
+        } else {
+            lassign [komlayout::column_span [tcl::mathfunc::min {*}$span] [tcl::mathfunc::max {*}$span]] low high
+        }
+        dict set pin layer $layer
+        dict set pin ends $ends
+        dict set pin track_y $track_y
+        dict set pin quiet [expr {[dict get $pin net] in $quiet}]
+        dict set pin low $low
+        dict set pin high $high
+        dict set pin slots [komlayout::slots_near [dict get $pin slots] $centre]
+        lappend items $pin
+    }
+    set pin_count [llength $items]
+    foreach riser $risers {
+        set net [dict get $riser net]
+        set from [komlayout::track_centre $bases [dict get $riser lower] \
+            [dict get $tracks [list $net [dict get $riser lower] [dict get $riser lower_part]]]]
+        set to [komlayout::track_centre $bases [dict get $riser upper] \
+            [dict get $tracks [list $net [dict get $riser upper] [dict get $riser upper_part]]]]
+        set reach [list $from $to]
+        set twin_key [list [komlayout::twin_net $net_twins $net] [dict get $riser lower] \
+            [komlayout::mirror_part [dict get $riser lower_part]]]
+        if {[dict exists $axes [dict get $riser lower]] && [dict exists $tracks $twin_key]} {
+            lappend reach [komlayout::track_centre $bases [dict get $riser lower] [dict get $tracks $twin_key]]
+        }
+        lassign [dict get $riser zone] zone_low zone_high
+        set slots {}
+        set first [expr {max(0, int(ceil(double($zone_low - [komlayout::slot_x 0]) / $pitch)))}]
+        set last [expr {int(floor(double($zone_high - [komlayout::slot_x 0]) / $pitch))}]
+        for {set slot $first} {$slot <= $last} {incr slot} {
+            lappend slots $slot
+        }
+        if {[llength $slots] == 0} {
+            error "riser of net $net between channels [dict get $riser lower] and [dict get $riser upper] has no slot between x = [komlayout::microns_text $zone_low] um and [komlayout::microns_text $zone_high] um"
+        }
+        lassign [komlayout::column_span [tcl::mathfunc::min {*}$reach] [tcl::mathfunc::max {*}$reach]] low high
+        dict set riser from $from
+        dict set riser to $to
+        dict set riser quiet [expr {$net in $quiet}]
+        dict set riser layer metal3
+        dict set riser low $low
+        dict set riser high $high
+        dict set riser slots [komlayout::slots_near $slots [expr {($zone_low + $zone_high) / 2}]]
+        lappend items $riser
     }
 
-    for {set attempt 1} {$attempt <= $attempts} {incr attempt} {
-        lassign [komlayout::place_columns $rows $arranged $shapes $netlist $padding] placed_rows placed axes
-        lassign [komlayout::collect_pins $placed_rows $placed $netlist $shapes] pins placed
-        set pins [komlayout::split_parts $pins $axes $net_twins $supply $ground]
-        lassign [komlayout::net_segments $pins $weights $quiet $supply $ground $net_twins $axes] segments risers
-        lassign [komlayout::pack_tracks $segments [expr {[llength $placed_rows] + 1}] $net_twins $axes] counts tracks
-        lassign [komlayout::stack $placed_rows $counts] placed_rows bases heights total
+    set items [komlayout::link_twins $items $pin_count $arranged $axes $placed]
+    lassign [komlayout::assign_columns $items] status result
+    if {$status eq "ok"} {
 
-        # Find terminal and track heights
-        set items {}
-        foreach pin $pins {
-            set ends {}
-            foreach terminal [dict get $pin terminals] {
-                lassign $terminal instance side
-                set row [lindex $placed_rows [dict get $placed $instance row]]
-                set half [dict get $shapes $instance half]
-                switch $side {
-                    gate {lappend ends [komlayout::gate_level $row $half]}
-                    far {lappend ends [expr {([tcl::mathop::+ {*}[komlayout::far_bar $row $half]]) / 2}]}
-                    near {lappend ends [expr {([tcl::mathop::+ {*}[komlayout::near_bar $row $half]]) / 2}]}
-                }
+        # Pair the ends of each jog
+        set links [dict create]
+        foreach item [lrange $result 0 $pin_count-1] {
+            if {[dict get $item link] ne ""} {
+                dict lappend links [dict get $item net] [list [komlayout::slot_x [dict get $item slot]] [dict get $item jog_y]]
             }
-            set key [list [dict get $pin net] [dict get $pin channel] [dict get $pin part]]
-            set span $ends
-            set centre [expr {([tcl::mathop::+ {*}$ends]) / [llength $ends]}]
-            set track_y ""
-            if {[dict exists $tracks $key]} {
-                set track_y [komlayout::track_centre $bases [dict get $pin channel] [dict get $tracks $key]]
-                lappend span $track_y
-                set segment [dict get $segments $key]
-                set centre [expr {([dict get $segment low] + [dict get $segment high]) / 2}]
-            }
-
-            # Reach the twin net's track too in a mirrored channel, so a crossing pair's columns stay mirror images
-            set twin_key [list [komlayout::twin_net $net_twins [dict get $pin net]] [dict get $pin channel] \
-                [komlayout::mirror_part [dict get $pin part]]]
-            if {[dict exists $axes [dict get $pin channel]] && [dict exists $tracks $twin_key]} {
-                lappend span [komlayout::track_centre $bases [dict get $pin channel] [dict get $tracks $twin_key]]
-            }
-            if {[dict get $pin net] eq $ground} {
-                set centre 0
-            } elseif {[dict get $pin net] eq $supply} {
-                set centre $far_away
-            }
-            lassign [komlayout::column_span [tcl::mathfunc::min {*}$span] [tcl::mathfunc::max {*}$span]] low high
-            dict set pin ends $ends
-            dict set pin track_y $track_y
-            dict set pin quiet [expr {[dict get $pin net] in $quiet}]
-            dict set pin low $low
-            dict set pin high $high
-            dict set pin slots [komlayout::slots_near [dict get $pin slots] $centre]
-            lappend items $pin
         }
-        set pin_count [llength $items]
-        foreach riser $risers {
-            set net [dict get $riser net]
-            set from [komlayout::track_centre $bases [dict get $riser lower] \
-                [dict get $tracks [list $net [dict get $riser lower] [dict get $riser lower_part]]]]
-            set to [komlayout::track_centre $bases [dict get $riser upper] \
-                [dict get $tracks [list $net [dict get $riser upper] [dict get $riser upper_part]]]]
-            set reach [list $from $to]
-            set twin_key [list [komlayout::twin_net $net_twins $net] [dict get $riser lower] \
-                [komlayout::mirror_part [dict get $riser lower_part]]]
-            if {[dict exists $axes [dict get $riser lower]] && [dict exists $tracks $twin_key]} {
-                lappend reach [komlayout::track_centre $bases [dict get $riser lower] [dict get $tracks $twin_key]]
-            }
-            lassign [dict get $riser zone] zone_low zone_high
-            set slots {}
-            set first [expr {max(0, int(ceil(double($zone_low - [komlayout::slot_x 0]) / $pitch)))}]
-            set last [expr {int(floor(double($zone_high - [komlayout::slot_x 0]) / $pitch))}]
-            for {set slot $first} {$slot <= $last} {incr slot} {
-                lappend slots $slot
-            }
-            if {[llength $slots] == 0} {
-                error "riser of net $net between channels [dict get $riser lower] and [dict get $riser upper] has no slot between x = [komlayout::microns_text $zone_low] um and [komlayout::microns_text $zone_high] um"
-            }
-            lassign [komlayout::column_span [tcl::mathfunc::min {*}$reach] [tcl::mathfunc::max {*}$reach]] low high
-            dict set riser from $from
-            dict set riser to $to
-            dict set riser quiet [expr {$net in $quiet}]
-            dict set riser low $low
-            dict set riser high $high
-            dict set riser slots [komlayout::slots_near $slots [expr {($zone_low + $zone_high) / 2}]]
-            lappend items $riser
+        set jogs {}
+        dict for {net ends} $links {
+            lassign $ends first second
+            lappend jogs [dict create net $net y [lindex $first 1] \
+                low [expr {min([lindex $first 0], [lindex $second 0])}] high [expr {max([lindex $first 0], [lindex $second 0])}]]
         }
 
-        set items [komlayout::link_twins $items $pin_count $arranged $axes $placed]
-        lassign [komlayout::assign_columns $items] status result
-        if {$status eq "ok"} {
-            set end 0
-            foreach row $placed_rows {
-                set end [expr {max($end, [dict get $row end])}]
-            }
-            foreach item $result {
-                set end [expr {max($end, [komlayout::slot_x [dict get $item slot]] + $stack_half)}]
-            }
-            set width [expr {$end + 40 + $spine_width}]
-            set track_total [tcl::mathop::+ {*}$counts]
-            komlayout::say "placed and routed after $attempt pass(es): [llength $pins] columns, [llength $risers] risers, $track_total tracks, width [komlayout::microns_text $width] um"
-            dict for {channel axis} $axes {
-                komlayout::say "channel $channel mirrored about x = [komlayout::microns_text $axis] um"
-            }
-            return [dict create rows $placed_rows placed $placed pins [lrange $result 0 $pin_count-1] \
-                risers [lrange $result $pin_count end] bases $bases heights $heights height $total width $width]
+        # Measure the width
+        set end 0
+        foreach row $placed_rows {
+            set end [expr {max($end, [dict get $row end])}]
         }
+        foreach item $result {
+            set end [expr {max($end, [komlayout::slot_x [dict get $item slot]] + $stack_half)}]
+        }
+        set width [expr {$end + 40 + $spine_width}]
+        return [list ok [dict create rows $placed_rows placed $placed pins [lrange $result 0 $pin_count-1] \
+            risers [lrange $result $pin_count end] jogs $jogs bases $bases heights $heights height $total width $width \
+            axes $axes tracks [tcl::mathop::+ {*}$counts]]]
+    }
 
-        # Widen the column whose terminal found no slot, or the columns under a blocked riser
-        if {$result < $pin_count} {
-            set id [dict get $placed [dict get [lindex $items $result] instance] column]
-            dict incr padding $id
-            if {[dict exists $arranged columns $id twin]} {
-                dict incr padding [dict get $arranged columns $id twin]
+    # Widen the column whose terminal found no slot, or the columns under a blocked riser
+    if {$result < $pin_count} {
+        set id [dict get $placed [dict get [lindex $items $result] instance] column]
+        set widened [list $id]
+        if {[dict exists $arranged columns $id twin]} {
+            lappend widened [dict get $arranged columns $id twin]
+        }
+        return [list widen $widened]
+    }
+    set zone [dict get [lindex $items $result] zone]
+    set middle [expr {([lindex $zone 0] + [lindex $zone 1]) / 2}]
+    set widened {}
+    dict for {instance place} $placed {
+        set id [dict get $place column]
+        if {[dict get $place start] <= $middle && $middle < [dict get $place finish] && $id ni $widened} {
+            lappend widened $id
+        }
+    }
+    if {[llength $widened] == 0} {
+        error "riser of net [dict get [lindex $items $result] net] found no column"
+    }
+    return [list widen $widened]
+}
+
+# Sum a plan's wire, plain and weighted
+proc komlayout::wire_length {plan supply ground weights} {
+    variable track_end
+    set length 0
+    set weighted 0.0
+    set spans [dict create]
+    foreach item [concat [dict get $plan pins] [dict get $plan risers]] {
+        set net [dict get $item net]
+        set weight [expr {[dict exists $weights $net] ? [dict get $weights $net] : 1.0}]
+        set part [expr {[dict get $item high] - [dict get $item low]}]
+        incr length $part
+        set weighted [expr {$weighted + $weight * $part}]
+        set x [komlayout::slot_x [dict get $item slot]]
+        set ends {}
+        if {[dict exists $item track_y]} {
+            if {[dict get $item track_y] ne ""} {
+                lappend ends [list [dict get $item net] [dict get $item part] [dict get $item track_y]]
             }
         } else {
-            set zone [dict get [lindex $items $result] zone]
-            set middle [expr {([lindex $zone 0] + [lindex $zone 1]) / 2}]
-            set widened {}
-            dict for {instance place} $placed {
-                set id [dict get $place column]
-                if {[dict get $place start] <= $middle && $middle < [dict get $place finish] && $id ni $widened} {
-                    lappend widened $id
-                    dict incr padding $id
-                }
+            lappend ends [list [dict get $item net] [dict get $item lower_part] [dict get $item from]] \
+                [list [dict get $item net] [dict get $item upper_part] [dict get $item to]]
+        }
+        foreach key $ends {
+            if {[lindex $key 0] in [list $supply $ground]} {
+                continue
             }
-            if {[llength $widened] == 0} {
-                error "riser of net [dict get [lindex $items $result] net] found no column"
+            if {[dict exists $spans $key]} {
+                lassign [dict get $spans $key] low high
+                dict set spans $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+            } else {
+                dict set spans $key [list $x $x]
             }
         }
     }
-    error "no column arrangement found after $attempts passes"
+    dict for {key span} $spans {
+        set net [lindex $key 0]
+        set weight [expr {[dict exists $weights $net] ? [dict get $weights $net] : 1.0}]
+        set part [expr {[lindex $span 1] - [lindex $span 0] + 2 * $track_end}]
+        incr length $part
+        set weighted [expr {$weighted + $weight * $part}]
+    }
+    foreach jog [dict get $plan jogs] {
+        set net [dict get $jog net]
+        set weight [expr {[dict exists $weights $net] ? [dict get $weights $net] : 1.0}]
+        set part [expr {[dict get $jog high] - [dict get $jog low]}]
+        incr length $part
+        set weighted [expr {$weighted + $weight * $part}]
+    }
+    return [list $length $weighted]
 }
 
 # Format internal units as microns

@@ -1,0 +1,621 @@
+# Device figures
+
+namespace eval ::komdelay::extract {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable supplies {1.62 1.98}
+    variable overdrives {0.2 0.4}
+    variable frequency 1e7
+    variable defaults {
+        -limits signoff/komdelay.limits.toml
+        -netlist netlist/komdelay_8n.spice
+        -sizes sizes/komdelay_8n.tcl
+        -folder {}
+        -steps 24
+        -jobs 3
+    }
+    variable names {
+        vtn vtp kappa c1 c2 c1_162 c1_198 c2_162 c2_198
+        cs_step cs_charge imirror_162 imirror_198 vcs_162 vcs_198
+    }
+    variable output
+    variable finished {}
+}
+
+# Measure every figure at one locked corner
+proc ::komdelay::extract::run {corner_name args} {
+    variable defaults
+    variable supplies
+
+    # read the options and inputs
+    if {[llength $args] % 2 != 0} {
+        error "extract: option '[lindex $args end]' has no value"
+    }
+    set options $defaults
+    foreach {key value} $args {
+        if {![dict exists $defaults $key]} {
+            error "extract: unknown option '$key'"
+        }
+        dict set options $key $value
+    }
+    set steps [dict get $options -steps]
+    if {![string is integer -strict $steps] || $steps < 4} {
+        error "extract: -steps must be an integer of 4 or more, got '$steps'"
+    }
+    set corners [komdelay::corners::read [path [dict get $options -limits]]]
+    if {![dict exists $corners $corner_name]} {
+        error "extract: no corner '$corner_name' in [dict get $options -limits]"
+    }
+    set corner [dict get $corners $corner_name]
+    set sizes [komdelay::sizes::read [path [dict get $options -sizes]]]
+    set instances [instances [path [dict get $options -netlist]] [dict get $options -sizes] [dict get $sizes devices]]
+    set iref [expr {[dict get $sizes iref_ua] * 1e-6}]
+    set folder [dict get $options -folder]
+    if {$folder eq ""} {
+        set folder [file join build extract $corner_name]
+    }
+
+    # Clear the run folder, which must lie under build/ because it is deleted first.
+    set folder [file normalize [path $folder]]
+    set build [file normalize [path build]]
+    if {[string first $build/ $folder/] != 0 || $folder eq $build} {
+        error "extract: the run folder $folder does not lie under $build"
+    }
+    file delete -force $folder
+
+    # list the supplies to measure, the corner's own last
+    set own [format %.2f [dict get $corner vdd]]
+    set measured {}
+    foreach supply [concat $supplies $own] {
+        set supply [format %.2f $supply]
+        if {$supply ni $measured} {
+            lappend measured $supply
+        }
+    }
+
+    # run the device decks and the source node step
+    set runs {}
+    foreach supply $measured {
+        lappend runs [list $supply [file join $folder device_$supply] [device_deck $corner $supply $instances]]
+    }
+    lappend runs [list step [file join $folder step_$own] [step_deck $corner $own $instances $iref]]
+    set logs [run_decks $runs [dict get $options -jobs]]
+    set devices [dict create]
+    foreach supply $measured {
+        set where [file join $folder device_$supply run.log]
+        set values [read_log [dict get $logs $supply] {vtn vtn_gate vtp vtp_gate low_a high_a low_v high_v} $where]
+        dict with values {}
+        if {abs($vtn_gate - $vtn) > 2e-3 || abs($vtp_gate - $vtp) > 2e-3} {
+            error "extract: the threshold search did not settle in $where"
+        }
+        if {$high_a <= $low_a || $high_v <= $low_v} {
+            error "extract: M1 current does not grow with overdrive in $where"
+        }
+        set kappa [expr {2.0 * pow((sqrt($high_a) - sqrt($low_a)) / ($high_v - $low_v), 2)}]
+        dict set devices $supply [dict create vtn $vtn vtp $vtp kappa $kappa]
+    }
+    set step_where [file join $folder step_$own run.log]
+    set step [read_log [dict get $logs step] {end_v mirror_c} $step_where]
+
+    # run the window decks
+    set runs {}
+    foreach supply $measured {
+        lappend runs [list $supply [file join $folder window_$supply] \
+            [window_deck $corner $supply $instances $iref [dict get $devices $supply vtn] [dict get $devices $supply vtp] $steps]]
+    }
+    set logs [run_decks $runs [dict get $options -jobs]]
+
+    # take the windowed capacitances
+    set result [dict create corner $corner_name]
+    foreach supply $measured {
+        set where [file join $folder window_$supply run.log]
+        set windows [window_points $supply [dict get $devices $supply vtn] [dict get $devices $supply vtp] $steps]
+        set wanted {penable_v nenable_v qb_hold_v q_hold_v source_v mirror_a}
+        foreach node {qb q} {
+            for {set k 0} {$k <= $steps} {incr k} {
+                lappend wanted [format %s_capacitance_%02d $node $k]
+            }
+        }
+        set values [read_log [dict get $logs $supply] $wanted $where]
+        armed_check $values $supply $where
+        foreach {name node} {c1 qb c2 q} {
+            set capacitances [series $values ${node}_capacitance $steps]
+            set points [dict get $windows $node]
+            set value [expr {[trapezoid $points $capacitances] / ([lindex $points end] - [lindex $points 0])}]
+            if {$value <= 0} {
+                error "extract: $name is not positive ($value F) in $where"
+            }
+            dict set figures $supply $name $value
+            dict set figures $supply ${node}_capacitances $capacitances
+        }
+        if {$supply in $supplies} {
+            set label [string map {. ""} $supply]
+            dict set result c1_$label [dict get $figures $supply c1]
+            dict set result c2_$label [dict get $figures $supply c2]
+            dict set result imirror_$label [dict get $values mirror_a]
+            dict set result vcs_$label [dict get $values source_v]
+        }
+    }
+
+    # take the corner's own figures
+    dict for {key value} [dict get $devices $own] {
+        dict set result $key $value
+    }
+    dict set result c1 [dict get $figures $own c1]
+    dict set result c2 [dict get $figures $own c2]
+
+    # find the charge and step that the source node takes from QB
+    #
+    # From the clock edge to the end of the transient, QB gives the source
+    # node's charge and the mirror's, so the first is what the first window
+    # holds above the end voltage less what the mirror drew.
+    set points [dict get [window_points $own [dict get $devices $own vtn] [dict get $devices $own vtp] $steps] qb]
+    set capacitances [dict get $figures $own qb_capacitances]
+    set charge [expr {[charge_above $points $capacitances [dict get $step end_v] $step_where] - [dict get $step mirror_c]}]
+    if {$charge <= 0} {
+        error "extract: the source node gives QB charge instead of taking it ([format %.3g $charge] C); see $step_where"
+    }
+    dict set result cs_charge $charge
+    dict set result cs_step [drop_for_charge $points $capacitances $charge $step_where]
+    return $result
+}
+
+# Resolve a path against the project folder
+proc ::komdelay::extract::path {name} {
+    variable root
+    return [file join $root $name]
+}
+
+# Tell whether a value is a finite number
+proc ::komdelay::extract::finite {value} {
+    return [komdelay::sizes::finite $value]
+}
+
+# Read the element's devices and apply the sizes file to them
+proc ::komdelay::extract::instances {netlist sizes_name devices} {
+    if {![file readable $netlist]} {
+        error "extract: cannot read $netlist"
+    }
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    regsub -all {\n\+} $text " " text
+
+    set result [dict create]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*" || [regexp -nocase {^\.(subckt|ends)\M} $line]} {
+            continue
+        }
+        if {![regexp -nocase {^x(\S+)\s+(.*?)\s+(sky130_fd_pr__\S+)\s+(.*)$} $line -> device nodes model parameters]} {
+            error "extract: $netlist: cannot read '$line'"
+        }
+
+        # size it from the sizes file
+        if {![dict exists $devices $device]} {
+            error "extract: $sizes_name has no size for $device"
+        }
+        dict for {key value} [dict get $devices $device] {
+            if {[regsub "(^|\\s)${key}=\[^\\s\]+" $parameters "\\1${key}=$value" parameters] != 1} {
+                error "extract: $netlist: $device has no $key to size"
+            }
+        }
+        dict set result $device [dict create nodes [regexp -all -inline {\S+} $nodes] model $model parameters $parameters]
+    }
+
+    # check the devices and nodes that the decks use
+    foreach {device terminal node} {M1L 1 QB M2L 1 Q M5L 0 QB MMIROUT 0 CS M6L 2 CS} {
+        if {![dict exists $result $device]} {
+            error "extract: $netlist has no $device"
+        }
+        if {[lindex [dict get $result $device nodes] $terminal] ne $node} {
+            error "extract: $netlist: $device does not touch $node where the decks expect it"
+        }
+    }
+    return $result
+}
+
+# Write one device line on other nodes
+proc ::komdelay::extract::device_line {instances device name nodes} {
+    set instance [dict get $instances $device]
+    return "X$name $nodes [dict get $instance model] [dict get $instance parameters]"
+}
+
+# Name one device parameter for the control block
+proc ::komdelay::extract::parameter {instances device name parameter} {
+    return "@m.x[string tolower $name].m[dict get $instances $device model]\[$parameter\]"
+}
+
+# Model lines for a corner at another supply
+proc ::komdelay::extract::header {corner supply} {
+    return [komdelay::corners::header [dict replace $corner vdd $supply]]
+}
+
+# Deck for the thresholds of M1 and M2 and for kappa of M1
+#
+# Each gate is moved onto its own threshold three times, which settles it,
+# because the model's threshold depends on the drain and bulk but not on the
+# gate.
+proc ::komdelay::extract::device_deck {corner supply instances} {
+    variable overdrives
+    lassign $overdrives low high
+    set m2 [parameter $instances M2L M2L vth]
+    set m1 [parameter $instances M1L M1L vth]
+
+    set lines [list "* komdelay extract, thresholds and kappa at $supply V" [header $corner $supply] ""]
+    lappend lines "* lone M2, drain at half supply" \
+        [device_line $instances M2L M2L "m2_drain m2_gate 0 0"] \
+        "vm2_drain m2_drain 0 {vdd/2}" "vm2_gate m2_gate 0 0.6" ""
+    lappend lines "* lone M1 for the threshold and two for kappa, drain at half supply" \
+        "vsupply supply 0 {vdd}" "vm1_drain m1_drain 0 {vdd/2}" \
+        [device_line $instances M1L M1L "m1_drain m1_gate supply supply"] \
+        [device_line $instances M1L M1L_LOW "m1_drain m1_low supply supply"] \
+        [device_line $instances M1L M1L_HIGH "m1_drain m1_high supply supply"] \
+        "vm1_gate m1_gate 0 {vdd-0.9}" "vm1_low m1_low 0 {vdd-1.1}" "vm1_high m1_high 0 {vdd-1.3}" ""
+
+    lappend lines .control "set num_threads=1" op
+    for {set round 0} {$round < 3} {incr round} {
+        lappend lines \
+            "let m2_next = $m2" \
+            "let m1_next = v(supply) - abs($m1)" \
+            "let low_next = m1_next - $low" \
+            "let high_next = m1_next - $high" \
+            "alter vm2_gate dc = \$&m2_next" \
+            "alter vm1_gate dc = \$&m1_next" \
+            "alter vm1_low dc = \$&low_next" \
+            "alter vm1_high dc = \$&high_next" \
+            op
+    }
+    lappend lines \
+        "let vtn = $m2" \
+        "let vtn_gate = v(m2_gate)" \
+        "let vtp = abs($m1)" \
+        "let vtp_gate = v(supply) - v(m1_gate)" \
+        "let low_a = abs([parameter $instances M1L M1L_LOW id])" \
+        "let high_a = abs([parameter $instances M1L M1L_HIGH id])" \
+        "let low_v = v(supply) - v(m1_low)" \
+        "let high_v = v(supply) - v(m1_high)" \
+        "print vtn vtn_gate vtp vtp_gate low_a high_a low_v high_v" \
+        .endc .end
+    return [join $lines \n]
+}
+
+# Voltages of each window
+proc ::komdelay::extract::window_points {supply vtn vtp steps} {
+    set points [dict create qb {} q {}]
+    for {set k 0} {$k <= $steps} {incr k} {
+        set fraction [expr {double($k) / $steps}]
+        dict lappend points qb [format %.6f [expr {$supply - $vtp * (1.0 - $fraction)}]]
+        dict lappend points q [format %.6f [expr {$vtn * $fraction}]]
+    }
+    return $points
+}
+
+# Lines of the flattened element with its supplies and the armed state
+#
+# The element is flattened so that its inner nodes can be held. The latch,
+# the precharge gates and the clock switch gates are held by sources, which
+# keeps the left thyristor armed with the precharge released. The clock
+# input, the clock switch gates and QB are written by the caller.
+proc ::komdelay::extract::armed_lines {instances iref clock_lines qb_line} {
+    set lines [list "* element, flattened"]
+    dict for {device instance} $instances {
+        lappend lines [device_line $instances $device $device [join [dict get $instance nodes]]]
+    }
+    lappend lines "" "* supplies, clock input and reference" \
+        "vvdd VDD 0 {vdd}" "vvss VSS 0 0" "vpd PD 0 0" "iref VDD IREF $iref"
+    lappend lines "" "* left thyristor armed, precharge released, holds off" {*}$clock_lines \
+        "vlatch_q LATCH_Q 0 0" "vlatch_qb LATCH_QB 0 {vdd}" \
+        "vqb_charge QB_CHARGE 0 {vdd}" "vq_charge Q_CHARGE 0 {vdd}" \
+        $qb_line "vq Q 0 dc 0 ac 0" ""
+    return $lines
+}
+
+# Deck for the node capacitances over both windows
+#
+# Only the rising edge is measured, with C1 on QB and C2 on Q. The element is
+# symmetric, so the two nodes swap roles on the falling edge.
+#
+# QB and Q are held by sources and stepped. BSIM4v5's [qg], [qd], [qs] and
+# [qb] leave out the overlap and junction charge, so the charge is summed from
+# the held node's admittance at each step instead, as Im(Y)/(2 pi f) = dQ/dV.
+# The node swings in a few nanoseconds, so f is 10 MHz. There every
+# conducting channel is still far faster than the node, while a node that
+# follows QB only through a channel in weak inversion no longer counts (at
+# 100 kHz it adds about 7 %).
+proc ::komdelay::extract::window_deck {corner supply instances iref vtn vtp steps} {
+    variable frequency
+    set windows [window_points $supply $vtn $vtp $steps]
+    set analysis "ac lin 1 $frequency $frequency"
+
+    set lines [list "* komdelay extract, node windows at $supply V" [header $corner $supply] ""]
+    lappend lines {*}[armed_lines $instances $iref \
+        {"vclk CLK 0 {vdd}" "vclk_i CLK_I 0 {vdd}" "vclkb_i CLKB_I 0 0"} "vqb QB 0 dc {vdd} ac 0"]
+
+    # check the armed state
+    lappend lines .control "set num_threads=1" op \
+        "let penable_v = v(penable)" "let nenable_v = v(nenable)" \
+        "let qb_hold_v = v(q_charge_n)" "let q_hold_v = v(qb_charge_n)" \
+        "print penable_v nenable_v qb_hold_v q_hold_v"
+
+    # step QB over the first window with Q low
+    lappend lines "alter vqb acmag = 1"
+    set k 0
+    foreach point [dict get $windows qb] {
+        set name [format qb_capacitance_%02d $k]
+        lappend lines "alter vqb dc = $point" $analysis \
+            "let $name = -imag(i(vqb)) / (2 * pi * $frequency)" "print $name"
+        incr k
+    }
+
+    # read the source node and the mirror at mid-window
+    lappend lines "alter vqb dc = [format %.6f [expr {$supply - $vtp / 2.0}]]" op \
+        "let source_v = v(cs)" "let mirror_a = [parameter $instances MMIROUT MMIROUT id]" \
+        "print source_v mirror_a"
+
+    # step Q over the second window with M1 at its threshold
+    lappend lines "alter vqb acmag = 0" "alter vqb dc = [lindex [dict get $windows qb] 0]" "alter vq acmag = 1"
+    set k 0
+    foreach point [dict get $windows q] {
+        set name [format q_capacitance_%02d $k]
+        lappend lines "alter vq dc = $point" $analysis \
+            "let $name = -imag(i(vq)) / (2 * pi * $frequency)" "print $name"
+        incr k
+    }
+    lappend lines .endc .end
+    return [join $lines \n]
+}
+
+# Deck for the step that the source node puts on QB
+#
+# QB starts at the supply and is then left to the element. The clock switch
+# closes at 0.5 ns, and by 1.2 ns the source node has settled on the mirror
+# current, so QB there and the mirror's charge until then are printed.
+#
+# The mirror gate is held by 1 nF. Its kick from the source node is a
+# separate effect, and through the mirror's drain charge it would otherwise
+# leak into the step for as long as it decays.
+proc ::komdelay::extract::step_deck {corner supply instances iref} {
+    set mirror [parameter $instances MMIROUT MMIROUT id]
+    set edge "PWL(0 0 0.5n 0 0.6n {vdd})"
+    set lines [list "* komdelay extract, source node step at $supply V" [header $corner $supply] ""]
+    lappend lines {*}[armed_lines $instances $iref \
+        [list "vclk CLK 0 $edge" "vclk_i CLK_I 0 $edge" "vclkb_i CLKB_I 0 PWL(0 {vdd} 0.5n {vdd} 0.6n 0)"] \
+        ".ic v(qb)=$supply"]
+    lappend lines "cmirror_gate IREF 0 1n" ""
+    lappend lines .control "set num_threads=1" "save v(qb) $mirror" \
+        "tran 2p 1.3n 0 2p" \
+        "let mirror_a = $mirror" \
+        "meas tran mirror_integral integ mirror_a from=0 to=1.2n" \
+        "meas tran qb_end find v(qb) at=1.2n" \
+        "let mirror_c = mirror_integral" "let end_v = qb_end" \
+        "print mirror_c end_v" .endc .end
+    return [join $lines \n]
+}
+
+# Check that the held nodes give the armed state
+proc ::komdelay::extract::armed_check {values supply where} {
+    foreach {name high} {penable_v 1 nenable_v 0 qb_hold_v 0 q_hold_v 0} {
+        set value [dict get $values $name]
+        if {$high ? $value < 0.95 * $supply : $value > 0.05 * $supply} {
+            error "extract: $name is $value V at $supply V, so the left thyristor is not armed; see $where"
+        }
+    }
+}
+
+# Take the numbered values of one series
+proc ::komdelay::extract::series {values name steps} {
+    set result {}
+    for {set k 0} {$k <= $steps} {incr k} {
+        lappend result [dict get $values [format %s_%02d $name $k]]
+    }
+    return $result
+}
+
+# Integrate values over points by the trapezoid rule
+proc ::komdelay::extract::trapezoid {points values} {
+    if {[llength $points] != [llength $values] || [llength $points] < 2} {
+        error "extract: [llength $points] points against [llength $values] values"
+    }
+    set total 0.0
+    for {set k 1} {$k < [llength $points]} {incr k} {
+        set width [expr {[lindex $points $k] - [lindex $points $k-1]}]
+        set total [expr {$total + 0.5 * ([lindex $values $k] + [lindex $values $k-1]) * $width}]
+    }
+    return $total
+}
+
+# Charge that a window holds from a level up to its top
+proc ::komdelay::extract::charge_above {points values level where} {
+    if {$level < [lindex $points 0] || $level > [lindex $points end]} {
+        error "extract: QB ends at $level V, outside the first window; see $where"
+    }
+    set total 0.0
+    for {set k [expr {[llength $points] - 1}]} {$k > 0} {incr k -1} {
+        set upper [lindex $points $k]
+        set lower [expr {max($level, [lindex $points $k-1])}]
+        if {$upper <= $level} {
+            break
+        }
+        set fraction [expr {($lower - [lindex $points $k-1]) / ($upper - [lindex $points $k-1])}]
+        set bottom [expr {[lindex $values $k-1] + $fraction * ([lindex $values $k] - [lindex $values $k-1])}]
+        set total [expr {$total + 0.5 * ([lindex $values $k] + $bottom) * ($upper - $lower)}]
+    }
+    return $total
+}
+
+# Drop from the top of a window that moves a given charge
+proc ::komdelay::extract::drop_for_charge {points values charge where} {
+    set top [lindex $points end]
+    set total 0.0
+    for {set k [expr {[llength $points] - 1}]} {$k > 0} {incr k -1} {
+        set upper [lindex $points $k]
+        set lower [lindex $points $k-1]
+        set segment [expr {0.5 * ([lindex $values $k] + [lindex $values $k-1]) * ($upper - $lower)}]
+        if {$segment > 0 && $total + $segment >= $charge} {
+            return [expr {$top - $upper + ($charge - $total) / $segment * ($upper - $lower)}]
+        }
+        set total [expr {$total + $segment}]
+    }
+    error [format "extract: the source node's charge of %.3g C is more than the first window holds (%.3g C); see %s" \
+        $charge $total $where]
+}
+
+# Read the named figures of a log, each a finite number
+proc ::komdelay::extract::read_log {log names where} {
+    if {[catch {komdelay::ngspice::figures $log} figures]} {
+        error "extract: $figures in $where"
+    }
+    set result [dict create]
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "extract: figure $name was not printed in $where"
+        }
+        set value [dict get $figures $name]
+        if {![finite $value]} {
+            error "extract: figure $name is not a finite number: '$value' in $where"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+# Run decks in their own folders, a few at a time, and return their logs
+#
+# Each run is a child tclsh that calls the package's own runner, so every
+# check of that runner applies.
+proc ::komdelay::extract::run_decks {runs jobs} {
+    variable root
+    variable output
+    variable finished
+    if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 3} {
+        error "extract: -jobs must be 1, 2 or 3, got '$jobs'"
+    }
+    set body {
+        lappend ::auto_path $sizer
+        package require komdelay
+        if {[catch {komdelay::ngspice::run $folder $deck} message]} {
+            puts [list error $message]
+        } else {
+            puts [list ok]
+        }
+    }
+
+    set queue $runs
+    set running [dict create]
+    set logs [dict create]
+    set failures {}
+    set finished {}
+    while {[llength $queue] > 0 || [dict size $running] > 0} {
+
+        # start runs up to the limit
+        while {[llength $queue] > 0 && [dict size $running] < $jobs} {
+            set queue [lassign $queue run]
+            lassign $run name folder deck
+            puts "  extract: running [file tail $folder]"
+            flush stdout
+            set script [list apply [list {sizer folder deck} $body] [file join $root sizer] $folder $deck]
+            set channel [open |[list [info nameofexecutable] << $script 2>@1] r]
+            fconfigure $channel -blocking 0
+            set output($channel) ""
+            dict set running $channel [list $name $folder]
+            fileevent $channel readable [list [namespace current]::collect $channel]
+        }
+
+        # wait for a run to end and read its verdict
+        vwait [namespace current]::finished
+        foreach channel $finished {
+            lassign [dict get $running $channel] name folder
+            set text $output($channel)
+            unset output($channel)
+            dict unset running $channel
+            if {[catch {lassign $text verdict message}]} {
+                set verdict ""
+            }
+            if {$verdict eq "ok"} {
+                set log [open [file join $folder run.log] r]
+                dict set logs $name [read $log]
+                close $log
+            } elseif {$verdict eq "error"} {
+                lappend failures $message
+            } else {
+                lappend failures "extract: run in $folder ended without a verdict: '[string trim $text]'"
+            }
+        }
+        set finished {}
+    }
+    if {[llength $failures] > 0} {
+        error [lindex $failures 0]
+    }
+    return $logs
+}
+
+# Collect a child run's output until it ends
+proc ::komdelay::extract::collect {channel} {
+    variable output
+    variable finished
+    append output($channel) [read $channel]
+    if {[eof $channel]} {
+        fileevent $channel readable {}
+        fconfigure $channel -blocking 1
+        if {[catch {close $channel} message]} {
+            set output($channel) [list error "extract: child run failed: $message"]
+        }
+        lappend finished $channel
+    }
+}
+
+# Write the figures to a generated Tcl file
+#
+# The file is written beside its target and renamed, so a failed write
+# leaves no partial file.
+proc ::komdelay::extract::write {figures path} {
+    variable names
+    if {![dict exists $figures corner]} {
+        error "extract: the figures name no corner"
+    }
+    set corner [dict get $figures corner]
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "extract: figure $name is missing"
+        }
+        if {![finite [dict get $figures $name]]} {
+            error "extract: figure $name is not a finite number: '[dict get $figures $name]'"
+        }
+    }
+
+    set lines [list "# Generated by 'bin/komdelay-sizer extract --corner $corner', do not edit" \
+        "" "# rising edge, C1 on QB and C2 on Q, SI units" "set corner $corner" "set figures \{"]
+    foreach name $names {
+        lappend lines [format "    %-12s %.6e" $name [dict get $figures $name]]
+    }
+    lappend lines "\}"
+
+    file mkdir [file dirname $path]
+    set temporary $path.partial
+    set channel [open $temporary w]
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $temporary $path
+    return $path
+}
+
+# Read back a figures file that write made
+proc ::komdelay::extract::read_figures {path} {
+    if {![file readable $path]} {
+        error "extract: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set interp [interp create -safe]
+    set status [catch {
+        $interp eval $text
+        list [$interp eval {set corner}] [$interp eval {set figures}]
+    } result]
+    interp delete $interp
+    if {$status} {
+        error "extract: $path does not load: $result"
+    }
+    lassign $result corner figures
+    return [dict merge [dict create corner $corner] $figures]
+}
