@@ -23,7 +23,7 @@ First review
    * - R2
      - The shared source node CS sits at VSS between edges and takes 6 to 11 fC from the armed node when a clock switch closes. If it is refilled from VDD on one edge only, the mean rise-minus-fall skew exceeds 0.5 ns.
      - serious
-     - Both clock switches come from one matched pair behind an input inverter (a pass gate and an inverter for CLK_I, two inverters for CLKB_I). Each restore NAND is fed by the opposite phase through two identical inverters, so each precharge device releases the same delay after its own switch closes, and CS is refilled through it on both edges. The schematic gives a skew of -0.05 ns at tt.
+     - Both clock switches come from one matched pair behind an input inverter (a pass gate and an inverter for CLK_I, two inverters for CLKB_I). Each restore NAND is fed by the opposite phase through two identical inverters, so each precharge device releases the same delay after its own switch closes, and CS is refilled through it on both edges. The schematic gives a skew of -0.05 ns at tt, and the first extracted layouts showed that the wiring of Q and QB must match as well (1.2 fF between them gave +0.48 ns). The layout now mirrors every device on Q and its twin on QB about one line.
      - ``tests/element.test``, skew-tt (below 0.1 ns at tt); signoff's B4 row.
    * - R3
      - Removing the Q_CHARGE device may move the falling delay by only 0.25 to 0.31 ns, inside the ±0.4 ns window, so the fault may go uncaught.
@@ -33,7 +33,7 @@ First review
    * - R4
      - With NMOS gate capacitors alone, the charging node's window at 1.62 V lies below the NMOS threshold, and S_V reaches 0.38 to 0.48.
      - serious
-     - Each node carries a pfet_01v8 gate to VDD (W 1, L 1) and an nfet_01v8 gate to VSS (W 1.6, L 1). A schematic sweep with an ideal 7 µA current gave the largest S_V over tt, ss and ff at 0 °C and sf and fs at 27 °C of 0.15, against 0.31 with the PMOS gate alone and 0.19 with nfet_01v8_lvt in place of nfet_01v8.
+     - The first drawing carried a pfet_01v8 gate to VDD and an nfet_01v8 gate to VSS on each node, and gave S_V of 0.07 to 0.16 in the schematic. Extraction then added about 12 fF of wiring to each node and doubled the logic delay in the edge path, and S_V on the extracted netlist rose to 0.29 to 0.40, set by the logic, whose delay falls with VDD. Each node now carries only nfet_01v8 gates to VSS (W 8, four fingers, L 1), whose capacitance in the discharging window grows with VDD and offsets the logic. At 19 µA the extracted element gives S_V of 0.11 at ff_cold to 0.32 at ss_cold and ss_hot, with an ideal reference current. B2 is not met at the two slow corners yet.
      - The schematic supply study in the closing note of this issue; signoff's B2 rows once the supply bench exists.
    * - R5
      - The sizing flow is open loop. δt fitted on trial sizes misses the sized element, and 3 fF of wiring a node moves the delay by 0.5 ns.
@@ -63,7 +63,7 @@ First review
    * - R10
      - The supply budget missed the nfet capacitor at the end of the first window and the shared source node, which follows VDD and moves the mirror current by about 11 %/V. S_V was 0.35 at ss_cold.
      - serious
-     - The node capacitor mix of R4 was chosen from S_V at 1.62, 1.80 and 1.98 V with the real mirror (W 2, L 2) in place. A wider mirror (W 4) lowered S_V at tt but raised it to 0.18 at ss_cold, so the narrower one stays.
+     - The node capacitor of R4 was chosen from S_V at 1.62, 1.80 and 1.98 V on the extracted netlist with the real mirror in place. The mirror (W 6, L 2 at 19 µA) keeps the source node in saturation at ss_cold and 1.62 V. A capacitor on the mirror gate, tried against the kick, moved S_V by less than 0.02 and was not kept.
      - The schematic supply study; the supply bench on the extracted netlist (supply and temperature issue).
    * - R11
      - The mirror cannot stay saturated down to the lowest node voltage, so a rule that asks for it never closes.

@@ -131,15 +131,15 @@ test extract-process-nokit "a corner whose process no kit has fails" -body {
 } -returnCodes error -match glob -result {*unknown process 'nokit'}
 
 test extract-log-garbled "a garbled figure in a log fails, with the log named" -body {
-    komdelay::extract::read_log [project_file tests/cases/extract/garbled.log] {vtn vtp} garbled.log
+    komdelay::extract::read_log [project_file tests/cases/extract/garbled_log.txt] {vtn vtp} garbled.log
 } -returnCodes error -result {extract: ngspice: figure vtp is not a number: '9.76401x6e-01' in garbled.log}
 
 test extract-log-nan "a figure printed as nan fails" -body {
-    komdelay::extract::read_log [project_file tests/cases/extract/nan.log] {vtn vtp} nan.log
+    komdelay::extract::read_log [project_file tests/cases/extract/nan_log.txt] {vtn vtp} nan.log
 } -returnCodes error -result {extract: figure vtn is not a finite number: 'nan' in nan.log}
 
 test extract-log-missing "a figure that was not printed fails" -body {
-    komdelay::extract::read_log [project_file tests/cases/extract/nan.log] {vtp kappa} nan.log
+    komdelay::extract::read_log [project_file tests/cases/extract/nan_log.txt] {vtp kappa} nan.log
 } -returnCodes error -result {extract: figure kappa was not printed in nan.log}
 
 test extract-run-error "an ngspice run that errors fails and no figures file is written" -body {

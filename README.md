@@ -54,9 +54,9 @@ The element contains:
 - An input inverter, then a matched clock pair (a pass gate and an inverter for CLK_I, two inverters for CLKB_I). Each precharge device releases two inverter delays after its own clock switch has closed, on both edges, so the shared source node is refilled from VDD and not from the node.
 - Restore NANDs with a third input from the sense latch, so that a clock phase shorter than the delay plus t'd cannot precharge a node that has just regenerated. The hold on each node is driven by the inverse of the other node's restore signal.
 - Keepers that tie the inner nodes of the disarmed thyristor to their rails, so that they do not float above VDD or below VSS.
-- Node capacitors of a pfet_01v8 gate to VDD and an nfet_01v8 gate to VSS on each node. One of the two is inverted in each voltage window, which keeps the capacitance flat at 1.62 V and at 1.98 V.
+- A node capacitor of nfet_01v8 gates to VSS on each node (W 8 µm in four fingers, L 1 µm). Its capacitance in the discharging window grows a little with VDD, and that growth offsets the logic in the delay path, whose delay falls with VDD.
 - A NAND sense latch driven through inverters, so it switches only after regeneration, followed by separate output buffers and an enable delay.
-- A 1:1 mirror, W = 2 µm and L = 2 µm, with an NMOS pull-down on its gate for power-down.
+- A 1:1 mirror, W = 6 µm and L = 2 µm, with an NMOS pull-down on its gate for power-down. The element needs 19 µA into IREF for 8 ns at tt.
 
 ## Tests
 
