@@ -33,7 +33,7 @@ First review
    * - R4
      - With NMOS gate capacitors alone, the charging node's window at 1.62 V lies below the NMOS threshold, and S_V reaches 0.38 to 0.48.
      - serious
-     - The first drawing carried a pfet_01v8 gate to VDD and an nfet_01v8 gate to VSS on each node, and gave S_V of 0.07 to 0.16 in the schematic. Extraction then added about 12 fF of wiring to each node and doubled the logic delay in the edge path, and S_V on the extracted netlist rose to 0.29 to 0.40, set by the logic, whose delay falls with VDD. Each node now carries only nfet_01v8 gates to VSS (W 8, four fingers, L 1), whose capacitance in the discharging window grows with VDD and offsets the logic. At 19 µA the extracted element gives S_V of 0.11 at ff_cold to 0.32 at ss_cold and ss_hot, with an ideal reference current. B2 is not met at the two slow corners yet.
+     - The first drawing carried a pfet_01v8 gate to VDD and an nfet_01v8 gate to VSS on each node, and gave S_V of 0.07 to 0.16 in the schematic. Extraction then added about 12 fF of wiring to each node and doubled the logic delay in the edge path, and S_V on the extracted netlist rose to 0.29 to 0.40, set by the logic, whose delay falls with VDD. Each node now carries only nfet_01v8 gates to VSS (W 8, four fingers, L 1), whose capacitance in the discharging window grows with VDD and offsets the logic. At 19 µA the extracted element gives S_V of 0.11 at ff_cold to 0.31 at ss_low_rc and 0.32 at ss_cold and ss_hot, with an ideal reference current. B2 would not be met at those three slow corners yet.
      - The schematic supply study in the closing note of this issue; signoff's B2 rows once the supply bench exists.
    * - R5
      - The sizing flow is open loop. δt fitted on trial sizes misses the sized element, and 3 fF of wiring a node moves the delay by 0.5 ns.

@@ -1,8 +1,11 @@
 # komdelay_8n device sizes
 
-# This first pass is sized by hand from the delay budget (about 7 uA on about
-# 40 fF a node). The schematic carries the same values, and the layout build
-# stops on any difference. Widths and lengths are in um.
+# This first pass is sized by hand. It started from the delay budget (about
+# 7 uA on about 40 fF a node), and the node capacitors and the current were
+# then moved by hand to put the extracted element at 8 ns at tt, because the
+# layout adds about 12 fF of wiring to each node. The schematic carries the same
+# values, and the layout build stops on any difference. Widths and lengths are
+# in um.
 
 set target_delay_ns 8.0
 set iref_ua 19.0

@@ -13,6 +13,16 @@ proc komlayout::random {limit} {
     return [expr {($random_state >> 7) % $limit}]
 }
 
+# Swap two randomly drawn items of a list
+proc komlayout::swap_random {items} {
+    set i [komlayout::random [llength $items]]
+    set j [komlayout::random [llength $items]]
+    set item [lindex $items $i]
+    lset items $i [lindex $items $j]
+    lset items $j $item
+    return $items
+}
+
 # Draw a pseudo-random fraction
 proc komlayout::random_fraction {} {
     return [expr {[komlayout::random 16777216] / 16777216.0}]
@@ -485,11 +495,7 @@ proc komlayout::mutate {state columns} {
     set centre [dict get $group centre]
     switch $move {
         swap_free {
-            set i [komlayout::random [llength $free]]
-            set j [komlayout::random [llength $free]]
-            set item [lindex $free $i]
-            lset free $i [lindex $free $j]
-            lset free $j $item
+            set free [komlayout::swap_random $free]
         }
         shift_free {
             set i [komlayout::random [llength $free]]
@@ -498,18 +504,10 @@ proc komlayout::mutate {state columns} {
             set free [linsert $free [komlayout::random [expr {[llength $free] + 1}]] $item]
         }
         swap_half {
-            set i [komlayout::random [llength $half]]
-            set j [komlayout::random [llength $half]]
-            set item [lindex $half $i]
-            lset half $i [lindex $half $j]
-            lset half $j $item
+            set half [komlayout::swap_random $half]
         }
         swap_centre {
-            set i [komlayout::random [llength $centre]]
-            set j [komlayout::random [llength $centre]]
-            set item [lindex $centre $i]
-            lset centre $i [lindex $centre $j]
-            lset centre $j $item
+            set centre [komlayout::swap_random $centre]
         }
         flip_half {
             set indices [komlayout::flippable $group $columns]
