@@ -18,6 +18,17 @@ namespace eval komlayout {
     variable far_away 1000000000
 }
 
+# Put each segment on its track, or return nothing if one does not fit
+proc komlayout::try_tracks {segments tracks keys places gap} {
+    foreach key $keys track $places {
+        if {![komlayout::track_free $segments $tracks $track [dict get $segments $key] $gap]} {
+            return ""
+        }
+        lset tracks $track [concat [lindex $tracks $track] [list $key]]
+    }
+    return $tracks
+}
+
 # List the terminals that need a column, joining a stacked pair's shared nets
 proc komlayout::collect_pins {rows placed netlist shapes} {
     set devices [dict get $netlist devices]
@@ -407,16 +418,8 @@ proc komlayout::fit_units {units segments count crossing} {
                         continue
                     }
                     set places [lmap place $places {expr {int($place)}}]
-                    set trial $tracks
-                    set free 1
-                    foreach key $keys track $places {
-                        if {![komlayout::track_free $segments $trial $track [dict get $segments $key] $track_gap]} {
-                            set free 0
-                            break
-                        }
-                        lset trial $track [concat [lindex $trial $track] [list $key]]
-                    }
-                    if {$free} {
+                    set trial [komlayout::try_tracks $segments $tracks $keys $places $track_gap]
+                    if {$trial ne ""} {
                         set found $places
                         set tracks $trial
                         break
@@ -454,16 +457,8 @@ proc komlayout::fit_units {units segments count crossing} {
         set found -1
         foreach entry [lsort -real -index 0 [lsort -integer -index 1 $order]] {
             set track [lindex $entry 1]
-            set trial $tracks
-            set free 1
-            foreach key $keys {
-                if {![komlayout::track_free $segments $trial $track [dict get $segments $key] $track_gap]} {
-                    set free 0
-                    break
-                }
-                lset trial $track [concat [lindex $trial $track] [list $key]]
-            }
-            if {$free} {
+            set trial [komlayout::try_tracks $segments $tracks $keys [lrepeat [llength $keys] $track] $track_gap]
+            if {$trial ne ""} {
                 set found $track
                 set tracks $trial
                 break
