@@ -27,8 +27,14 @@ set unexpected {}
 foreach file [lsort [glob -directory $here *.test]] {
     puts "== [file tail $file]"
     flush stdout
-    set status [catch {exec tclsh $file -verbose p 2>@1} output]
-    puts $output
+    set pipe [open |[list tclsh $file -verbose p 2>@1] r]
+    set output ""
+    while {[gets $pipe line] >= 0} {
+        puts $line
+        flush stdout
+        append output $line \n
+    }
+    catch {close $pipe}
     foreach line [split $output \n] {
         if {[regexp {^(?:\+\+\+\+|====) (\S+) (PASSED|FAILED)$} $line -> name result]} {
             if {$result eq "PASSED"} {
@@ -57,5 +63,5 @@ foreach name $unexpected {
     puts "listed miss now passes, remove it from misses.txt: $name"
     incr failed
 }
-puts "[expr {$passed}] passed, $failed failed"
+puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
