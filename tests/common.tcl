@@ -17,9 +17,16 @@ proc project_file {path} {
     return $text
 }
 
+# Take the stand-in reference current from the delay bench, so that every test deck follows it
+if {![regexp {\nIref vdd iref ([0-9.]+u)\n} [project_file benches/delay.sp] -> stand_in_current]} {
+    error "no stand-in current in benches/delay.sp"
+}
+
 # Run a deck on the element at one corner and return its figures
+#
+# -map replaces text in the deck and fails if nothing was replaced.
 proc run_element {name corner deck_path args} {
-    set options [dict merge {-netlist netlist/komdelay_8n.spice -extra {}} $args]
+    set options [dict merge {-netlist netlist/komdelay_8n.spice -extra {} -map {}} $args]
     set folder [file join $::project build tests $name-$corner]
     file delete -force $folder
     file mkdir $folder
@@ -36,10 +43,20 @@ proc run_element {name corner deck_path args} {
     puts $channel $netlist
     close $channel
 
+    set text [project_file $deck_path]
+    set map [dict get $options -map]
+    if {$map ne ""} {
+        set mapped [string map $map $text]
+        if {$mapped eq $text} {
+            error "nothing of {$map} is in $deck_path"
+        }
+        set text $mapped
+    }
     set deck [join [list \
         [komdelay::corners::header [dict get $::corners $corner]] \
+        ".param stand_in_current=$::stand_in_current" \
         ".include [file join $folder cell.spice]" \
-        [project_file $deck_path]] \n]
+        $text] \n]
     puts "  running $deck_path at $corner in [file tail $folder]"
     flush stdout
     return [komdelay::ngspice::figures [komdelay::ngspice::run $folder $deck]]

@@ -73,17 +73,7 @@ foreach {phase deck figure pulse} {high short_high td_short_fall_ns out_high_ns 
     } -result 1
 
     test short-$phase-8ns "a $phase phase of 8.5 ns at ss_cold still gives one output pulse" -body {
-        set text [project_file tests/cases/$deck.sp]
-        set shorter [string map [list "t_$phase=12n" "t_$phase=8.5n"] $text]
-        if {$shorter eq $text} {
-            error "no t_$phase parameter in tests/cases/$deck.sp"
-        }
-        set folder [file join $::project build tests $deck-8ns]
-        file mkdir $folder
-        set channel [open [file join $folder deck_8ns.sp] w]
-        puts $channel $shorter
-        close $channel
-        set figures [run_element ${deck}_8ns ss_cold [file join build tests $deck-8ns deck_8ns.sp]]
+        set figures [run_element ${deck}_8ns ss_cold tests/cases/$deck.sp -map [list "t_$phase=12n" "t_$phase=8.5n"]]
         expr {[dict get $figures $pulse] > 4.0}
     } -result 1
 }
@@ -119,12 +109,9 @@ test skew-sign-positive "a longer rise delay gives a positive skew_ns" -body {
 # The falling edge sees the added capacitance only as C2, inside the second
 # term's cube root.
 test hand-first-term "the delay bench's step for 40 fF more on QB agrees with C*|Vtp|/ICTRL on the rising edge only" -body {
-    if {![regexp {\nIref vdd iref ([0-9.]+)u\n} [project_file benches/delay.sp] -> stand_in]} {
-        error "no stand-in current in benches/delay.sp"
-    }
     set base [run_element hand_base tt benches/delay.sp]
     set loaded [run_element hand_loaded tt benches/delay.sp -extra "Cextra QB VSS 40f"]
-    set hand [expr {40e-15 * 0.96 / ($stand_in * 1e-6) * 1e9}]
+    set hand [expr {40e-15 * 0.96 / ([string trimright $::stand_in_current u] * 1e-6) * 1e9}]
     set rise_ratio [expr {([dict get $loaded td_rise_ns] - [dict get $base td_rise_ns]) / $hand}]
     set fall_ratio [expr {([dict get $loaded td_fall_ns] - [dict get $base td_fall_ns]) / $hand}]
     puts "  rising step [format %.2f $rise_ratio] and falling step [format %.2f $fall_ratio] times the hand figure of [format %.2f $hand] ns"

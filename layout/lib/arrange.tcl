@@ -23,6 +23,15 @@ proc komlayout::swap_random {items} {
     return $items
 }
 
+# Move a randomly drawn item of one list to a random place in another
+proc komlayout::move_random {source target} {
+    set i [komlayout::random [llength $source]]
+    set item [lindex $source $i]
+    set source [lreplace $source $i $i]
+    set target [linsert $target [komlayout::random [expr {[llength $target] + 1}]] $item]
+    return [list $source $target]
+}
+
 # Draw a pseudo-random fraction
 proc komlayout::random_fraction {} {
     return [expr {[komlayout::random 16777216] / 16777216.0}]
@@ -518,16 +527,10 @@ proc komlayout::mutate {state columns} {
             dict set group cut [komlayout::random [expr {[llength $free] + 1}]]
         }
         to_centre {
-            set i [komlayout::random [llength $free]]
-            set item [lindex $free $i]
-            set free [lreplace $free $i $i]
-            set centre [linsert $centre [komlayout::random [expr {[llength $centre] + 1}]] $item]
+            lassign [komlayout::move_random $free $centre] free centre
         }
         from_centre {
-            set i [komlayout::random [llength $centre]]
-            set item [lindex $centre $i]
-            set centre [lreplace $centre $i $i]
-            set free [linsert $free [komlayout::random [expr {[llength $free] + 1}]] $item]
+            lassign [komlayout::move_random $centre $free] centre free
         }
     }
     dict set group cut [expr {min([dict get $group cut], [llength $free])}]

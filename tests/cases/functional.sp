@@ -7,7 +7,7 @@ Vdd vdd 0 {vdd}
 Vref vref 0 {vdd}
 Vpd pd 0 0
 Vhalf half 0 {vdd/2}
-Iref vref iref 19u
+Iref vref iref {stand_in_current}
 
 * edges at 20, 60, 100, 140 and 180 ns, then high until 1180 ns
 Vclk clk 0 pwl(0 0 20n 0 20.1n {vdd} 60n {vdd} 60.1n 0 100n 0 100.1n {vdd}

@@ -7,7 +7,7 @@
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
 Vhalf half 0 {vdd/2}
-Iref vdd iref 19u
+Iref vdd iref {stand_in_current}
 Vclk clk 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)
 Xdut clk out outb iref pd vdd 0 komdelay_8n
 Cout out 0 50f

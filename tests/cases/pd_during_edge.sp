@@ -6,7 +6,7 @@
 
 Vdd vdd 0 {vdd}
 Vhalf half 0 {vdd/2}
-Iref vdd iref 19u
+Iref vdd iref {stand_in_current}
 Vclk clk 0 pwl(0 0 20n 0 20.1n {vdd} 60n {vdd} 60.1n 0)
 Vpd pd 0 pwl(0 0 60n 0 60.1n {vdd} 300n {vdd} 300.1n 0)
 Xdut clk out outb iref pd vdd 0 komdelay_8n

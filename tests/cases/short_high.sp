@@ -9,7 +9,7 @@
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
 Vhalf half 0 {vdd/2}
-Iref vdd iref 19u
+Iref vdd iref {stand_in_current}
 Vclk clk 0 pwl(0 0 20n 0 20.1n {vdd} 40n {vdd} 40.1n 0 60n 0 60.1n {vdd}
 + {60.1n + t_high} {vdd} {60.2n + t_high} 0 200n 0)
 Xdut clk out outb iref pd vdd 0 komdelay_8n

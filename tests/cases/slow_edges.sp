@@ -7,7 +7,7 @@
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
 Vhalf half 0 {vdd/2}
-Iref vdd iref 19u
+Iref vdd iref {stand_in_current}
 
 * 25 MHz clock, first rising edge at 20 ns, second cycle measured
 Vclk clk 0 pulse(0 {vdd} 20n 1n 1n 19n 40n)
