@@ -8,6 +8,18 @@ CELL := komdelay_8n
 
 .PHONY: all netlist layout signoff test lock clean FORCE
 
+# Tools and kit that each goal needs
+goals := $(or $(MAKECMDGOALS),all)
+need_tool = $(if $(filter $(1),$(goals)),$(if $(shell command -v $(2)),,$(error $(2) is not on the path)))
+need_kit = $(if $(filter $(1),$(goals)),$(if $(wildcard $(PDK_ROOT)/sky130A/.),,$(error no sky130A under PDK_ROOT ($(PDK_ROOT)))))
+$(call need_tool,all netlist layout signoff,xschem)
+$(call need_tool,layout signoff,magic)
+$(call need_tool,signoff,signoff)
+$(call need_tool,test,tclsh)
+$(call need_tool,test,ngspice)
+$(call need_tool,lock,rsync)
+$(call need_kit,all netlist layout signoff test)
+
 all: netlist
 
 # netlist from the schematic, rebuilt every time

@@ -81,7 +81,7 @@ proc ::komdelay::corners::finish {corner path} {
 
 # Model lines for one corner of the kit's combined library
 proc ::komdelay::corners::header {corner} {
-    set root [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    set root [file join [komdelay::tools::kit corners] libs.tech combined]
     set process [dict get $corner process]
     set parameter_name {nominal nom low low high high}
     set rescap_name {nominal typical low low high high}

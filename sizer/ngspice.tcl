@@ -13,12 +13,13 @@ proc ::komdelay::ngspice::run {folder deck} {
     close $channel
 
     # Use the kit's init file so that nf and the area expressions read as the kit intends.
-    file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech combined spinit] \
+    komdelay::tools::require ngspice ngspice timeout
+    file copy -force [file join [komdelay::tools::kit ngspice] libs.tech combined spinit] \
         [file join $folder .spiceinit]
 
     set log [file join $folder run.log]
     set status [catch {
-        exec -ignorestderr sh -c "cd [list $folder] && exec timeout $timeout_seconds ngspice -b deck.sp >run.log 2>&1"
+        exec -ignorestderr /bin/sh -c "cd [list $folder] && exec timeout $timeout_seconds ngspice -b deck.sp >run.log 2>&1"
     } message]
     set text ""
     if {[file readable $log]} {

@@ -4,6 +4,9 @@ package require tcltest
 namespace import ::tcltest::*
 
 set project [file dirname [file dirname [file normalize [info script]]]]
+if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+    set ::env(PDK_ROOT) /opt/pdk
+}
 lappend auto_path [file join $project sizer]
 package require komdelay
 

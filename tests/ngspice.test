@@ -23,12 +23,29 @@ test run-good "a small deck runs and prints its figure" -body {
     komdelay::ngspice::pick [komdelay::ngspice::figures $log] half_v
 } -result {half_v 1.000000e+00}
 
-test run-no-tool "a run without ngspice on the path fails" -body {
+test run-no-tool "a run without ngspice on the path fails and names ngspice" -body {
     set saved $::env(PATH)
-    set ::env(PATH) /nonexistent
+    set ::env(PATH) [file dirname [komdelay::tools::find timeout]]
     set status [catch {komdelay::ngspice::run [file join $::project build tests ngspice_absent] "* divider\nV1 a 0 1\n.end"} message]
     set ::env(PATH) $saved
-    list $status [string match {ngspice: run in * failed*} $message]
+    list $status $message
+} -result {1 {ngspice: ngspice is not on the path}}
+
+test run-no-kit "a run with no kit under PDK_ROOT fails and names the kit" -body {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [file join $::project build tests nokit]
+    set status [catch {komdelay::ngspice::run [file join $::project build tests ngspice_nokit] "* divider\nV1 a 0 1\n.end"} message]
+    set ::env(PDK_ROOT) $saved
+    list $status [string match {ngspice: no sky130A under PDK_ROOT (*nokit)} $message]
+} -result {1 1}
+
+test find-fresh "a command is looked up again after the search path changes" -body {
+    set saved $::env(PATH)
+    set found [expr {[komdelay::tools::find ngspice] ne ""}]
+    set ::env(PATH) /nonexistent
+    set lost [expr {[komdelay::tools::find ngspice] eq ""}]
+    set ::env(PATH) $saved
+    list $found $lost
 } -result {1 1}
 
 cleanupTests
