@@ -58,7 +58,7 @@ First review
    * - R9
      - A short t'd leaves the discharged node floating at 0.15 to 0.32 V when its thyristor is disarmed.
      - minor
-     - The discharged node is now held at VSS by an NMOS device, driven by the inverse of the other node's restore signal, while the other node is precharged, so it never floats between edges. t'd (three long-channel inverters) still follows regeneration, which pulls the node to VSS first.
+     - The discharged node is now held at VSS by an NMOS device, driven by the inverse of the other node's restore signal, while the other node is precharged, so it never floats between edges. t'd still follows regeneration, which pulls the node to VSS first. It is set by the four inverters from LATCH_Q to NENABLE, of which the second and third (MEN2 and MEN3, L = 1 µm) are long-channel, and a fifth inverter gives PENABLE.
      - ``tests/element.test``, functional at ss_cold and ff_hot_lowv, with the clock stopped for 1 µs high and low.
    * - R10
      - The supply budget missed the nfet capacitor at the end of the first window and the shared source node, which follows VDD and moves the mirror current by about 11 %/V. S_V was 0.35 at ss_cold.
@@ -120,7 +120,7 @@ Second review
      - CLK stops low and PD rises on the same edge. The mirror turns off before the discharging node has fallen by one threshold, both nodes float and OUT keeps the old level. A schematic run at tt (``tests/cases/pd_during_edge.sp``) held OUT at 1.8 V and Q at 1.65 V through 240 ns of power-down, and OUT fell 12.5 ns after PD was released.
      - serious
      - CLK must be still from 20 ns before PD rises until PD falls. The rule is in the port table of the README, and will go into the Verilog model and the datasheet. The standby bench, when it is built, must complete an edge to each level before PD is asserted.
-     - ``tests/element.test``, pd-after-edge-tt; the standby bench (reference issue), which stands in ``signoff/pending`` under B5.
+     - ``tests/element.test``, pd-after-edge-tt for the rule, and pd-during-edge-tt for the case itself, which must keep OUT high through the power-down and let it fall 4 to 20 ns after PD is released (10.0 ns at the current sizes); the standby bench (reference issue), which stands in ``signoff/pending`` under B5.
    * - S2
      - The latch drives the outputs directly and the benches have no load, so a user's 50 fF shifts the edges by 0.3 to 0.5 ns and the skew by 0.2 ns while every row still passes.
      - serious

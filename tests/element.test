@@ -52,6 +52,12 @@ test pd-after-edge-tt "with CLK still from 20 ns before PD, OUT keeps its level 
     list [within $figures out_fall_ns 4 16] [within $figures out_in_pd_v -0.1 0.18] [within $figures out_after_v -0.1 0.18]
 } -result {ok ok ok}
 
+# Power-down on a clock edge, against the port rule
+test pd-during-edge-tt "with PD asserted on a falling CLK edge, OUT stays high through the power-down and falls after PD is released" -body {
+    set figures [run_element pd_during_edge tt tests/cases/pd_during_edge.sp]
+    list [within $figures out_in_pd_v 1.62 1.9] [within $figures out_after_release_ns 4 20]
+} -result {ok ok}
+
 # Rise and fall match without mismatch
 test skew-tt "the rise-minus-fall delay at tt is below 0.1 ns" -body {
     set figures [run_element delay tt benches/delay.sp]

@@ -1,8 +1,7 @@
 * komdelay power-down during an edge
 *
-* CLK falls at 60 ns and PD is asserted on the same edge, as issue 11 case 1
-* describes. OUT should have fallen about 8 ns later; the deck prints OUT
-* 200 ns into the power-down and the delay of OUT after PD is released.
+* CLK falls at 60 ns and PD is asserted on the same edge, against the port
+* rule. The falling delay is still in progress when the mirror turns off.
 
 Vdd vdd 0 {vdd}
 Vhalf half 0 {vdd/2}
@@ -20,7 +19,7 @@ let half = v(half)[0]
 meas tran out_in_pd_v find v(out) at=290n
 meas tran q_in_pd_v find v(xdut.q) at=290n
 meas tran out_fall_s when v(out)=$&half fall=1 td=60n
-let out_fall_ns = out_fall_s * 1e9
-print out_in_pd_v q_in_pd_v out_fall_ns
+let out_after_release_ns = (out_fall_s - 300.05e-9) * 1e9
+print out_in_pd_v q_in_pd_v out_after_release_ns
 .endc
 .end

@@ -1,6 +1,6 @@
 # komdelay-sizer
 
-komdelay-sizer sizes, draws and signs off current-controlled CMOS thyristor delay elements and their bias reference on SKY130 at 1.8 V. The elements serve a duty-cycled sensor interface that needs non-overlapping clocks and self-timed strobes which hold over supply and temperature, draw no static current and are valid within 1 µs of wake-up.
+komdelay-sizer is meant to size, draw and sign off current-controlled CMOS thyristor delay elements and their bias reference on SKY130 at 1.8 V. Today it draws and signs off one element, sized by hand and fed by an ideal reference current in its benches. The elements serve a duty-cycled sensor interface that needs non-overlapping clocks and self-timed strobes which hold over supply and temperature, draw no static current and are valid within 1 µs of wake-up.
 
 The first block is `komdelay_8n`, an 8 ns element of the charge-sharing-cancelled form described in "A Low Power Thyristor-Based CMOS Programmable Delay Element" (Section II, Fig. 4), with its current mirror. Its schematic is in `xschem/`, its device sizes in `sizes/komdelay_8n.tcl`, and its layout is drawn by the Magic script `layout/komdelay_8n.tcl`. The sizing engine, the bias reference and the 4 ns and 16 ns variants are not built yet. `signoff/pending` lists every part that is still open.
 
@@ -12,6 +12,8 @@ On a fresh machine with the tools listed below, two commands do all the work:
 make          # netlists the 8 ns element from its schematic
 make test     # runs the project's own tests
 ```
+
+If a tool or the PDK is missing, `make` stops at once with one line that names it, such as `Makefile:15: *** xschem is not on the path.  Stop.`
 
 `make layout` draws the element into `build/gds/komdelay_8n.gds`, and `make signoff` draws it and runs the sign-off. `make lock` copies the locked specification from the shared folder, and `make clean` removes `build/`.
 
@@ -42,7 +44,7 @@ CLK must obey these rules:
 | CLK high time and low time | at least 12 ns | The next edge must find the other thyristor armed, which takes the delay plus t'd |
 | CLK still before PD is asserted | from 20 ns before PD rises until PD falls | An edge still in progress when the mirror turns off leaves both nodes floating, and OUT would change at an undefined time |
 
-A phase shorter than 12 ns still gives one output pulse, but the edge after it may come up to about 1 ns early or late.
+A phase shorter than 12 ns still gives one output pulse, but the edge after it may come up to about 1 ns early or late. If PD is asserted while an edge is in progress, OUT keeps its old level through the power-down and takes the new one about one delay after PD falls (10.0 ns at tt in the schematic test pd-during-edge-tt), so the edge comes out long after the clock edge that caused it.
 
 The benches load OUT and OUTB with 50 fF each. The delays in the specification hold at that load.
 
@@ -70,7 +72,7 @@ The element contains:
 | ngspice 45 | benches and tests, with the kit's combined models |
 | Magic 8.3 | layout generation and extraction |
 | netgen, KLayout | LVS and DRC inside `signoff` |
-| tclsh 8.6 with tcllib | tests and the sizing engine |
+| tclsh 8.6 with tcltest | tests, layout library and the sizer package |
 | signoff | the sign-off command |
 
 The kit is sky130A in `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs what CI needs and runs the whole flow.
