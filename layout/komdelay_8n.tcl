@@ -12,9 +12,9 @@
 # halves of NENABLE and PENABLE through the core channel, beside Q and QB.
 if {[catch {
     source layout/lib/build.tcl
-    source sizes/komdelay_8n.tcl
     komlayout::build komdelay_8n \
         -netlist netlist/komdelay_8n.spice \
+        -sizes sizes/komdelay_8n.tcl \
         -gds build/gds/komdelay_8n.gds \
         -magdir build/layout/komdelay_8n \
         -rows {
@@ -55,8 +55,13 @@ if {[catch {
         -split 0 \
         -restarts 6 \
         -ports {CLK OUT OUTB IREF PD VDD VSS}
-} message]} {
-    puts stderr "komdelay_8n: $::errorInfo"
+} message options]} {
+    # Print a reader's error as its one line, any other with its trace.
+    if {[lindex [dict get $options -errorcode] 0] eq "KOMDELAY"} {
+        puts stderr $message
+    } else {
+        puts stderr "komdelay_8n: $::errorInfo"
+    }
     exit 1
 }
 exit 0

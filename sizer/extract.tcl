@@ -2,6 +2,7 @@
 
 namespace eval ::komdelay::extract {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable cell komdelay_8n
     variable supplies {1.62 1.98}
     variable overdrives {0.2 0.4}
     variable frequency 1e7
@@ -17,8 +18,6 @@ namespace eval ::komdelay::extract {
         vtn vtp kappa c1 c2 c1_162 c1_198 c2_162 c2_198
         cs_step cs_charge imirror_162 imirror_198 vcs_162 vcs_198
     }
-    variable output
-    variable finished {}
 }
 
 # Measure every figure at one locked corner
@@ -41,13 +40,17 @@ proc ::komdelay::extract::run {corner_name args} {
     if {![string is integer -strict $steps] || $steps < 4} {
         error "extract: -steps must be an integer of 4 or more, got '$steps'"
     }
+    set jobs [dict get $options -jobs]
+    if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 3} {
+        error "extract: -jobs must be 1, 2 or 3, got '$jobs'"
+    }
     set corners [komdelay::corners::read [path [dict get $options -limits]]]
     if {![dict exists $corners $corner_name]} {
         error "extract: no corner '$corner_name' in [dict get $options -limits]"
     }
     set corner [dict get $corners $corner_name]
-    set sizes [komdelay::sizes::read [path [dict get $options -sizes]]]
-    set instances [instances [path [dict get $options -netlist]] [dict get $options -sizes] [dict get $sizes devices]]
+    set sizes [komdelay::sizes::read [path [dict get $options -sizes]] [dict get $options -sizes]]
+    set instances [instances [path [dict get $options -netlist]] $sizes]
     set iref [expr {[dict get $sizes iref_ua] * 1e-6}]
     set folder [dict get $options -folder]
     if {$folder eq ""} {
@@ -78,7 +81,7 @@ proc ::komdelay::extract::run {corner_name args} {
         lappend runs [list $supply [file join $folder device_$supply] [device_deck $corner $supply $instances]]
     }
     lappend runs [list step [file join $folder step_$own] [step_deck $corner $own $instances $iref]]
-    set logs [run_decks $runs [dict get $options -jobs]]
+    set logs [komdelay::jobs::run $runs -jobs $jobs -who extract]
     set devices [dict create]
     foreach supply $measured {
         set where [file join $folder device_$supply run.log]
@@ -102,7 +105,7 @@ proc ::komdelay::extract::run {corner_name args} {
         lappend runs [list $supply [file join $folder window_$supply] \
             [window_deck $corner $supply $instances $iref [dict get $devices $supply vtn] [dict get $devices $supply vtp] $steps]]
     }
-    set logs [run_decks $runs [dict get $options -jobs]]
+    set logs [komdelay::jobs::run $runs -jobs $jobs -who extract]
 
     # take the windowed capacitances
     set result [dict create corner $corner_name]
@@ -171,35 +174,28 @@ proc ::komdelay::extract::finite {value} {
 }
 
 # Read the element's devices and apply the sizes file to them
-proc ::komdelay::extract::instances {netlist sizes_name devices} {
-    if {![file readable $netlist]} {
-        error "extract: cannot read $netlist"
-    }
-    set channel [open $netlist r]
-    set text [read $channel]
-    close $channel
-    regsub -all {\n\+} $text " " text
-
+#
+# Devices are named without their X, as the decks write it back.
+proc ::komdelay::extract::instances {netlist sizes} {
+    variable cell
+    set element [komdelay::netlist::read $netlist $cell]
+    set matched [komdelay::sizes::match $sizes $element]
     set result [dict create]
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*" || [regexp -nocase {^\.(subckt|ends)\M} $line]} {
-            continue
+    dict for {instance device} [dict get $element devices] {
+        set model [dict get $device model]
+        if {![string match -nocase x* $instance] || ![string match sky130_fd_pr__* $model]} {
+            error "extract: $netlist: device $instance is not a call of a kit device"
         }
-        if {![regexp -nocase {^x(\S+)\s+(.*?)\s+(sky130_fd_pr__\S+)\s+(.*)$} $line -> device nodes model parameters]} {
-            error "extract: $netlist: cannot read '$line'"
-        }
+        set name [string range $instance 1 end]
 
         # size it from the sizes file
-        if {![dict exists $devices $device]} {
-            error "extract: $sizes_name has no size for $device"
-        }
-        dict for {key value} [dict get $devices $device] {
+        set parameters [dict get $device parameters]
+        dict for {key value} [dict get $matched $instance] {
             if {[regsub "(^|\\s)${key}=\[^\\s\]+" $parameters "\\1${key}=$value" parameters] != 1} {
-                error "extract: $netlist: $device has no $key to size"
+                error "extract: $netlist: $name has no $key to size"
             }
         }
-        dict set result $device [dict create nodes [regexp -all -inline {\S+} $nodes] model $model parameters $parameters]
+        dict set result $name [dict create nodes [dict get $device nodes] model $model parameters $parameters]
     }
 
     # check the devices and nodes that the decks use
@@ -477,91 +473,6 @@ proc ::komdelay::extract::read_log {log names where} {
         dict set result $name $value
     }
     return $result
-}
-
-# Run decks in their own folders, a few at a time, and return their logs
-#
-# Each run is a child tclsh that calls the package's own runner, so every
-# check of that runner applies.
-proc ::komdelay::extract::run_decks {runs jobs} {
-    variable root
-    variable output
-    variable finished
-    if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 3} {
-        error "extract: -jobs must be 1, 2 or 3, got '$jobs'"
-    }
-    set body {
-        lappend ::auto_path $sizer
-        package require komdelay
-        if {[catch {komdelay::ngspice::run $folder $deck} message]} {
-            puts [list error $message]
-        } else {
-            puts [list ok]
-        }
-    }
-
-    set queue $runs
-    set running [dict create]
-    set logs [dict create]
-    set failures {}
-    set finished {}
-    while {[llength $queue] > 0 || [dict size $running] > 0} {
-
-        # start runs up to the limit
-        while {[llength $queue] > 0 && [dict size $running] < $jobs} {
-            set queue [lassign $queue run]
-            lassign $run name folder deck
-            puts "  extract: running [file tail $folder]"
-            flush stdout
-            set script [list apply [list {sizer folder deck} $body] [file join $root sizer] $folder $deck]
-            set channel [open |[list [info nameofexecutable] << $script 2>@1] r]
-            fconfigure $channel -blocking 0
-            set output($channel) ""
-            dict set running $channel [list $name $folder]
-            fileevent $channel readable [list [namespace current]::collect $channel]
-        }
-
-        # wait for a run to end and read its verdict
-        vwait [namespace current]::finished
-        foreach channel $finished {
-            lassign [dict get $running $channel] name folder
-            set text $output($channel)
-            unset output($channel)
-            dict unset running $channel
-            if {[catch {lassign $text verdict message}]} {
-                set verdict ""
-            }
-            if {$verdict eq "ok"} {
-                set log [open [file join $folder run.log] r]
-                dict set logs $name [read $log]
-                close $log
-            } elseif {$verdict eq "error"} {
-                lappend failures $message
-            } else {
-                lappend failures "extract: run in $folder ended without a verdict: '[string trim $text]'"
-            }
-        }
-        set finished {}
-    }
-    if {[llength $failures] > 0} {
-        error [lindex $failures 0]
-    }
-    return $logs
-}
-
-# Collect a child run's output until it ends
-proc ::komdelay::extract::collect {channel} {
-    variable output
-    variable finished
-    append output($channel) [read $channel]
-    if {[eof $channel]} {
-        fileevent $channel readable {}
-        fconfigure $channel -blocking 1
-        if {[catch {close $channel} message]} {
-            set output($channel) [list error "extract: child run failed: $message"]
-        }
-        lappend finished $channel
-    }
 }
 
 # Write the figures to a generated Tcl file

@@ -1,70 +1,69 @@
 # Supply sensitivity study
 
-# Usage: tclsh studies/supply.tcl ?-netlist file? ?-bench file? ?corner ...?
+# Usage: tclsh studies/supply.tcl ?-netlist file? ?-bench file? ?-sizes file? ?corner ...?
 # Runs the delay bench on the schematic netlist (or the one given) at 1.62, 1.80 and 1.98 V at
 # each corner's process and temperature, and prints S_V as the supply bench
-# will define it.
+# will define it. The sizes file must agree with the schematic first.
 set project [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $project sizer]
 package require komdelay
 
-set corners [komdelay::corners::read [file join $project signoff komdelay.limits.toml]]
-set netlist [file join $project netlist komdelay_8n.spice]
+set schematic [file join $project netlist komdelay_8n.spice]
+set netlist $schematic
 set bench_path [file join $project benches delay.sp]
+set sizes_path [file join $project sizes komdelay_8n.tcl]
 while {[string index [lindex $argv 0] 0] eq "-"} {
     switch -- [lindex $argv 0] {
         -netlist {set netlist [file normalize [lindex $argv 1]]}
         -bench {set bench_path [file normalize [lindex $argv 1]]}
+        -sizes {set sizes_path [file normalize [lindex $argv 1]]}
         default {puts stderr "supply study: unknown option [lindex $argv 0]"; exit 1}
     }
     set argv [lrange $argv 2 end]
 }
 set names [expr {[llength $argv] > 0 ? $argv : {tt ss_cold}}]
-set channel [open $bench_path r]
-set bench [read $channel]
-close $channel
 
-# Start every run in the background
-set jobs {}
-foreach name $names {
-    foreach vdd {1.62 1.80 1.98} {
-        set corner [dict replace [dict get $corners $name] vdd $vdd]
-        set folder [file join $project build studies supply $name-$vdd]
-        file delete -force $folder
-        file mkdir $folder
-        lappend jobs [list $name $vdd $folder [join [list \
-            [komdelay::corners::header $corner] ".include $netlist" $bench] \n]]
-    }
-}
+if {[catch {
+    # check the sizes against the schematic
+    komdelay::sizes::check [komdelay::sizes::read $sizes_path] [komdelay::netlist::read $schematic komdelay_8n]
 
-# Run two at a time, or as many as KOMDELAY_JOBS gives
-set parallel 2
-if {[info exists env(KOMDELAY_JOBS)] && [string is integer -strict $env(KOMDELAY_JOBS)] && $env(KOMDELAY_JOBS) > 0} {
-    set parallel $env(KOMDELAY_JOBS)
-}
-set results [dict create]
-set queue $jobs
-while {[llength $queue] > 0} {
-    set batch [lrange $queue 0 [expr {$parallel - 1}]]
-    set queue [lrange $queue $parallel end]
-    set running {}
-    foreach job $batch {
-        lassign $job name vdd folder deck
-        puts "supply study: $name at $vdd V"
-        set script [format {lappend auto_path %s; package require komdelay; puts [komdelay::ngspice::figures [komdelay::ngspice::run %s %s]]} \
-            [list [file join $project sizer]] [list $folder] [list $deck]]
-        lappend running [list $name $vdd [open |[list tclsh << $script] r]]
-    }
-    foreach entry $running {
-        lassign $entry name vdd channel
-        set text [read $channel]
-        if {[catch {close $channel} message]} {
-            puts stderr "supply study: $name at $vdd V failed: $message"
-            exit 1
+    # write one deck a run
+    set corners [komdelay::corners::read [file join $project signoff komdelay.limits.toml]]
+    set channel [open $bench_path r]
+    set bench [read $channel]
+    close $channel
+    set runs {}
+    foreach name $names {
+        if {![dict exists $corners $name]} {
+            error "no corner '$name' in signoff/komdelay.limits.toml"
         }
-        set figures [komdelay::ngspice::pick [string trim $text] {td_rise_ns td_fall_ns}]
-        dict set results $name $vdd [list [dict get $figures td_rise_ns] [dict get $figures td_fall_ns]]
+        foreach vdd {1.62 1.80 1.98} {
+            set corner [dict replace [dict get $corners $name] vdd $vdd]
+            set folder [file join $project build studies supply $name-$vdd]
+            file delete -force $folder
+            file mkdir $folder
+            lappend runs [list $name-$vdd $folder [join [list \
+                [komdelay::corners::header $corner] ".include $netlist" $bench] \n]]
+        }
     }
+
+    # run them, two at a time or as many as KOMDELAY_JOBS gives
+    set figures [komdelay::jobs::run $runs -result figures -who "supply study"]
+    set results [dict create]
+    foreach name $names {
+        foreach vdd {1.62 1.80 1.98} {
+            set picked [komdelay::ngspice::pick [dict get $figures $name-$vdd] {td_rise_ns td_fall_ns}]
+            dict set results $name $vdd [list [dict get $picked td_rise_ns] [dict get $picked td_fall_ns]]
+        }
+    }
+} message options]} {
+    # print the error as one line, the package's own as it stands
+    if {[lindex [dict get $options -errorcode] 0] eq "KOMDELAY"} {
+        puts stderr $message
+    } else {
+        puts stderr "supply study: $message"
+    }
+    exit 1
 }
 
 # Print the table

@@ -8,8 +8,7 @@ file mkdir $folder
 
 # Read the sizes and the sized element
 set sizes [komdelay::sizes::read [file join $::project sizes komdelay_8n.tcl]]
-set instances [komdelay::extract::instances [file join $::project netlist komdelay_8n.spice] \
-    sizes/komdelay_8n.tcl [dict get $sizes devices]]
+set instances [komdelay::extract::instances [file join $::project netlist komdelay_8n.spice] $sizes]
 set element {}
 dict for {device instance} $instances {
     lappend element [komdelay::extract::device_line $instances $device $device [join [dict get $instance nodes]]]
@@ -152,22 +151,56 @@ test extract-run-error "an ngspice run that errors fails and no figures file is 
     list $status [string match {ngspice: run in * failed*} $message] [file exists $path]
 } -result {1 1 0}
 
-test extract-sizes-missing "a sizes file without M1L fails" -body {
+test extract-sizes-missing "a sizes file without M1L fails with one line" -body {
     set sizes [changed_copy sizes/komdelay_8n.tcl {M1L m1\s+} {} sizes_missing.tcl]
     komdelay::extract::run tt -sizes $sizes -folder build/extract_tests/sizes_missing
-} -returnCodes error -match glob -result {extract: */sizes_missing.tcl has no size for M1L}
+} -returnCodes error -result "sizes: $folder/sizes_missing.tcl: device XM1L of $project/netlist/komdelay_8n.spice has no size"
+
+test extract-sizes-role "a sizes file where M1L has a role with no size fails with one line" -body {
+    set sizes [changed_copy sizes/komdelay_8n.tcl {(\s)M1L m1(\s)} {\1M1L foo\2} sizes_role.tcl]
+    komdelay::extract::run tt -sizes $sizes -folder build/extract_tests/sizes_role
+} -returnCodes error -result "sizes: $folder/sizes_role.tcl: device M1L has role 'foo', which has no size"
+
+test extract-sizes-extra "a sizes file with a device that the netlist lacks fails with one line" -body {
+    set sizes [changed_copy sizes/komdelay_8n.tcl {(\s)M1L m1(\s)} {\1M1L m1 MEXTRA m1\2} sizes_extra.tcl]
+    komdelay::extract::run tt -sizes $sizes -folder build/extract_tests/sizes_extra
+} -returnCodes error -result "sizes: $folder/sizes_extra.tcl: device MEXTRA has a size but is not in $project/netlist/komdelay_8n.spice"
+
+test extract-instances-missing "the element's devices with a size missing fail with one line" -body {
+    set read [komdelay::sizes::read [file join $::project sizes komdelay_8n.tcl] sizes/komdelay_8n.tcl]
+    komdelay::extract::instances [file join $::project netlist komdelay_8n.spice] \
+        [dict replace $read devices [dict remove [dict get $read devices] M1L]]
+} -returnCodes error -result "sizes: sizes/komdelay_8n.tcl: device XM1L of $project/netlist/komdelay_8n.spice has no size"
+
+test extract-instances-extra "the element's devices with a size too many fail with one line" -body {
+    set read [komdelay::sizes::read [file join $::project sizes komdelay_8n.tcl] sizes/komdelay_8n.tcl]
+    komdelay::extract::instances [file join $::project netlist komdelay_8n.spice] \
+        [dict replace $read devices [dict replace [dict get $read devices] MEXTRA {W 1 L 1}]]
+} -returnCodes error -result "sizes: sizes/komdelay_8n.tcl: device MEXTRA has a size but is not in $project/netlist/komdelay_8n.spice"
+
+test extract-instances-primitive "a device that is not a subcircuit call fails" -body {
+    set netlist [changed_copy netlist/komdelay_8n.spice {\nXMCKINN } "\nMCKINN " primitive.spice]
+    set read [komdelay::sizes::read [file join $::project sizes komdelay_8n.tcl] sizes/komdelay_8n.tcl]
+    komdelay::extract::instances $netlist $read
+} -returnCodes error -result "extract: $folder/primitive.spice: device MCKINN is not a call of a kit device"
+
+test extract-instances-model "a device on a model outside the kit fails" -body {
+    set netlist [changed_copy netlist/komdelay_8n.spice {(\nXMCKINN \S+ \S+ \S+ \S+ )sky130_fd_pr__} {\1other__} other_model.spice]
+    set read [komdelay::sizes::read [file join $::project sizes komdelay_8n.tcl] sizes/komdelay_8n.tcl]
+    komdelay::extract::instances $netlist $read
+} -returnCodes error -result "extract: $folder/other_model.spice: device XMCKINN is not a call of a kit device"
 
 test extract-sizes-garbled "a sizes file with a width that is no number fails" -body {
     set sizes [changed_copy sizes/komdelay_8n.tcl {(\n\s*m1\s+\{W )\S+} {\1four} sizes_garbled.tcl]
     komdelay::extract::run tt -sizes $sizes -folder build/extract_tests/sizes_garbled
-} -returnCodes error -match glob -result {sizes: *: M1L has a W that is not a positive number: 'four'}
+} -returnCodes error -match glob -result {sizes: *: role m1 has a W that is not a positive number: 'four'}
 
 test extract-folder-outside "a run folder outside build/ is refused" -body {
     komdelay::extract::run tt -folder /tmp/extract
 } -returnCodes error -match glob -result {extract: the run folder /tmp/extract does not lie under */build}
 
 test extract-jobs "more than three runs at a time is refused" -body {
-    komdelay::extract::run_decks {} 4
+    komdelay::extract::run tt -jobs 4 -folder build/extract_tests/jobs
 } -returnCodes error -result {extract: -jobs must be 1, 2 or 3, got '4'}
 
 test extract-write-read "the figures file names its command first and reads back" -body {

@@ -1,52 +1,105 @@
-# Layout netlist and sizes reader tests
+# Layout input tests
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $::project layout lib netlist.tcl]
 
 set cases [file join $::project tests cases layout]
+set sizes_cases [file join $::project tests cases sizes]
+set folder [file join $::project build tests layout]
+file delete -force $folder
+file mkdir $folder
 
-# Compare the pair netlist with a sizes array
-proc check_pair {entries} {
-    array unset ::test_sizes
-    array set ::test_sizes $entries
-    komlayout::check_sizes [komlayout::read_netlist [file join $::cases pair.spice] pair] ::test_sizes
+# Read the pair netlist of a case with one sizes case, as the layout build does
+proc read_pair {sizes {netlist pair}} {
+    komlayout::read_inputs pair [file join $::cases $netlist.spice] [file join $::sizes_cases $sizes.tcl]
+}
+
+# Run the layout script in tclsh on a copy of the project's sizes file with one change
+#
+# The script stops on its inputs before any Magic command, so tclsh can run it
+# from a folder that holds the project's layout and netlist and the copy.
+proc run_layout_script {name pattern replacement} {
+    set root [file join $::folder $name]
+    file mkdir [file join $root sizes]
+    foreach part {layout netlist} {
+        file link -symbolic [file join $root $part] [file join $::project $part]
+    }
+    set text [project_file sizes/komdelay_8n.tcl]
+    if {[regsub $pattern $text $replacement text] != 1} {
+        error "the change to sizes/komdelay_8n.tcl does not apply"
+    }
+    set channel [open [file join $root sizes komdelay_8n.tcl] w]
+    puts -nonewline $channel $text
+    close $channel
+
+    set channel [open |[list sh -c {cd "$1" && exec "$2" layout/komdelay_8n.tcl 2>&1 >/dev/null} - $root [info nameofexecutable]] r]
+    set output [read $channel]
+    set status 0
+    if {[catch {close $channel} message options]} {
+        lassign [dict get $options -errorcode] kind - status
+        if {$kind ne "CHILDSTATUS"} {
+            error "the layout script did not run: $message"
+        }
+    }
+    return [list $status [string trim $output]]
 }
 
 test layout-read "the pair netlist reads with its ports and sizes" -body {
-    set netlist [komlayout::read_netlist [file join $cases pair.spice] pair]
-    list [dict get $netlist ports] [dict get $netlist devices XMN w] [dict get $netlist devices XMP g]
-} -result {{A Y VDD VSS} 0.42 A}
+    set netlist [read_pair roles]
+    list [dict get $netlist ports] [dict get $netlist devices XMN w] [dict get $netlist devices XMP g] \
+        [dict get $netlist devices XMP kind]
+} -result {{A Y VDD VSS} 0.42 A pmos}
 
 test layout-sizes-agree "matching sizes pass" -body {
-    check_pair {MN {W 0.42 L 0.15 nf 1} MP {W 0.84 L 0.15 nf 1}}
-} -result {}
+    dict size [dict get [read_pair roles] devices]
+} -result 2
 
 test layout-sizes-wider "a netlist narrower than the sizes fails" -body {
-    check_pair {MN {W 0.5 L 0.15 nf 1} MP {W 0.84 L 0.15 nf 1}}
-} -returnCodes error -result {device XMN has W=0.42 in the netlist but W=0.5 in the sizes array}
+    read_pair wide
+} -returnCodes error -match glob -result {sizes: *wide.tcl: device XMN has W=0.5 here but W=0.42 in *pair.spice}
 
 test layout-sizes-narrower "a netlist wider than the sizes fails" -body {
-    check_pair {MN {W 0.42 L 0.15 nf 1} MP {W 0.8 L 0.15 nf 1}}
-} -returnCodes error -result {device XMP has W=0.84 in the netlist but W=0.8 in the sizes array}
+    read_pair narrow
+} -returnCodes error -match glob -result {sizes: *narrow.tcl: device XMP has W=0.8 here but W=0.84 in *pair.spice}
 
 test layout-sizes-missing "a device missing from the sizes fails" -body {
-    check_pair {MN {W 0.42 L 0.15 nf 1}}
-} -returnCodes error -result {device XMP is in the netlist but not in the sizes array}
+    read_pair device_missing
+} -returnCodes error -match glob -result {sizes: *device_missing.tcl: device XMP of *pair.spice has no size}
 
 test layout-sizes-extra "a sizes entry with no device fails" -body {
-    check_pair {MN {W 0.42 L 0.15 nf 1} MP {W 0.84 L 0.15 nf 1} MQ {W 1 L 1 nf 1}}
-} -returnCodes error -result {device MQ is in the sizes array but not in the netlist}
+    read_pair device_extra
+} -returnCodes error -match glob -result {sizes: *device_extra.tcl: device MQ has a size but is not in *pair.spice}
+
+test layout-sizes-role "a device whose role has no size fails with one line" -body {
+    read_pair role_missing
+} -returnCodes error -match glob -result {sizes: *role_missing.tcl: device MN has role 'foo', which has no size}
 
 test layout-three-nodes "a device line with a missing node fails" -body {
-    komlayout::read_netlist [file join $cases three_nodes.spice] pair
-} -returnCodes error -match glob -result {*device XMN has 3 nodes, not 4}
+    read_pair roles three_nodes
+} -returnCodes error -match glob -result {netlist: *: device XMN has 3 nodes, not 4}
 
 test layout-multiplied "a device with a multiplier fails" -body {
-    komlayout::read_netlist [file join $cases multiplied.spice] pair
-} -returnCodes error -match glob -result {*device XMN has m=2; draw it as separate devices}
+    read_pair roles multiplied
+} -returnCodes error -match glob -result {netlist: *: device XMN has m=2; draw it as separate devices}
+
+test layout-undrawable "a device on a model that the layout cannot draw fails" -body {
+    read_pair roles undrawable
+} -returnCodes error -match glob -result {layout: *: device XMN uses model 'sky130_fd_pr__nfet_g5v0d10v5', which the layout cannot draw}
 
 test layout-missing-file "a missing netlist fails" -body {
-    komlayout::read_netlist [file join $cases absent.spice] pair
-} -returnCodes error -match glob -result {netlist * is not readable}
+    read_pair roles absent
+} -returnCodes error -match glob -result {netlist: cannot read *absent.spice}
+
+test layout-script-role "the layout script prints the one line of a role with no size and stops" -body {
+    run_layout_script role {(\s)M1L m1(\s)} {\1M1L foo\2}
+} -result {1 {sizes: sizes/komdelay_8n.tcl: device M1L has role 'foo', which has no size}}
+
+test layout-script-missing "the layout script prints the one line of a device with no size and stops" -body {
+    run_layout_script missing {(\s)M1L m1\s+} {\1}
+} -result {1 {sizes: sizes/komdelay_8n.tcl: device XM1L of netlist/komdelay_8n.spice has no size}}
+
+test layout-script-extra "the layout script prints the one line of a size with no device and stops" -body {
+    run_layout_script extra {(\s)M1L m1(\s)} {\1M1L m1 MEXTRA m1\2}
+} -result {1 {sizes: sizes/komdelay_8n.tcl: device MEXTRA has a size but is not in netlist/komdelay_8n.spice}}
 
 cleanupTests

@@ -39,12 +39,11 @@ proc komlayout::build {cell args} {
     set magdir [dict get $options -magdir]
 
     # Read and check inputs
-    komlayout::say "reading [dict get $options -netlist]"
-    set netlist [komlayout::read_netlist [dict get $options -netlist] $cell]
+    komlayout::say "reading [dict get $options -netlist] and [dict get $options -sizes]"
+    set netlist [komlayout::read_inputs $cell [dict get $options -netlist] [dict get $options -sizes]]
     if {[lsort $ports] ne [lsort [dict get $netlist ports]]} {
         error "port list {$ports} differs from the netlist's {[dict get $netlist ports]}"
     }
-    komlayout::check_sizes $netlist [dict get $options -sizes]
     set rows [komlayout::row_plan [dict get $options -rows] $netlist $supply $ground]
     komlayout::say "[dict size [dict get $netlist devices]] devices in [llength $rows] rows, sizes agree"
 

@@ -1,0 +1,4 @@
+* a node written after the parameters
+.subckt pair A Y VDD VSS
+XMN Y A VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 VSS
+.ends

@@ -1,0 +1,3 @@
+* a cell with no devices
+.subckt pair A Y VDD VSS
+.ends

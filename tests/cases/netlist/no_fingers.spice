@@ -1,0 +1,4 @@
+* a device with nf=0
+.subckt pair A Y VDD VSS
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=0
+.ends

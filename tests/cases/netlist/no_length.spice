@@ -1,0 +1,4 @@
+* a device with no length
+.subckt pair A Y VDD VSS
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42
+.ends

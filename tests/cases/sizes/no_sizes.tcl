@@ -1,0 +1,3 @@
+# a reference current and no sizes
+
+set iref_ua 10.0

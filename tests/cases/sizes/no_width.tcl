@@ -1,0 +1,13 @@
+# a size without W
+
+set iref_ua 10.0
+
+array set role_size {
+    inv_n {L 0.15 nf 1}
+    inv_p {W 0.84 L 0.15 nf 1}
+}
+
+array set device_role {
+    MN inv_n
+    MP inv_p
+}
