@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 CELL := komdelay_8n
 
-.PHONY: all netlist layout signoff test lock clean FORCE
+.PHONY: all netlist layout signoff check-twins test lock clean FORCE
 
 # Tools and kit that each goal needs
 goals := $(or $(MAKECMDGOALS),all)
@@ -15,7 +15,7 @@ need_kit = $(if $(filter $(1),$(goals)),$(if $(wildcard $(PDK_ROOT)/sky130A/.),,
 $(call need_tool,all netlist layout signoff,xschem)
 $(call need_tool,layout signoff,magic)
 $(call need_tool,signoff,signoff)
-$(call need_tool,test,tclsh)
+$(call need_tool,test check-twins,tclsh)
 $(call need_tool,test,ngspice)
 $(call need_tool,lock,rsync)
 $(call need_kit,all netlist layout signoff test)
@@ -46,6 +46,10 @@ build/gds/$(CELL).gds: netlist/$(CELL).spice FORCE
 
 signoff: layout
 	signoff run signoff/komdelay.toml
+
+# twin nets' wiring in the sign-off netlist, after make signoff
+check-twins:
+	tclsh checks/twins.tcl
 
 test:
 	tclsh tests/all.tcl

@@ -1,0 +1,1 @@
+* twins case: a title line and nothing else
