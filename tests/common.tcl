@@ -21,9 +21,7 @@ proc project_file {path} {
 }
 
 # Take the stand-in reference current from the delay bench, so that every test deck follows it
-if {![regexp {\nIref vdd iref ([0-9.]+u)\n} [project_file benches/delay.sp] -> stand_in_current]} {
-    error "no stand-in current in benches/delay.sp"
-}
+set stand_in_current [komdelay::stimulus::stand_in_current [file join $project benches delay.sp]]
 
 # Run a deck on the element at one corner and return its figures
 #

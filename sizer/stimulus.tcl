@@ -1,0 +1,107 @@
+# Clock stimulus
+
+namespace eval ::komdelay::stimulus {
+    variable edge_time 100e-12
+}
+
+# PWL clock from a start level and the lengths of its phases
+#
+# Each phase ends in an edge of 100 ps. ngspice stops at every PWL corner, so
+# extra corners at the old or new level are placed every step from before
+# each edge to a while after it. They keep the time step fine around the
+# edges, where the delays are measured, and leave ngspice free to take long
+# steps in an idle phase, which a small maximum step for the whole transient
+# would not.
+proc ::komdelay::stimulus::clock {start phases args} {
+    variable edge_time
+    set options [dict merge [dict create -high "{vdd}" -before 1e-9 -after 15e-9 -step 20e-12 -first 0] $args]
+    foreach key [dict keys $options] {
+        if {$key ni {-high -before -after -step -first}} {
+            error "stimulus: unknown option '$key'"
+        }
+        set [string range $key 1 end] [dict get $options $key]
+    }
+    if {$start ni {0 1}} {
+        error "stimulus: the start level must be 0 or 1, not '$start'"
+    }
+    foreach name {-before -after -step} value [list $before $after $step] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "stimulus: $name must be a positive time, not '$value'"
+        }
+    }
+    if {[llength $phases] == 0} {
+        error "stimulus: no phase is given"
+    }
+    set levels [list 0 $high]
+
+    # find the edges
+    set edges {}
+    set time $first
+    foreach phase $phases {
+        if {![string is double -strict $phase] || $phase <= $edge_time} {
+            error "stimulus: a phase must be a time longer than the edge, not '$phase'"
+        }
+        set time [expr {$time + $phase}]
+        lappend edges $time
+        set time [expr {$time + $edge_time}]
+    }
+
+    # hold each level from one edge to the next, with fine corners near both
+    set level $start
+    set points [list [format %.9g $first] [lindex $levels $level]]
+    set from $first
+    lappend edges ""
+    foreach edge [lrange $edges 0 end-1] next [lrange $edges 1 end] {
+        set fine_end [expr {min($from + $after, $edge)}]
+        set fine_start [expr {max($edge - $before, $from)}]
+        for {set count 1} {$from + $count * $step < $fine_end - 0.5 * $step} {incr count} {
+            lappend points [format %.9g [expr {$from + $count * $step}]] [lindex $levels $level]
+        }
+        set last [expr {max($fine_end, $from)}]
+        for {set count 0} {$fine_start + $count * $step < $edge - 0.5 * $step} {incr count} {
+            set point [expr {$fine_start + $count * $step}]
+            if {$point > $last + 0.5 * $step} {
+                lappend points [format %.9g $point] [lindex $levels $level]
+            }
+        }
+        lappend points [format %.9g $edge] [lindex $levels $level]
+        set level [expr {1 - $level}]
+        set from [expr {$edge + $edge_time}]
+        lappend points [format %.9g $from] [lindex $levels $level]
+    }
+
+    # keep the step fine after the last edge
+    for {set count 1} {$count * $step < $after} {incr count} {
+        lappend points [format %.9g [expr {$from + $count * $step}]] [lindex $levels $level]
+    }
+    set time $from
+    set edges [lrange $edges 0 end-1]
+    return [dict create pwl "pwl([join $points { }])" edges $edges end $time level $level]
+}
+
+# Stand-in reference current of a bench, such as 19u
+proc ::komdelay::stimulus::stand_in_current {bench} {
+    if {[catch {open $bench r} channel]} {
+        error "stimulus: cannot read $bench"
+    }
+    set text [read $channel]
+    close $channel
+    if {![regexp {\nIref vdd iref ([0-9.]+u)\n} $text -> current]} {
+        error "stimulus: no stand-in current in $bench"
+    }
+    return $current
+}
+
+# Nodeset line that puts the element in the state after an edge to the given clock level
+#
+# With CLK held low the element rests as after a falling edge: Q low, QB
+# high, the latch reset and the left thyristor armed. High is the mirror.
+proc ::komdelay::stimulus::rest_state {level {instance xdut}} {
+    set low [expr {$level ? "{vdd}" : 0}]
+    set high [expr {$level ? 0 : "{vdd}"}]
+    set lines {}
+    foreach {net value} [list q $low qb $high latch_q $low latch_qb $high nenable $low penable $high] {
+        lappend lines "v($instance.$net)=$value"
+    }
+    return ".nodeset [join $lines { }] v(out)=$low v(outb)=$high"
+}

@@ -1,0 +1,119 @@
+# Idle length study
+
+set project [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $project sizer]
+package require komdelay
+
+set netlist [file join $project build signoff komdelay netlists komdelay_8n.spice]
+set idles {10e-6 100e-6 1e-3}
+while {[string index [lindex $argv 0] 0] eq "-"} {
+    switch -- [lindex $argv 0] {
+        -netlist {set netlist [file normalize [lindex $argv 1]]}
+        -idles {set idles [lindex $argv 1]}
+        default {puts stderr "idle study: unknown option [lindex $argv 0]"; exit 1}
+    }
+    set argv [lrange $argv 2 end]
+}
+set names [expr {[llength $argv] > 0 ? $argv : {ss_cold ff_hot}}]
+
+# Deck lines around the clock source
+proc deck_body {clock_line control} {
+    return [join [list \
+        "Vdd vdd 0 {vdd}" "Vpd pd 0 0" "Vhalf half 0 {vdd/2}" \
+        "Iref vdd iref $::current" \
+        $clock_line \
+        "Xdut clk out outb iref pd vdd 0 komdelay_8n" \
+        "Cout out 0 50f" "Coutb outb 0 50f" \
+        ".control" "set num_threads=1" {*}$control ".endc" ".end"] \n]
+}
+
+# Measure lines for one edge of the clock and the same edge of OUT
+proc edge_measure {name edge count} {
+    return [list \
+        "meas tran ${name}_s trig v(clk) val=\$&half $edge=$count targ v(out) val=\$&half $edge=$count" \
+        "let ${name}_ns = ${name}_s * 1e9" "print ${name}_ns"]
+}
+
+# Deck for a clock with given phases from the rest state after a low phase
+proc phase_deck {phases measures} {
+    set clock [komdelay::stimulus::clock 0 $phases]
+    set stop [expr {[dict get $clock end] + 20e-9}]
+    set control [list "tran 20p [format %.6g $stop] 0 200n" "let half = v(half)\[0\]"]
+    foreach {name edge count} $measures {
+        lappend control {*}[edge_measure $name $edge $count]
+    }
+    return [join [list [komdelay::stimulus::rest_state 0] \
+        [deck_body "Vclk clk 0 [dict get $clock pwl]" $control]] \n]
+}
+
+# Deck for the first edges after an infinite idle, from the operating point at each level
+proc infinite_deck {} {
+    set lines [list ".param start_high=0" ".param level_a={vdd*start_high} level_b={vdd*(1-start_high)}"]
+    set nodeset ".nodeset"
+    foreach {net value} {q level_a qb level_b latch_q level_a latch_qb level_b nenable level_a penable level_b} {
+        append nodeset " v(xdut.$net)={$value}"
+    }
+    lappend lines "$nodeset v(out)={level_a} v(outb)={level_b}"
+    set control [list "tran 20p 30n 0 20p" "let half = v(half)\[0\]" {*}[edge_measure rise_infinite rise 1] \
+        "alterparam start_high=1" "reset" \
+        "tran 20p 30n 0 20p" "let half = v(half)\[0\]" {*}[edge_measure fall_infinite fall 1]]
+    lappend lines [deck_body "Vclk clk 0 pwl(0 {level_a} 5n {level_a} 5.1n {level_b} 45n {level_b})" $control]
+    return [join $lines \n]
+}
+
+if {[catch {
+    if {![file readable $netlist]} {
+        error "idle study: cannot read $netlist; run make signoff first or give -netlist"
+    }
+    set ::current [komdelay::stimulus::stand_in_current [file join $project benches delay.sp]]
+    set corners [komdelay::corners::read [file join $project signoff komdelay.limits.toml]]
+
+    # list the cases: running clocks, finite idles and the infinite idle
+    set cases [list \
+        running [phase_deck {20e-9 20e-9 20e-9 20e-9 20e-9 20e-9} {rise_run rise 2 fall_run fall 2}] \
+        2mhz [phase_deck {20e-9 250e-9 250e-9 250e-9 250e-9} {rise_2mhz rise 2 fall_2mhz fall 2}] \
+        12ns [phase_deck {20e-9 12e-9 12e-9 12e-9 12e-9 12e-9 12e-9} {rise_12ns rise 3 fall_12ns fall 3}] \
+        infinite [infinite_deck]]
+    foreach idle $idles {
+        set phases [list 20e-9 20e-9 20e-9 20e-9 20e-9 $idle $idle 20e-9]
+        lappend cases idle_$idle [phase_deck $phases [list fall_idle fall 3 rise_idle rise 4]]
+    }
+
+    # write one run a case and corner
+    set runs {}
+    foreach name $names {
+        if {![dict exists $corners $name]} {
+            error "no corner '$name' in signoff/komdelay.limits.toml"
+        }
+        foreach {case body} $cases {
+            set folder [file join $project build studies idle $name-$case]
+            file delete -force $folder
+            lappend runs [list $name-$case $folder [join [list "* komdelay idle study, $case at $name" \
+                [komdelay::corners::header [dict get $corners $name]] ".include $netlist" $body] \n]]
+        }
+    }
+    set figures [komdelay::jobs::run $runs -result figures -who "idle study"]
+} message]} {
+    puts stderr $message
+    exit 1
+}
+
+# Print rising and falling delays of each case and their step from the running clock
+puts [format "%-10s %-16s %10s %10s %10s %10s" corner case rise_ns fall_ns "rise step" "fall step"]
+foreach name $names {
+    set running [dict get $figures $name-running]
+    set base_rise [dict get $running rise_run_ns]
+    set base_fall [dict get $running fall_run_ns]
+    foreach {case body} $cases {
+        set values [dict get $figures $name-$case]
+        set rise [lindex [dict values [dict filter $values key rise_*_ns]] 0]
+        set fall [lindex [dict values [dict filter $values key fall_*_ns]] 0]
+        if {$rise eq "" || $fall eq ""} {
+            puts stderr "idle study: $name-$case printed no delay"
+            exit 1
+        }
+        set label [expr {[string match idle_* $case] ? "idle [format %g [string range $case 5 end]] s" : $case}]
+        puts [format "%-10s %-16s %10.3f %10.3f %+10.3f %+10.3f" $name $label $rise $fall \
+            [expr {$rise - $base_rise}] [expr {$fall - $base_fall}]]
+    }
+}
