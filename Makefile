@@ -6,19 +6,19 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 CELL := komdelay_8n
 
-.PHONY: all netlist layout signoff check-twins test lock clean FORCE
+.PHONY: all netlist layout signoff check-twins check-repeat test lock clean FORCE
 
 # Tools and kit that each goal needs
 goals := $(or $(MAKECMDGOALS),all)
 need_tool = $(if $(filter $(1),$(goals)),$(if $(shell command -v $(2)),,$(error $(2) is not on the path)))
 need_kit = $(if $(filter $(1),$(goals)),$(if $(wildcard $(PDK_ROOT)/sky130A/.),,$(error no sky130A under PDK_ROOT ($(PDK_ROOT)))))
 $(call need_tool,all netlist layout signoff,xschem)
-$(call need_tool,layout signoff,magic)
+$(call need_tool,layout signoff check-repeat,magic)
 $(call need_tool,signoff,signoff)
 $(call need_tool,test check-twins,tclsh)
 $(call need_tool,test,ngspice)
 $(call need_tool,lock,rsync)
-$(call need_kit,all netlist layout signoff test)
+$(call need_kit,all netlist layout signoff check-repeat test)
 
 all: netlist
 
@@ -50,6 +50,15 @@ signoff: layout
 # twin nets' wiring in the sign-off netlist, after make signoff
 check-twins:
 	tclsh checks/twins.tcl
+
+# second layout build into build/repeat, compared byte for byte with build/gds, after make layout
+check-repeat:
+	@test -s build/gds/$(CELL).gds || { echo "check-repeat: no build/gds/$(CELL).gds to compare with, run make layout first"; exit 1; }
+	@rm -rf build/repeat && mkdir -p build/repeat
+	LAYOUT_GDS=build/repeat/$(CELL).gds LAYOUT_MAGDIR=build/repeat/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(CELL).tcl </dev/null
+	@test -s build/repeat/$(CELL).gds || { echo "check-repeat: build/repeat/$(CELL).gds was not written"; exit 1; }
+	@cmp -s build/gds/$(CELL).gds build/repeat/$(CELL).gds || { echo "check-repeat: build/repeat/$(CELL).gds differs from build/gds/$(CELL).gds"; exit 1; }
+	@echo "check-repeat: build/repeat/$(CELL).gds equals build/gds/$(CELL).gds"
 
 test:
 	tclsh tests/all.tcl

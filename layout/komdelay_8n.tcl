@@ -10,13 +10,16 @@
 # The enable chain and the clock input stage have no twins and stay on the
 # centre line. Twin nets are not split at the line: a split would join the
 # halves of NENABLE and PENABLE through the core channel, beside Q and QB.
+#
+# The shared source node CS swings on every edge, so crossing twin pairs are
+# placed either side of its track and it reaches both nets of each pair alike.
 if {[catch {
     source layout/lib/build.tcl
     komlayout::build komdelay_8n \
         -netlist netlist/komdelay_8n.spice \
         -sizes sizes/komdelay_8n.tcl \
-        -gds build/gds/komdelay_8n.gds \
-        -magdir build/layout/komdelay_8n \
+        -gds [komlayout::from_env LAYOUT_GDS build/gds/komdelay_8n.gds] \
+        -magdir [komlayout::from_env LAYOUT_MAGDIR build/layout/komdelay_8n] \
         -rows {
             {nmos XMMIRIN XMMIROUT XMPD XM2L XM2R XM4L XM4R XM5L XM5R XM6L XM6R
                   XMKNL XMKNR XMCQN XMCQBN XMHOLDQ XMHOLDQB XMSETN XMRESETN XMHOLDQIN XMHOLDQBIN}
@@ -49,8 +52,10 @@ if {[catch {
             CLK_BAR 3 CLK_PASS 3 CLK_N 3 CLK_DLY 3 CLKB_DLY 3 CLK_D 3 CLKB_D 3
             Q_CHARGE 3 QB_CHARGE 3 Q_CHARGE_N 2 QB_CHARGE_N 2
             SET_N 3 RESET_N 3 LATCH_Q 3 LATCH_QB 3 OUT_PRE 3 OUTB_PRE 3
+            LEFT_N 4 RIGHT_N 4 LEFT_D 3 RIGHT_D 3 LEFT_P 3 RIGHT_P 3
         } \
         -quiet {Q QB} \
+        -shared {CS} \
         -centre 1 \
         -split 0 \
         -restarts 6 \

@@ -3,6 +3,9 @@
 namespace eval komlayout {
     variable library [file dirname [file normalize [info script]]]
     variable cell_name ""
+
+    # 1 January 1970, 00:00:00, as year since 1900, month, day, hour, minute, second
+    variable gds_date {70 1 1 0 0 0}
 }
 
 foreach part {netlist devices place arrange route draw} {
@@ -21,7 +24,7 @@ proc komlayout::build {cell args} {
     variable cell_name $cell
     set options [dict create -supply VDD -ground VSS -sizes sizes \
         -gds build/gds/$cell.gds -magdir build/layout/$cell -drc 1 \
-        -weights {} -twins {} -clusters {} -quiet {} -seed 1 -passes 40 -restarts 1 -centre 0 -split 1]
+        -weights {} -twins {} -clusters {} -quiet {} -shared {} -seed 1 -passes 40 -restarts 1 -centre 0 -split 1]
     foreach {key value} $args {
         if {![dict exists $options $key] && $key ni {-netlist -rows -ports}} {
             error "unknown option $key"
@@ -118,12 +121,59 @@ proc komlayout::build {cell args} {
     cellname filepath $cell $magdir
     save
     gds write [dict get $options -gds]
+    komlayout::fix_gds_dates [dict get $options -gds]
     komlayout::say "wrote [dict get $options -gds]"
 
     if {[dict get $options -drc]} {
         komlayout::check_drc
     }
     return $plan
+}
+
+# Read a setting from the environment, or take its default
+proc komlayout::from_env {name default} {
+    return [expr {[info exists ::env($name)] && $::env($name) ne "" ? $::env($name) : $default}]
+}
+
+# Set every library and structure date of a GDS file to one fixed stamp
+#
+# Magic writes the time of writing as each modification date, whatever its gds datestamp
+# setting, so two builds would differ in those bytes alone.
+proc komlayout::fix_gds_dates {path} {
+    variable gds_date
+    set handle [open $path r+]
+    try {
+        fconfigure $handle -translation binary
+        set data [read $handle]
+        set size [string length $data]
+        set stamp [binary format S12 [concat $gds_date $gds_date]]
+        set offset 0
+        set dated 0
+        set ended 0
+        for {set count 0} {$count <= $size / 4 && !$ended && $offset < $size} {incr count} {
+            if {[binary scan $data @${offset}Sucu length type] != 2 || $length < 4 || $offset + $length > $size} {
+                error "$path: no GDS record can be read at byte $offset"
+            }
+
+            # Overwrite BGNLIB and BGNSTR dates, stop at ENDLIB
+            if {$type == 1 || $type == 5} {
+                if {$length != 28} {
+                    error "$path: the date record at byte $offset is $length bytes long, not 28"
+                }
+                seek $handle [expr {$offset + 4}]
+                puts -nonewline $handle $stamp
+                incr dated
+            } elseif {$type == 4} {
+                set ended 1
+            }
+            incr offset $length
+        }
+        if {!$ended || $dated == 0} {
+            error "$path: no ENDLIB record or no date after $count records"
+        }
+    } finally {
+        close $handle
+    }
 }
 
 # Draw everything but the devices

@@ -193,18 +193,22 @@ proc komlayout::draw_rails {plan supply ground} {
         }
     }
 
-    # Draw spines at both ends
+    # Draw spines at both ends, both over the full height so that the two ends of the cell match
+    set low {}
+    set high {}
+    foreach net [list $ground $supply] {
+        if {[dict exists $spans $net]} {
+            foreach span [dict get $spans $net] {
+                lassign $span y1 y2
+                set low [expr {$low eq "" ? $y1 : min($low, $y1)}]
+                set high [expr {$high eq "" ? $y2 : max($high, $y2)}]
+            }
+        }
+    }
     set spines [dict create]
     foreach net [list $ground $supply] x1 [list 0 [expr {$width - $spine_width}]] {
         if {![dict exists $spans $net]} {
             continue
-        }
-        set low {}
-        set high {}
-        foreach span [dict get $spans $net] {
-            lassign $span y1 y2
-            set low [expr {$low eq "" ? $y1 : min($low, $y1)}]
-            set high [expr {$high eq "" ? $y2 : max($high, $y2)}]
         }
         set x2 [expr {$x1 + $spine_width}]
         komlayout::fill metal2 $x1 $low $x2 $high

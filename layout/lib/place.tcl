@@ -177,21 +177,38 @@ proc komlayout::place_mirrored {mirror arranged shapes rows netlist padding indi
     }
     set inner $cursor
     set inner_edges $edges
-    foreach id [dict get $mirror centre] {
-        lassign [komlayout::place_column $id $arranged $shapes $rows $netlist [dict get $padding $id] \
-            $indices $cursor $edges] cursor edges devices
-        set placed [dict merge $placed $devices]
-    }
+    lassign [komlayout::place_centre $mirror $arranged $shapes $rows $netlist $padding $indices $inner $inner_edges] \
+        cursor edges devices
 
     # Put the line on the half-grid, then step it out of any implant gap across the centre
     set step [expr {$pitch / 2}]
-    set axis [expr {max($floor, $first_slot + $step * int(ceil((($inner + $cursor) / 2.0 - $first_slot) / $step)))}]
-    for {set tries 0} {![komlayout::clear_across $axis $inner_edges $edges]} {incr tries} {
+    set width [expr {$cursor - $inner}]
+    set axis [expr {max($floor, $first_slot + $step * int(ceil(($inner + $width / 2.0 - $first_slot) / $step)))}]
+    for {set tries 0} {1} {incr tries} {
         if {$tries >= $axis_tries} {
-            error "no mirror line within $axis_tries half-pitches of x = [komlayout::microns_text $axis] um clears the implant gaps across the centre"
+            error "no mirror line within $axis_tries half-pitches of x = [komlayout::microns_text $axis] um holds the centre columns and clears the implant gaps across the centre"
+        }
+
+        # Centre the centre columns on the line, so that both halves meet them alike
+        set best ""
+        for {set shift [expr {-$step}]} {$shift <= $step} {incr shift} {
+            set start [expr {$axis - $width / 2 + $shift}]
+            if {$start < $inner} {
+                continue
+            }
+            set trial [komlayout::place_centre $mirror $arranged $shapes $rows $netlist $padding $indices $start $inner_edges]
+            set miss [expr {abs($start + [lindex $trial 0] - 2 * $axis)}]
+            if {[lindex $trial 0] <= 2 * $axis - $inner && ($best eq "" || $miss < $best)} {
+                set best $miss
+                lassign $trial cursor edges devices
+            }
+        }
+        if {$best ne "" && [komlayout::clear_across $axis $inner_edges $edges]} {
+            break
         }
         incr axis $step
     }
+    set placed [dict merge $placed $devices]
     set turn [expr {(2 * $axis - 2 * $first_slot) / $pitch}]
 
     # Mirror the left half into the right half
@@ -226,6 +243,17 @@ proc komlayout::place_mirrored {mirror arranged shapes rows netlist padding indi
         set placed [dict merge $placed $devices]
     }
     return [list $cursor $edges $placed $axis]
+}
+
+# Place the centre columns of a mirrored group from a start
+proc komlayout::place_centre {mirror arranged shapes rows netlist padding indices cursor edges} {
+    set placed [dict create]
+    foreach id [dict get $mirror centre] {
+        lassign [komlayout::place_column $id $arranged $shapes $rows $netlist [dict get $padding $id] \
+            $indices $cursor $edges] cursor edges devices
+        set placed [dict merge $placed $devices]
+    }
+    return [list $cursor $edges $placed]
 }
 
 # Test the implant gaps between the centre and the mirrored inner devices

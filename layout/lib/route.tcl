@@ -16,6 +16,7 @@ namespace eval komlayout {
     variable attempts 120
     variable shrink_tries 200
     variable far_away 1000000000
+    variable quiet_reach 2
 }
 
 # Put each segment on its track, or return nothing if one does not fit
@@ -205,7 +206,7 @@ proc komlayout::split_parts {pins axes net_twins supply ground enabled} {
 }
 
 # Find each net's track spans in each channel, and the risers between channels
-proc komlayout::net_segments {pins weights quiet supply ground net_twins axes} {
+proc komlayout::net_segments {pins weights quiet shared supply ground net_twins axes} {
     variable track_end
     variable far_away
     variable pitch
@@ -224,7 +225,7 @@ proc komlayout::net_segments {pins weights quiet supply ground net_twins axes} {
         }
         if {![dict exists $segments $key]} {
             dict set segments $key [dict create net $net channel $channel low $low high $high \
-                lower 0 upper 0 count 0 quiet [expr {$net in $quiet}] \
+                lower 0 upper 0 count 0 quiet [expr {$net in $quiet}] shared [expr {$net in $shared}] \
                 weight [expr {[dict exists $weights $net] ? [dict get $weights $net] : 1.0}]]
         }
         set segment [dict get $segments $key]
@@ -351,11 +352,12 @@ proc komlayout::pack_tracks {segments channel_count net_twins axes} {
     set counts [lrepeat $channel_count 0]
     set placement [dict create]
     for {set channel 0} {$channel < $channel_count} {incr channel} {
-        # Take quiet segments first, then the rest from the left, which fits them on as many tracks as they overlap
+        # Take shared and quiet segments first, then the rest from the left, which fits them on as many tracks as they overlap
         set keys {}
         dict for {key segment} $segments {
             if {[dict get $segment channel] == $channel} {
-                lappend keys [list [expr {![dict get $segment quiet]}] [dict get $segment low] [dict get $segment weight] $key]
+                set rank [expr {[dict get $segment shared] ? 0 : ([dict get $segment quiet] ? 1 : 2)}]
+                lappend keys [list $rank [dict get $segment low] [dict get $segment weight] $key]
             }
         }
         if {[llength $keys] == 0} {
@@ -406,7 +408,7 @@ proc komlayout::fit_units {units segments count crossing} {
         lassign $unit kind keys
         set segment [dict get $segments [lindex $keys 0]]
 
-        # Straddle the quiet pair's track with a crossing pair, or the channel middle when there is none
+        # Straddle the anchor's track with a crossing pair, or the channel middle when there is none
         if {$kind eq "cross"} {
             set middle [expr {$anchor eq "" ? ($count - 1) / 2.0 : double($anchor)}]
             set found ""
@@ -442,7 +444,9 @@ proc komlayout::fit_units {units segments count crossing} {
             set preference [expr {$preference > 0 ? 1.0 : -1.0}]
         }
         set desired [expr {($preference + 1.0) / 2.0 * ($count - 1)}]
-        set centred [expr {$kind eq "pair" && [dict get $segment quiet] && $crossing > 0}]
+
+        # Centre the first shared net as the anchor, or the quiet pair when there is none
+        set centred [expr {$crossing > 0 && $anchor eq "" && ($kind eq "shared" || ($kind eq "pair" && [dict get $segment quiet]))}]
         if {$centred} {
             set desired [expr {($count - 1) / 2.0}]
         }
@@ -508,10 +512,19 @@ proc komlayout::track_units {keys segments net_twins axes channel} {
         }
     }
 
-    # Seat crossing pairs right after the quiet units, so they find mirrored places around them
+    # Seat the heaviest crossing pairs nearest the anchor, where the two nets of a pair meet the same metal
+    set crossing [lmap entry [lsort -real -decreasing -index 0 [lmap unit $crossing {
+        list [dict get $segments [lindex $unit 1 0] weight] $unit
+    }]] {lindex $entry 1}]
+
+    # Seat crossing pairs right after the shared and quiet units, so they find mirrored places around them
+    set units [lmap unit $units {
+        expr {[dict get $segments [lindex $unit 1 0] shared] ? [list shared [lindex $unit 1]] : $unit}
+    }]
     set quiet 0
     foreach unit $units {
-        if {![dict get $segments [lindex $unit 1 0] quiet]} {
+        set segment [dict get $segments [lindex $unit 1 0]]
+        if {![dict get $segment quiet] && ![dict get $segment shared]} {
             break
         }
         incr quiet
@@ -527,8 +540,13 @@ proc komlayout::track_free {segments tracks track segment gap} {
         }
     }
 
-    # Keep quiet nets off tracks next to any parallel wire
-    foreach neighbour [list [expr {$track - 1}] [expr {$track + 1}]] {
+    # Keep quiet nets off tracks near any parallel wire
+    variable quiet_reach
+    set neighbours {}
+    for {set step 1} {$step <= $quiet_reach} {incr step} {
+        lappend neighbours [expr {$track - $step}] [expr {$track + $step}]
+    }
+    foreach neighbour $neighbours {
         if {$neighbour < 0 || $neighbour >= [llength $tracks]} {
             continue
         }
@@ -798,6 +816,14 @@ proc komlayout::plan {rows netlist shapes arranged options} {
             error "quiet net $net is not in the netlist"
         }
     }
+    foreach net [dict get $options -shared] {
+        if {$net ni [komlayout::net_names $netlist]} {
+            error "shared net $net is not in the netlist"
+        }
+        if {[komlayout::twin_net [dict get $arranged net_twins] $net] ne $net} {
+            error "shared net $net has a twin, [komlayout::twin_net [dict get $arranged net_twins] $net]"
+        }
+    }
     set padding [dict create]
     foreach id [dict keys [dict get $arranged columns]] {
         dict set padding $id 0
@@ -876,8 +902,20 @@ proc komlayout::route_once {rows netlist shapes arranged options padding} {
     set pins [komlayout::find_ties $pins $placed_rows $supply $ground]
     set pins [komlayout::find_links $pins $placed $arranged $supply $ground]
     set routed [lmap pin $pins {expr {[dict get $pin tie] eq "" && [dict get $pin link] eq "" ? $pin : [continue]}}]
-    lassign [komlayout::net_segments $routed $weights $quiet $supply $ground $net_twins $axes] segments risers
+    set shared [dict get $options -shared]
+    lassign [komlayout::net_segments $routed $weights $quiet $shared $supply $ground $net_twins $axes] segments risers
     lassign [komlayout::pack_tracks $segments [expr {[llength $placed_rows] + 1}] $net_twins $axes] counts tracks
+
+    # Find the tracks of crossing pairs in each mirrored channel
+    set crossed [dict create]
+    dict for {key track} $tracks {
+        lassign $key net channel part
+        set image [list [komlayout::twin_net $net_twins $net] $channel [komlayout::mirror_part $part]]
+        if {[dict exists $axes $channel] && $image ne $key && [dict exists $tracks $image]
+                && [dict get $tracks $image] != $track} {
+            dict lappend crossed $channel $track
+        }
+    }
     lassign [komlayout::stack $placed_rows $counts] placed_rows bases heights total
 
     # Find terminal and track heights
@@ -922,6 +960,13 @@ proc komlayout::route_once {rows netlist shapes arranged options padding} {
         if {[dict exists $axes [dict get $pin channel]] && [dict exists $tracks $twin_key]} {
             lappend span [komlayout::track_centre $bases [dict get $pin channel] [dict get $tracks $twin_key]]
         }
+
+        # Run a shared net's columns across every crossing pair, so both nets of a pair pass them alike
+        if {[dict get $pin net] in $shared && [dict exists $crossed [dict get $pin channel]]} {
+            foreach track [dict get $crossed [dict get $pin channel]] {
+                lappend span [komlayout::track_centre $bases [dict get $pin channel] $track]
+            }
+        }
         if {[dict get $pin net] eq $ground} {
             set centre 0
         } elseif {[dict get $pin net] eq $supply} {
@@ -958,10 +1003,15 @@ proc komlayout::route_once {rows netlist shapes arranged options padding} {
         set to [komlayout::track_centre $bases [dict get $riser upper] \
             [dict get $tracks [list $net [dict get $riser upper] [dict get $riser upper_part]]]]
         set reach [list $from $to]
-        set twin_key [list [komlayout::twin_net $net_twins $net] [dict get $riser lower] \
-            [komlayout::mirror_part [dict get $riser lower_part]]]
-        if {[dict exists $axes [dict get $riser lower]] && [dict exists $tracks $twin_key]} {
-            lappend reach [komlayout::track_centre $bases [dict get $riser lower] [dict get $tracks $twin_key]]
+
+        # Reach the twin net's tracks in both channels, so twin risers are the same length
+        foreach side {lower upper} {
+            set channel [dict get $riser $side]
+            set twin_key [list [komlayout::twin_net $net_twins $net] $channel \
+                [komlayout::mirror_part [dict get $riser ${side}_part]]]
+            if {[dict exists $axes $channel] && [dict exists $tracks $twin_key]} {
+                lappend reach [komlayout::track_centre $bases $channel [dict get $tracks $twin_key]]
+            }
         }
         lassign [dict get $riser zone] zone_low zone_high
         set slots {}
@@ -1011,6 +1061,11 @@ proc komlayout::route_once {rows netlist shapes arranged options padding} {
             set end [expr {max($end, [komlayout::slot_x [dict get $item slot]] + $stack_half)}]
         }
         set width [expr {$end + 40 + $spine_width}]
+
+        # Centre the cell on the mirror line, so the rails, taps and spines are symmetric too
+        foreach axis [lsort -unique [dict values $axes]] {
+            set width [expr {max($width, 2 * $axis)}]
+        }
         return [list ok [dict create rows $placed_rows placed $placed pins [lrange $result 0 $pin_count-1] \
             risers [lrange $result $pin_count end] jogs $jogs bases $bases heights $heights height $total width $width \
             axes $axes tracks [tcl::mathop::+ {*}$counts]]]
