@@ -25,11 +25,15 @@ tran 10p 100n 0 20p
 let half = v(half)[0]
 meas tran td_rise_s trig v(clk) val=$&half rise=1 td=50n targ v(out) val=$&half rise=1 td=50n
 meas tran td_fall_s trig v(clk) val=$&half fall=1 td=70n targ v(out) val=$&half fall=1 td=70n
+meas tran td_outb_rise_s trig v(clk) val=$&half rise=1 td=50n targ v(outb) val=$&half fall=1 td=50n
+meas tran td_outb_fall_s trig v(clk) val=$&half fall=1 td=70n targ v(outb) val=$&half rise=1 td=70n
 meas tran idd_a avg i(vdd) from=60n to=100n
 let td_rise_ns = td_rise_s * 1e9
 let td_fall_ns = td_fall_s * 1e9
 let skew_ns = td_rise_ns - td_fall_ns
+let td_outb_rise_ns = td_outb_rise_s * 1e9
+let td_outb_fall_ns = td_outb_fall_s * 1e9
 let idd_ua = abs(idd_a) * 1e6
-print td_rise_ns td_fall_ns skew_ns idd_ua
+print td_rise_ns td_fall_ns skew_ns td_outb_rise_ns td_outb_fall_ns idd_ua
 .endc
 .end

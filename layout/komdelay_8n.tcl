@@ -7,9 +7,10 @@
 # the right, mirrored about a centre line that the logic rows share, so twin
 # nets get mirror-image wiring in both pairs of rows.
 #
-# The enable chain and the clock input stage have no twins and stay on the
-# centre line. Twin nets are not split at the line: a split would join the
-# halves of NENABLE and PENABLE through the core channel, beside Q and QB.
+# The enable chain, the clock input stage and the output pair have no twins
+# and stay on the centre line. Twin nets are not split at the line: a split
+# would join the halves of NENABLE and PENABLE through the core channel,
+# beside Q and QB.
 #
 # The shared source node CS swings on every edge, so crossing twin pairs are
 # placed either side of its track and it reaches both nets of each pair alike.
@@ -22,20 +23,20 @@ if {[catch {
         -magdir [komlayout::from_env LAYOUT_MAGDIR build/layout/komdelay_8n] \
         -rows {
             {nmos XMMIRIN XMMIROUT XMPD XM2L XM2R XM4L XM4R XM5L XM5R XM6L XM6R
-                  XMKNL XMKNR XMCQN XMCQBN XMHOLDQ XMHOLDQB XMSETN XMRESETN XMHOLDQIN XMHOLDQBIN}
-            {pmos XM1L XM1R XM3L XM3R XMKPL XMKPR XMPREQ XMPREQB XMSETP XMRESETP XMHOLDQIP XMHOLDQBIP}
+                  XMKNL XMKNR XM7L XM7R XMCQN XMCQBN XMHOLDQ XMHOLDQB XMSETN XMRESETN XMHOLDQIN XMHOLDQBIN}
+            {pmos XM1L XM1R XM3L XM3R XM8L XM8R XM9L XM9R XMKPL XMKPR XMPREQ XMPREQB XMSETP XMRESETP XMHOLDQIP XMHOLDQBIP}
             {pmos -south XMCKINP XMTGP XMCKBP XMCKNP XMCKIP XMRELB1P XMRELB2P XMREL1P XMREL2P
                   XMQCHPA XMQCHPB XMQCHPC XMQBCHPA XMQBCHPB XMQBCHPC
-                  XMLQPA XMLQPB XMLQBPA XMLQBPB XMOUT1P XMOUT2P XMOUTB1P XMOUTB2P
+                  XMLQPA XMLQPB XMLQBPA XMLQBPB XMOUT1P XMOUTTGP XMOUT2P XMOUTB1P XMOUTB2P
                   XMEN1P XMEN2P XMEN3P XMEN4P XMEN5P}
             {nmos -north XMCKINN XMTGN XMCKBN XMCKNN XMCKIN XMRELB1N XMRELB2N XMREL1N XMREL2N
                   XMQCHNA XMQCHNB XMQCHNC XMQBCHNA XMQBCHNB XMQBCHNC
-                  XMLQNA XMLQNB XMLQBNA XMLQBNB XMOUT1N XMOUT2N XMOUTB1N XMOUTB2N
+                  XMLQNA XMLQNB XMLQBNA XMLQBNB XMOUT1N XMOUTTGN XMOUT2N XMOUTB1N XMOUTB2N
                   XMEN1N XMEN2N XMEN3N XMEN4N XMEN5N}
         } \
         -twins {
             XM1L XM1R XM2L XM2R XM3L XM3R XM4L XM4R XM5L XM5R XM6L XM6R
-            XMKPL XMKPR XMKNL XMKNR
+            XM7L XM7R XM8L XM8R XM9L XM9R XMKPL XMKPR XMKNL XMKNR
             XMCQN XMCQBN XMPREQ XMPREQB XMHOLDQ XMHOLDQB
             XMHOLDQIN XMHOLDQBIN XMHOLDQIP XMHOLDQBIP
             XMSETN XMRESETN XMSETP XMRESETP
@@ -43,15 +44,14 @@ if {[catch {
             XMQCHPA XMQBCHPA XMQCHPB XMQBCHPB XMQCHPC XMQBCHPC
             XMCKIN XMCKBN XMCKIP XMCKBP XMREL1N XMRELB1N XMREL2N XMRELB2N
             XMREL1P XMRELB1P XMREL2P XMRELB2P XMLQNA XMLQBNA XMLQNB XMLQBNB
-            XMLQPA XMLQBPA XMLQPB XMLQBPB XMOUT1N XMOUTB1N XMOUT2N XMOUTB2N
-            XMOUT1P XMOUTB1P XMOUT2P XMOUTB2P
+            XMLQPA XMLQBPA XMLQPB XMLQBPB
         } \
         -clusters {Q QB} \
         -weights {
             Q 10 QB 10 CS 4 CLK_I 6 CLKB_I 6
             CLK_BAR 3 CLK_PASS 3 CLK_N 3 CLK_DLY 3 CLKB_DLY 3 CLK_D 3 CLKB_D 3
             Q_CHARGE 3 QB_CHARGE 3 Q_CHARGE_N 2 QB_CHARGE_N 2
-            SET_N 3 RESET_N 3 LATCH_Q 3 LATCH_QB 3 OUT_PRE 3 OUTB_PRE 3
+            SET_N 3 RESET_N 3 LATCH_Q 3 LATCH_QB 3 OUT_PRE 3 OUT_PASS 3 OUTB_PRE 3
             LEFT_N 4 RIGHT_N 4 LEFT_D 3 RIGHT_D 3 LEFT_P 3 RIGHT_P 3
         } \
         -quiet {Q QB} \

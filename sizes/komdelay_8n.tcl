@@ -27,6 +27,8 @@ array set role_size {
     m3         {W 4    L 0.15 nf 1}
     m4         {W 2    L 0.15 nf 1}
     switch     {W 1    L 0.15 nf 1}
+    gate_n     {W 0.42 L 0.15 nf 1}
+    gate_p     {W 0.42 L 0.15 nf 1}
     mirror     {W 6    L 2    nf 1}
     pulldown   {W 0.42 L 0.15 nf 1}
     nand_n     {W 0.84 L 0.15 nf 1}
@@ -36,9 +38,9 @@ array set role_size {
     nand3_n    {W 1.26 L 0.15 nf 1}
     keeper_n   {W 0.42 L 0.15 nf 1}
     keeper_p   {W 0.42 L 0.15 nf 1}
-    precharge  {W 1    L 0.15 nf 1}
+    precharge  {W 2    L 0.15 nf 1}
     hold       {W 0.42 L 0.15 nf 1}
-    cap_n      {W 8    L 1    nf 4}
+    cap_n      {W 5.2  L 1    nf 4}
     buf_n      {W 2    L 0.15 nf 1}
     sense_n    {W 1.26 L 0.15 nf 1}
     outbuf_n   {W 1    L 0.15 nf 1}
@@ -56,7 +58,9 @@ array set device_role {
     MRELB1P release_p  MRELB2N release_n  MRELB2P release_p  MREL1N release_n 
     MREL1P release_p  MREL2N release_n  MREL2P release_p
     M1L m1  M3L m3  M4L m4  M2L m2  M5L switch  M6L switch  MKPL keeper_p  MKNL keeper_n
+    M7L gate_n  M8L gate_p  M9L gate_p
     M1R m1  M3R m3  M4R m4  M2R m2  M5R switch  M6R switch  MKPR keeper_p  MKNR keeper_n
+    M7R gate_n  M8R gate_p  M9R gate_p
     MMIRIN mirror  MMIROUT mirror  MPD pulldown
     MQBCHPA nand_p  MQBCHPB nand_p  MQBCHPC nand_p  MQBCHNA nand3_n  MQBCHNB nand3_n 
     MQBCHNC nand3_n  MQCHPA nand_p  MQCHPB nand_p  MQCHPC nand_p  MQCHNA nand3_n 
@@ -64,11 +68,11 @@ array set device_role {
     MHOLDQBIN inv_n  MHOLDQBIP inv_p  MHOLDQB hold  MHOLDQIN inv_n  MHOLDQIP inv_p 
     MHOLDQ hold
     MCQN cap_n  MCQBN cap_n
-    MSETN inv_n  MSETP inv_p  MRESETN inv_n  MRESETP inv_p  MLQPA nand_p  MLQPB nand_p 
-    MLQNA nand_n  MLQNB nand_n  MLQBPA nand_p  MLQBPB nand_p  MLQBNA nand_n 
-    MLQBNB nand_n
+    MSETN sense_n  MSETP sense_p  MRESETN sense_n  MRESETP sense_p  MLQPA latch_p  MLQPB latch_p 
+    MLQNA latch_n  MLQNB latch_n  MLQBPA latch_p  MLQBPB latch_p  MLQBNA latch_n 
+    MLQBNB latch_n
     MOUT1N outbuf_n  MOUT1P outbuf_p  MOUT2N buf_n  MOUT2P buf_p  MOUTB1N outbuf_n  MOUTB1P outbuf_p 
-    MOUTB2N buf_n  MOUTB2P buf_p
+    MOUTB2N buf_n  MOUTB2P buf_p  MOUTTGN tg_n  MOUTTGP tg_p
     MEN1N inv_n  MEN1P inv_p  MEN2N slow_n  MEN2P slow_p  MEN3N slow_n  MEN3P slow_p 
     MEN4N inv_n  MEN4P inv_p  MEN5N inv_n  MEN5P inv_p
 }

@@ -6,10 +6,12 @@ package require komdelay
 
 set netlist [file join $project build signoff komdelay netlists komdelay_8n.spice]
 set idles {10e-6 100e-6 1e-3}
+set reltol 1e-5
 while {[string index [lindex $argv 0] 0] eq "-"} {
     switch -- [lindex $argv 0] {
         -netlist {set netlist [file normalize [lindex $argv 1]]}
         -idles {set idles [lindex $argv 1]}
+        -reltol {set reltol [lindex $argv 1]}
         default {puts stderr "idle study: unknown option [lindex $argv 0]"; exit 1}
     }
     set argv [lrange $argv 2 end]
@@ -17,8 +19,12 @@ while {[string index [lindex $argv 0] 0] eq "-"} {
 set names [expr {[llength $argv] > 0 ? $argv : {ss_cold ff_hot}}]
 
 # Deck lines around the clock source
+#
+# ngspice's default tolerance lets a 1 ms idle move the next delay by about
+# 0.1 ns at ff_hot where no node has moved, so every case runs at a tighter
+# tolerance.
 proc deck_body {clock_line control} {
-    return [join [list \
+    return [join [list ".options reltol=$::reltol" \
         "Vdd vdd 0 {vdd}" "Vpd pd 0 0" "Vhalf half 0 {vdd/2}" \
         "Iref vdd iref $::current" \
         $clock_line \
