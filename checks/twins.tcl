@@ -4,22 +4,40 @@ namespace eval ::twins {
     # Largest difference in total wiring capacitance for each twin pair, in fF.
     # Each moves the skew at tt about as far as 0.1 fF between Q and QB does, at
     # the sensitivities that studies/twin_sensitivity.tcl measures (Twin net
-    # wiring, section Tolerances). NENABLE/PENABLE barely moves it and is held
-    # only against gross faults.
+    # wiring, section Tolerances).
     variable tolerances {
         Q               QB              0.1
-        LATCH_Q         LATCH_QB        0.5
-        SET_N           RESET_N         0.2
-        CLK_PASS        CLK_N           0.6
-        CLK_I           CLKB_I          0.5
-        CLK_DLY         CLKB_DLY        0.6
-        CLK_D           CLKB_D          0.6
-        Q_CHARGE        QB_CHARGE       0.7
-        LATCH_Q_MID     LATCH_QB_MID    1
-        LEFT_P          RIGHT_P         0.8
-        LEFT_N          RIGHT_N         0.1
-        LEFT_D          RIGHT_D         0.2
-        NENABLE         PENABLE         50
+        SET_N           RESET_N         0.6
+        CLK_PASS        CLK_N           0.1
+        CLK_I           CLKB_I          0.2
+        CLK_DLY         CLKB_DLY        0.3
+        CLK_D           CLKB_D          0.4
+        Q_CHARGE        QB_CHARGE       0.4
+        Q_CHARGE_N      QB_CHARGE_N     4
+        Q_CHARGE_MID    QB_CHARGE_MID   3
+        LEFT_P          RIGHT_P         0.3
+        LEFT_N          RIGHT_N         0.07
+        LEFT_D          RIGHT_D         0.1
+    }
+
+    # Largest difference in each twin pair's coupling to a net that swings on
+    # every edge, in fF, derived the same way with the study's steps to that net.
+    variable couplings {
+        CS {
+            Q               QB              0.1
+            SET_N           RESET_N         0.06
+            CLK_PASS        CLK_N           0.05
+            CLK_I           CLKB_I          0.07
+            CLK_DLY         CLKB_DLY        0.04
+            CLK_D           CLKB_D          0.04
+            Q_CHARGE        QB_CHARGE       0.05
+            Q_CHARGE_N      QB_CHARGE_N     0.05
+            Q_CHARGE_MID    QB_CHARGE_MID   0.08
+            Q_CHARGE_LOW    QB_CHARGE_LOW   0.4
+            LATCH_Q_MID     LATCH_QB_MID    0.08
+            LEFT_P          RIGHT_P         0.1
+            LEFT_N          RIGHT_N         0.3
+        }
     }
 
     # Sums of a few hundred values carry rounding far below this, in fF.
@@ -86,6 +104,7 @@ proc ::twins::read_totals {path} {
     }
 
     set totals [dict create]
+    set couplings [dict create]
     set nets [dict create]
     set count 0
     set subcircuits 0
@@ -136,6 +155,8 @@ proc ::twins::read_totals {path} {
             dict set nets $net 1
             dict set totals $net [expr {[dict_value $totals $net] + $value * 1e15}]
         }
+        set key [lsort [list $first $second]]
+        dict set couplings $key [expr {[dict_value $couplings $key] + $value * 1e15}]
         incr count
     }
     if {$subcircuits > 1} {
@@ -144,55 +165,78 @@ proc ::twins::read_totals {path} {
     if {$count == 0} {
         error "$path holds no capacitor"
     }
-    return [dict create totals $totals nets $nets count $count]
+    return [dict create totals $totals couplings $couplings nets $nets count $count]
 }
 
-# Check the tolerance table itself
+# Capacitance between two nets, in fF, zero where no capacitor joins them
+proc ::twins::coupling {reading first second} {
+    return [dict_value [dict get $reading couplings] [lsort [list [string tolower $first] [string tolower $second]]]]
+}
+
+# Check the tolerance tables themselves
 proc ::twins::check_table {} {
     variable tolerances
-    if {[llength $tolerances] == 0 || [llength $tolerances] % 3 != 0} {
-        error "the tolerance table does not read as rows of two nets and a tolerance"
+    variable couplings
+    set tables [list totals $tolerances]
+    if {[catch {dict size $couplings}]} {
+        error "the coupling table does not read as nets and their rows"
     }
-    foreach {first second tolerance} $tolerances {
-        if {![string is double -strict $tolerance] || !($tolerance > 0.0 && $tolerance < 1e3)} {
-            error "the tolerance of $first/$second is not a positive number: '$tolerance'"
+    dict for {aggressor rows} $couplings {
+        lappend tables "coupling to $aggressor" $rows
+    }
+    foreach {label table} $tables {
+        if {[llength $table] == 0 || [llength $table] % 3 != 0} {
+            error "the $label table does not read as rows of two nets and a tolerance"
+        }
+        foreach {first second tolerance} $table {
+            if {![string is double -strict $tolerance] || !($tolerance > 0.0 && $tolerance < 1e3)} {
+                error "the $label tolerance of $first/$second is not a positive number: '$tolerance'"
+            }
         }
     }
 }
 
 # Hold one pair against its tolerance and return its line and whether it passed
-proc ::twins::check_pair {reading first second tolerance} {
+#
+# With an aggressor the pair's coupling to that net is held, else its total.
+proc ::twins::check_pair {reading first second tolerance {aggressor ""}} {
     variable slack
     set totals [dict get $reading totals]
-    set label $first/$second
-    foreach net [list $first $second] {
+    set label [expr {$aggressor eq "" ? "$first/$second" : "$first/$second to $aggressor"}]
+    foreach net [concat $first $second $aggressor] {
         set key [string tolower $net]
         if {![dict exists [dict get $reading nets] $key]} {
-            return [list "twins: $label: FAIL, net $net is not in the netlist" 0]
+            return [list "twins: $label: FAIL, net $net is not in the netlist" 0 $label]
         }
         if {![dict exists $totals $key]} {
-            return [list "twins: $label: FAIL, net $net has no wiring capacitor" 0]
+            return [list "twins: $label: FAIL, net $net has no wiring capacitor" 0 $label]
         }
     }
-    set first_total [dict get $totals [string tolower $first]]
-    set second_total [dict get $totals [string tolower $second]]
-    set difference [expr {abs($first_total - $second_total)}]
-    if {$first_total > $second_total} {
+    if {$aggressor eq ""} {
+        set first_value [dict get $totals [string tolower $first]]
+        set second_value [dict get $totals [string tolower $second]]
+    } else {
+        set first_value [coupling $reading $first $aggressor]
+        set second_value [coupling $reading $second $aggressor]
+    }
+    set difference [expr {abs($first_value - $second_value)}]
+    if {$first_value > $second_value} {
         set larger "$first larger"
-    } elseif {$second_total > $first_total} {
+    } elseif {$second_value > $first_value} {
         set larger "$second larger"
     } else {
         set larger equal
     }
     set passed [expr {$difference <= $tolerance + $slack}]
     set line [format "twins: %s: %.3f and %.3f fF, difference %.3f fF (%s), tolerance %s fF: %s" \
-        $label $first_total $second_total $difference $larger $tolerance [expr {$passed ? "pass" : "FAIL"}]]
-    return [list $line $passed]
+        $label $first_value $second_value $difference $larger $tolerance [expr {$passed ? "pass" : "FAIL"}]]
+    return [list $line $passed $label]
 }
 
 # Check every pair of a netlist, print a line each and the verdict, return the exit status
 proc ::twins::main {path} {
     variable tolerances
+    variable couplings
     if {[catch {
         check_table
         set reading [read_totals $path]
@@ -202,21 +246,29 @@ proc ::twins::main {path} {
     }
     puts "twins: reading [dict get $reading count] capacitors from $path"
 
-    set failed {}
+    set items {}
     foreach {first second tolerance} $tolerances {
-        lassign [check_pair $reading $first $second $tolerance] line passed
+        lappend items [list $first $second $tolerance ""]
+    }
+    dict for {aggressor rows} $couplings {
+        foreach {first second tolerance} $rows {
+            lappend items [list $first $second $tolerance $aggressor]
+        }
+    }
+    set failed {}
+    foreach item $items {
+        lassign [check_pair $reading {*}$item] line passed label
         puts $line
         flush stdout
         if {!$passed} {
-            lappend failed $first/$second
+            lappend failed $label
         }
     }
-    set pairs [expr {[llength $tolerances] / 3}]
     if {[llength $failed] > 0} {
-        puts "twins: FAIL, [llength $failed] of $pairs pairs out: [join $failed {, }]"
+        puts "twins: FAIL, [llength $failed] of [llength $items] items out: [join $failed {, }]"
         return 1
     }
-    puts "twins: PASS, all $pairs pairs within tolerance"
+    puts "twins: PASS, all [llength $items] items within tolerance"
     return 0
 }
 

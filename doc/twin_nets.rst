@@ -1,7 +1,7 @@
 Twin net wiring
 ===============
 
-The element's rise-minus-fall skew cancels only while the two halves of the circuit are loaded alike. Every device on Q has a twin on QB (the thyristors, the discharge switches, the restore NANDs, the holds and the latch halves), and the matched clock pair drives one half from CLK_I and the other from CLKB_I. When one net of a twin pair carries more wiring than the other, one edge is delayed more than the other and the skew moves. The layout mirrors the two halves about a centre line to keep twin wiring equal, and the twin check holds what extraction finds against a tolerance for each pair.
+The element's rise-minus-fall skew cancels only while the two halves of the circuit are loaded alike. Every device on Q has a twin on QB (the thyristors, the discharge switches, the restore NANDs, the holds and the latch halves), and the matched clock pair drives one half from CLK_I and the other from CLKB_I. When one net of a twin pair carries more wiring than the other, or couples more strongly to the shared source node CS, one edge is delayed more than the other and the skew moves. The layout mirrors the two halves about a centre line to keep twin wiring equal, and the twin check holds what extraction finds against a tolerance for each pair.
 
 Running the check
 -----------------
@@ -19,7 +19,7 @@ The check reads the extracted netlist that the sign-off simulates, so you run it
 
    tclsh checks/twins.tcl build/extracted/komdelay_8n.spice
 
-For each pair the check adds up every capacitor that touches each net, prints both totals, their difference, the larger net and the tolerance, and then prints a verdict line, ``twins: PASS`` or ``twins: FAIL`` with the pairs that are out. It exits non-zero on any failure. CI runs it right after the sign-off step.
+The check holds two kinds of item. For each pair of the totals table it adds up every capacitor that touches each net, and for each pair of the coupling table it adds up the capacitors between each net and CS. It prints both figures of each item, their difference, the larger net and the tolerance, and then a verdict line, ``twins: PASS`` or ``twins: FAIL`` with the items that are out. It exits non-zero on any failure. CI runs it right after the sign-off step.
 
 Reading the netlist
 -------------------
@@ -39,149 +39,227 @@ The check fails with one line that names the file, and the line where there is o
 - a capacitor line of any other form, such as one with a third node, a model name, a parameter (``m=``), or a zero or negative value. The check cannot tell what such a line adds, and the sign-off netlist holds none. Magic's raw output contains zero-valued capacitors that the sign-off netlist drops, so a zero means that the check was given the wrong netlist.
 - a capacitor with both ends on one net
 - an ``.include`` or ``.lib`` line, or more than one subcircuit
-- a net of a pair that is absent from the netlist, or that no capacitor touches (this fails that pair and the check goes on with the others)
+- a net of a pair, or CS, that is absent from the netlist or that no capacitor touches (this fails the items of that pair and the check goes on with the others)
 
 Tolerances
 ----------
 
-The skew moves by about ``|Vtp| * dC / ICTRL`` when capacitance is added to Q or QB. A difference of 0.1 fF between Q and QB is allowed, and every other pair may differ by as much capacitance as moves the skew by the same amount. Each net's sensitivity is measured by adding 2 fF from the net to VSS in the extracted netlist and running the delay bench at tt, one run a net and one without the capacitor. A pair's tolerance is 0.1 fF times the larger of the Q and QB sensitivities (55.0 ps/fF, so 5.5 ps of skew), divided by the larger of the pair's own two, and rounded down to one significant figure.
+The skew moves by about ``|Vtp| * dC / ICTRL`` when capacitance is added to Q or QB. A difference of 0.1 fF between Q and QB is allowed, which moves the skew by 5.5 ps, and every other item may differ by as much capacitance as moves the skew by the same amount. Each net's sensitivity is measured by adding 2 fF from the net to VSS (for the totals) or to CS (for the couplings) in the extracted netlist and running the delay bench at tt, one run a net and one without the capacitor. An item's tolerance is 5.5 ps divided by the larger of the pair's two sensitivities, rounded down to one significant figure.
 
-A pair is left out of the check when its tolerance would exceed 5 fF, which is a sensitivity below about 1.1 ps/fF on both nets. The tolerance of every pair that is left out is larger than the whole wiring of either of its nets, so no layout of this cell can reach it. Sensitivities of that size are also close to the resolution of the bench (see Accuracy). NENABLE/PENABLE falls under the threshold too but stays in the check at its derived 50 fF, so that a gross fault on the enable nets is still caught. At the bench's 20 ns clock phases the enable has settled long before the next edge, and its wiring barely moves the skew.
+A pair is held only where its two nets are twins in the circuit, which shows as sensitivities of opposite sign whose sizes differ by at most a quarter of the larger. Where they are not, equal wiring does not cancel, and the pair's share of the skew is part of the systematic skew that the sign-off's B4 row holds. LATCH_Q and LATCH_QB are such a pair: LATCH_Q also drives the enable chain and both outputs, so its sensitivity (1.31 ps/fF) is a third of LATCH_QB's (-4.07 ps/fF), and more wiring on LATCH_QB to match LATCH_Q would move the skew further. NENABLE/PENABLE barely moves the skew at all. A pair of twins whose tolerance would exceed 5 fF is left out, because no layout of this cell can reach it.
 
-CLK_PASS and CLK_N are the outputs of the pass gate and the inverter at the head of the matched clock pair. The layout keeps that stage on the centre line and draws no twins in it. Their two sensitivities nearly cancel (-8.92 and 7.93 ps/fF), so equal wiring on them keeps the skew, and the pair is held like the others.
-
-The figures below came from this command, run on the extracted netlist of the layout at the time the tolerances were set (382 wiring capacitors):
+The figures below came from these commands, run on the extracted netlist of commit 0f4ecdf (the one that ``signoff run signoff/komdelay.toml`` writes), whose base run gave a rising delay of 7.9700 ns, a falling delay of 8.0949 ns and a skew of -124.95 ps:
 
 .. code-block:: console
 
-   tclsh studies/twin_sensitivity.tcl -netlist build/extracted/komdelay_8n.spice
+   tclsh studies/twin_sensitivity.tcl -netlist build/signoff/komdelay/netlists/komdelay_8n.spice
+   tclsh studies/twin_sensitivity.tcl -netlist build/signoff/komdelay/netlists/komdelay_8n.spice -to cs
 
-The base run gave a rising delay of 8.1039 ns, a falling delay of 8.1509 ns and a skew of -46.94 ps. A positive sensitivity means that capacitance on the net makes the skew more positive. The last column is the difference between the two nets' totals on the same netlist, as the check prints it.
+A positive sensitivity means that capacitance on the net makes the skew more positive.
+
+Total wiring
+~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 14 14 14 14 16
+   :widths: 30 16 16 14 24
 
    * - Pair
      - First net, ps/fF
      - Second net, ps/fF
      - Tolerance, fF
-     - Difference, fF
-     - Check
+     - In the check
    * - Q/QB
-     - -55.01
-     - 55.00
+     - -54.45
+     - 54.55
      - 0.1
-     - 0.027
-     - pass
-   * - LATCH_Q/LATCH_QB
-     - 1.77
-     - -9.29
-     - 0.5
-     - 0.072
-     - pass
+     - held
    * - SET_N/RESET_N
-     - 20.88
-     - -20.93
-     - 0.2
-     - 0.124
-     - pass
+     - 8.34
+     - -8.35
+     - 0.6
+     - held
    * - CLK_PASS/CLK_N
-     - -8.92
-     - 7.93
-     - 0.6
-     - 1.795
-     - fail
-   * - CLK_I/CLKB_I
-     - -10.10
-     - 5.77
-     - 0.5
-     - 0.194
-     - pass
-   * - CLK_DLY/CLKB_DLY
-     - -8.97
-     - 7.16
-     - 0.6
-     - 0.287
-     - pass
-   * - CLK_D/CLKB_D
-     - -8.28
-     - 6.63
-     - 0.6
-     - 0.005
-     - pass
-   * - Q_CHARGE/QB_CHARGE
-     - -7.04
-     - 6.96
-     - 0.7
-     - 0.006
-     - pass
-   * - LATCH_Q_MID/LATCH_QB_MID
-     - -3.45
-     - -0.24
-     - 1
-     - 0.038
-     - pass
-   * - LEFT_P/RIGHT_P
-     - 6.43
-     - -6.51
-     - 0.8
-     - 0.320
-     - pass
-   * - LEFT_N/RIGHT_N
-     - 34.54
-     - -34.58
+     - -21.81
+     - 28.02
      - 0.1
-     - 0.182
-     - fail
-   * - LEFT_D/RIGHT_D
-     - 25.99
-     - -26.06
+     - held
+   * - CLK_I/CLKB_I
+     - -25.59
+     - 22.54
      - 0.2
-     - 0.142
-     - pass
-   * - NENABLE/PENABLE
-     - -0.04
-     - -0.11
-     - 50
-     - 3.765
-     - pass
+     - held
+   * - CLK_DLY/CLKB_DLY
+     - -15.88
+     - 16.47
+     - 0.3
+     - held
+   * - CLK_D/CLKB_D
+     - -13.41
+     - 13.59
+     - 0.4
+     - held
+   * - Q_CHARGE/QB_CHARGE
+     - -12.81
+     - 12.93
+     - 0.4
+     - held
    * - Q_CHARGE_N/QB_CHARGE_N
-     - 0.17
-     - -0.03
-     - 30
-     - 0.806
-     - left out
+     - -1.36
+     - 1.32
+     - 4
+     - held
    * - Q_CHARGE_MID/QB_CHARGE_MID
-     - 0.22
-     - -0.14
-     - 20
-     - 0.053
-     - left out
+     - 1.56
+     - -1.58
+     - 3
+     - held
+   * - LEFT_P/RIGHT_P
+     - 14.65
+     - -14.70
+     - 0.3
+     - held
+   * - LEFT_N/RIGHT_N
+     - 69.37
+     - -69.37
+     - 0.07
+     - held
+   * - LEFT_D/RIGHT_D
+     - 41.42
+     - -40.76
+     - 0.1
+     - held
+   * - LATCH_Q/LATCH_QB
+     - 1.31
+     - -4.07
+     - -
+     - not twins
+   * - LATCH_Q_MID/LATCH_QB_MID
+     - -1.31
+     - -0.16
+     - -
+     - not twins
+   * - NENABLE/PENABLE
+     - 0.06
+     - -0.01
+     - -
+     - not twins
    * - Q_CHARGE_LOW/QB_CHARGE_LOW
-     - -0.05
-     - 0.04
-     - 100
-     - 0.034
+     - 0.08
+     - -0.10
+     - 50
      - left out
    * - OUT_PRE/OUTB_PRE
-     - 0.40
-     - 0.33
-     - 10
-     - 0.019
-     - left out
-   * - OUT/OUTB
-     - 0.35
+     - -0.59
      - 0.03
-     - 10
-     - 0.000
-     - left out
+     - -
+     - not twins
+   * - OUT/OUTB
+     - 0.15
+     - 0.00
+     - -
+     - not twins
 
-On that netlist the check fails on two pairs. CLK_PASS carries 1.795 fF more than CLK_N, three times its tolerance, and RIGHT_N carries 0.182 fF more than LEFT_N, against 0.1 fF. By their sensitivities these differences move the skew by roughly -16 ps and -6 ps.
+Coupling to CS
+~~~~~~~~~~~~~~
+
+CS, the shared source node, rises by about 0.8 V when a clock switch closes, so a net coupled to it is kicked at the start of every discharge. Per femtofarad this moves the skew far more than a capacitor to VSS does, up to 133 ps/fF on the clock nets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 16 14 24
+
+   * - Pair
+     - First net, ps/fF
+     - Second net, ps/fF
+     - Tolerance, fF
+     - In the check
+   * - Q/QB
+     - 29.73
+     - -30.67
+     - 0.1
+     - held
+   * - SET_N/RESET_N
+     - -85.49
+     - 83.94
+     - 0.06
+     - held
+   * - CLK_PASS/CLK_N
+     - -106.52
+     - 108.23
+     - 0.05
+     - held
+   * - CLK_I/CLKB_I
+     - 71.33
+     - -76.28
+     - 0.07
+     - held
+   * - CLK_DLY/CLKB_DLY
+     - -133.45
+     - 130.22
+     - 0.04
+     - held
+   * - CLK_D/CLKB_D
+     - 121.48
+     - -120.57
+     - 0.04
+     - held
+   * - Q_CHARGE/QB_CHARGE
+     - -94.93
+     - 93.27
+     - 0.05
+     - held
+   * - Q_CHARGE_N/QB_CHARGE_N
+     - 91.78
+     - -93.68
+     - 0.05
+     - held
+   * - Q_CHARGE_MID/QB_CHARGE_MID
+     - 62.75
+     - -62.96
+     - 0.08
+     - held
+   * - Q_CHARGE_LOW/QB_CHARGE_LOW
+     - 11.27
+     - -11.65
+     - 0.4
+     - held
+   * - LATCH_Q_MID/LATCH_QB_MID
+     - -62.14
+     - 61.12
+     - 0.08
+     - held
+   * - LEFT_P/RIGHT_P
+     - 43.51
+     - -45.45
+     - 0.1
+     - held
+   * - LEFT_N/RIGHT_N
+     - 14.23
+     - -15.00
+     - 0.3
+     - held
+   * - LEFT_D/RIGHT_D
+     - -3.40
+     - 6.69
+     - -
+     - not twins
+   * - LATCH_Q/LATCH_QB
+     - 1.75
+     - -5.55
+     - -
+     - not twins
+   * - NENABLE/PENABLE
+     - -1.71
+     - 1.03
+     - -
+     - not twins
+
+On commit 0f4ecdf the check failed on two items, CLK_PASS/CLK_N (8.479 against 4.938 fF) and Q_CHARGE/QB_CHARGE to CS (1.143 against 0.604 fF). By their sensitivities the two moved the skew by roughly -90 ps and -50 ps, most of the element's -125 ps at tt.
 
 Accuracy
 --------
 
-Q's falling step is 68.00 ps/fF against ``|Vtp| / ICTRL`` = 0.96 V / 19 µA = 50.53 ps/fF, 1.35 times the first term of the delay. The rest comes from the second term, which also grows with the node capacitance. The same study with 4 fF steps (``-step 4``) moved no sensitivity by more than 1.4 ps/fF, the most on the clock nets, and gave no smaller tolerance. A sensitivity below about 1 ps/fF therefore says only that the net hardly matters.
+Q's falling step is 66.42 ps/fF against ``|Vtp| / ICTRL`` = 0.96 V / 19 µA = 50.53 ps/fF, 1.31 times the first term of the delay. The rest comes from the second term, which also grows with the node capacitance. On the first element the same study with 4 fF steps (``-step 4``) moved no sensitivity by more than 1.4 ps/fF and gave no smaller tolerance, so a sensitivity below about 1 ps/fF says only that the net hardly matters.
 
-The sensitivities hold for a capacitor to VSS at tt. Coupling to a net that switches during the discharge acts as more or less than its value, and other corners, supplies and ICTRL scale the figures. The check adds coupling and ground capacitance alike, as the sign-off netlist gives them.
+The sensitivities hold at tt and 19 µA. Other corners, supplies and ICTRL scale them, and they change with the element's sizes, so the study is run again after a change of the circuit or its sizes, and the tables at the top of ``checks/twins.tcl`` follow it.

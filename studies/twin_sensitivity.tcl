@@ -1,9 +1,10 @@
 # Twin net sensitivity study
 
-# Usage: tclsh studies/twin_sensitivity.tcl ?-netlist file? ?-corner name? ?-step fF?
-# Adds the step from one net at a time to VSS in the extracted element, runs the
-# delay bench on each copy and on the bare netlist, and prints the skew
-# sensitivity of every twin net and the tolerance it gives its pair.
+# Usage: tclsh studies/twin_sensitivity.tcl ?-netlist file? ?-corner name? ?-step fF? ?-to net?
+# Adds the step from one net at a time to VSS (or to the net given) in the
+# extracted element, runs the delay bench on each copy and on the bare netlist,
+# and prints the skew sensitivity of every twin net and the tolerance it gives
+# its pair.
 set project [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $project sizer]
 package require komdelay
@@ -12,18 +13,20 @@ source [file join $project checks twins.tcl]
 set netlist [file join $project build signoff komdelay netlists komdelay_8n.spice]
 set corner_name tt
 set step 2.0
+set target VSS
 while {[string index [lindex $argv 0] 0] eq "-"} {
     set value [lindex $argv 1]
     switch -- [lindex $argv 0] {
         -netlist {set netlist [file normalize $value]}
         -corner {set corner_name $value}
         -step {set step $value}
+        -to {set target $value}
         default {puts stderr "twin study: unknown option [lindex $argv 0]"; exit 1}
     }
     set argv [lrange $argv 2 end]
 }
 if {[llength $argv] > 0 || ![string is double -strict $step] || $step <= 0} {
-    puts stderr "usage: tclsh studies/twin_sensitivity.tcl ?-netlist file? ?-corner name? ?-step fF?"
+    puts stderr "usage: tclsh studies/twin_sensitivity.tcl ?-netlist file? ?-corner name? ?-step fF? ?-to net?"
     exit 1
 }
 
@@ -55,6 +58,10 @@ set reference_tolerance 0.1
 # A pair whose tolerance would exceed this is left out of the check, in fF.
 set leave_out_above 5
 
+# Two nets are twins in the circuit when their sensitivities are of opposite
+# sign and differ in size by at most this share of the larger.
+set twin_spread 0.25
+
 # |Vtp| at tt for the hand figure, with ICTRL taken from the bench
 set vtp 0.96
 
@@ -77,6 +84,7 @@ if {[catch {::twins::read_totals $netlist} reading]} {
     exit 1
 }
 set totals [dict get $reading totals]
+set pairs [lmap net $pairs {expr {[string equal -nocase $net $target] ? [continue] : $net}}]
 foreach net $pairs {
     if {![dict exists $totals [string tolower $net]]} {
         puts stderr "twin study: net $net has no wiring capacitor in $netlist"
@@ -97,7 +105,7 @@ foreach net [linsert $pairs 0 base] {
     file mkdir $folder
     set copy $cell
     if {$net ne "base"} {
-        set line "Ctwin_study [string tolower $net] VSS ${step}f"
+        set line "Ctwin_study [string tolower $net] $target ${step}f"
         if {[regsub -nocase {\n\.ends} $copy "\n$line\n.ends" copy] != 1} {
             puts stderr "twin study: no .ends in $netlist"
             exit 1
@@ -130,7 +138,7 @@ proc sensitivity {net key} {
 }
 set base [dict get $results base]
 puts ""
-puts [format "twin study: %s corner, %s fF steps on %s" $corner_name $step $netlist]
+puts [format "twin study: %s corner, %s fF steps to %s on %s" $corner_name $step $target $netlist]
 puts [format "base: rise %.4f ns, fall %.4f ns, skew %.2f ps" \
     [dict get $base td_rise_ns] [dict get $base td_fall_ns] [expr {[dict get $base skew_ns] * 1000.0}]]
 puts ""
@@ -151,7 +159,14 @@ proc plain {value} {
 # Derive each pair's tolerance from the larger of its two sensitivities
 set reference [expr {max(abs([sensitivity Q skew_ns]), abs([sensitivity QB skew_ns]))}]
 set checked [dict create]
-foreach {first second tolerance} $::twins::tolerances {
+if {[string equal -nocase $target VSS]} {
+    set table $::twins::tolerances
+} elseif {[info exists ::twins::couplings] && [dict exists $::twins::couplings [string toupper $target]]} {
+    set table [dict get $::twins::couplings [string toupper $target]]
+} else {
+    set table {}
+}
+foreach {first second tolerance} $table {
     dict set checked $first/$second $tolerance
 }
 puts ""
@@ -161,12 +176,22 @@ foreach {first second} $pairs {
     set second_skew [sensitivity $second skew_ns]
     set larger [expr {max(abs($first_skew), abs($second_skew))}]
     set raw [expr {$larger > 0 ? $reference_tolerance * $reference / $larger : Inf}]
-    set today [expr {abs([dict get $totals [string tolower $first]] - [dict get $totals [string tolower $second]])}]
+    if {[string equal -nocase $target VSS]} {
+        set today [expr {abs([dict get $totals [string tolower $first]] - [dict get $totals [string tolower $second]])}]
+    } else {
+        set today [expr {abs([::twins::coupling $reading $first $target] - [::twins::coupling $reading $second $target])}]
+    }
+    set twins [expr {$first_skew * $second_skew < 0 && abs($first_skew + $second_skew) <= $twin_spread * $larger}]
     if {[dict exists $checked $first/$second]} {
         set status "checked at [dict get $checked $first/$second] fF"
         if {$raw < Inf && [dict get $checked $first/$second] > [plain $raw]} {
             append status ", ABOVE THE DERIVED FIGURE"
         }
+        if {!$twins} {
+            append status ", NOT TWINS"
+        }
+    } elseif {!$twins} {
+        set status "not twins, left out"
     } elseif {$raw > $leave_out_above} {
         set status "left out"
     } else {

@@ -29,43 +29,77 @@ proc totals {output pair} {
 test twins-q-over "Q 0.101 fF above QB fails on Q/QB alone" -body {
     lassign [run_check [file join $cases q_over.spice]] status output
     list $status \
-        [regexp -line {^twins: Q/QB: 5\.101 and 5\.000 fF, difference 0\.101 fF \(Q larger\), tolerance 0\.1 fF: FAIL$} $output] \
-        [regexp -line {^twins: FAIL, 1 of 13 pairs out: Q/QB$} $output]
+        [regexp -line {^twins: Q/QB: 5\.401 and 5\.300 fF, difference 0\.101 fF \(Q larger\), tolerance 0\.1 fF: FAIL$} $output] \
+        [regexp -line {^twins: FAIL, 1 of 25 items out: Q/QB$} $output]
 } -result {1 1 1}
 
 test twins-qb-over "QB 0.101 fF above Q fails on Q/QB alone" -body {
     lassign [run_check [file join $cases qb_over.spice]] status output
     list $status \
-        [regexp -line {^twins: Q/QB: 5\.000 and 5\.101 fF, difference 0\.101 fF \(QB larger\), tolerance 0\.1 fF: FAIL$} $output] \
-        [regexp -line {^twins: FAIL, 1 of 13 pairs out: Q/QB$} $output]
+        [regexp -line {^twins: Q/QB: 5\.300 and 5\.401 fF, difference 0\.101 fF \(QB larger\), tolerance 0\.1 fF: FAIL$} $output] \
+        [regexp -line {^twins: FAIL, 1 of 25 items out: Q/QB$} $output]
 } -result {1 1 1}
 
 test twins-inside "Q 0.099 fF above QB passes" -body {
     lassign [run_check [file join $cases inside.spice]] status output
     list $status \
-        [regexp -line {^twins: Q/QB: 5\.099 and 5\.000 fF, difference 0\.099 fF \(Q larger\), tolerance 0\.1 fF: pass$} $output] \
-        [regexp -line {^twins: PASS, all 13 pairs within tolerance$} $output]
+        [regexp -line {^twins: Q/QB: 5\.399 and 5\.300 fF, difference 0\.099 fF \(Q larger\), tolerance 0\.1 fF: pass$} $output] \
+        [regexp -line {^twins: PASS, all 25 items within tolerance$} $output]
 } -result {0 1 1}
 
-# Each pair of the table gets 1 aF past its tolerance on one net, then on the
-# other, then 1 aF inside it, on a copy of the balanced case.
+test twins-q-cs-over "Q coupled 0.101 fF more to CS than QB, with equal totals, fails on that coupling alone" -body {
+    lassign [run_check [file join $cases q_cs_over.spice]] status output
+    list $status \
+        [regexp -line {^twins: Q/QB: 5\.401 and 5\.401 fF, difference 0\.000 fF \(equal\), tolerance 0\.1 fF: pass$} $output] \
+        [regexp -line {^twins: Q/QB to CS: 0\.401 and 0\.300 fF, difference 0\.101 fF \(Q larger\), tolerance 0\.1 fF: FAIL$} $output] \
+        [regexp -line {^twins: FAIL, 1 of 25 items out: Q/QB to CS$} $output]
+} -result {1 1 1 1}
+
+# Write a copy of the balanced case with extra lines and check it
+proc check_with {name lines} {
+    set text [project_file tests/cases/twins/balanced.spice]
+    if {[regsub {\n\.ends} $text "\n[join $lines \n]\n.ends" text] != 1} {
+        error "no .ends in balanced.spice"
+    }
+    set path [file join $::folder $name.spice]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return [run_check $path]
+}
+
+# Each pair of the totals table gets 1 aF past its tolerance on one net, then
+# on the other, then 1 aF inside it, on a copy of the balanced case.
 test twins-every-limit "every pair fails just past its tolerance in both orders and passes just inside" -body {
-    set base [project_file tests/cases/twins/balanced.spice]
     set wrong {}
     foreach {first second tolerance} $::twins::tolerances {
         foreach {net offset expected} [list $first 0.001 1 $second 0.001 1 $first -0.001 0] {
-            set line [format "Cextra %s cs %.4ff" [string tolower $net] [expr {$tolerance + $offset}]]
-            if {[regsub {\n\.ends} $base "\n$line\n.ends" text] != 1} {
-                error "no .ends in balanced.spice"
-            }
-            set path [file join $::folder [string tolower $net]_[expr {$offset > 0 ? "over" : "inside"}].spice]
-            set channel [open $path w]
-            puts -nonewline $channel $text
-            close $channel
-            lassign [run_check $path] status output
+            set line [format "Cextra %s VSS %.4ff" [string tolower $net] [expr {$tolerance + $offset}]]
+            lassign [check_with [string tolower $net]_[expr {$offset > 0 ? "over" : "inside"}] [list $line]] status output
             set verdict [expr {$expected
-                ? "twins: FAIL, 1 of 13 pairs out: $first/$second"
-                : "twins: PASS, all 13 pairs within tolerance"}]
+                ? "twins: FAIL, 1 of 25 items out: $first/$second"
+                : "twins: PASS, all 25 items within tolerance"}]
+            if {$status != $expected || [lindex [split $output \n] end] ne $verdict} {
+                lappend wrong "$net $offset"
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+# Each pair of the coupling table gets 1 aF past its tolerance in its coupling
+# to CS on one net, then on the other, then 1 aF inside it. The other net gets
+# the same capacitance to VSS, so the totals stay equal.
+test twins-every-coupling-limit "every coupling fails just past its tolerance in both orders and passes just inside" -body {
+    set wrong {}
+    foreach {first second tolerance} [dict get $::twins::couplings CS] {
+        foreach {net other offset expected} [list $first $second 0.001 1 $second $first 0.001 1 $first $second -0.001 0] {
+            set value [format %.4f [expr {$tolerance + $offset}]]
+            set lines [list "Cextra [string tolower $net] cs ${value}f" "Cother [string tolower $other] VSS ${value}f"]
+            lassign [check_with [string tolower $net]_cs_[expr {$offset > 0 ? "over" : "inside"}] $lines] status output
+            set verdict [expr {$expected
+                ? "twins: FAIL, 1 of 25 items out: $first/$second to CS"
+                : "twins: PASS, all 25 items within tolerance"}]
             if {$status != $expected || [lindex [split $output \n] end] ne $verdict} {
                 lappend wrong "$net $offset"
             }
@@ -81,7 +115,8 @@ test twins-every-limit "every pair fails just past its tolerance in both orders 
 #   LEFT_N    = 4.00 (Cw30) + 0.25 (Cw3) = 4.25
 #   Q_CHARGE  = 3.00 (Cw24) + 0.30 (c4) = 3.30
 #   CLK_I     = 3.00 (Cw18) + 0.20 (Cw7) = 3.20
-test twins-hand-sum "per-net totals agree with a sum by hand over Magic's forms" -body {
+#   Q to CS   = 0.50 (Cw2), QB to CS = 0
+test twins-hand-sum "per-net totals and couplings agree with a sum by hand over Magic's forms" -body {
     lassign [run_check [file join $cases hand_sum.spice]] status output
     set result {}
     foreach {pair hand} {Q/QB {2.70 2.05} LEFT_N/RIGHT_N {4.25 4.00} Q_CHARGE/QB_CHARGE {3.30 3.00} CLK_I/CLKB_I {3.20 3.00}} {
@@ -89,8 +124,11 @@ test twins-hand-sum "per-net totals agree with a sum by hand over Magic's forms"
             lappend result [expr {abs($printed - $expected) < 0.0005}]
         }
     }
-    lappend result $status [regexp -line {^twins: FAIL, 2 of 13 pairs out: Q/QB, LEFT_N/RIGHT_N$} $output]
-} -result {1 1 1 1 1 1 1 1 1 1}
+    foreach printed [totals $output {Q/QB to CS}] expected {0.50 0} {
+        lappend result [expr {abs($printed - $expected) < 0.0005}]
+    }
+    lappend result $status [regexp -line {^twins: FAIL, 3 of 25 items out: Q/QB, LEFT_N/RIGHT_N, Q/QB to CS$} $output]
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
 
 test twins-missing-netlist "a missing netlist fails in one line" -body {
     set path [file join $::folder absent.spice]
@@ -113,13 +151,13 @@ test twins-no-capacitor "a netlist with devices and no capacitor fails" -body {
 test twins-garbled-node "a capacitor line with one node fails at its line" -body {
     set path [file join $cases garbled_node.spice]
     lassign [run_check $path] status output
-    list $status [expr {$output eq "twins: FAIL, $path:8: garbled capacitor line, name, two nodes and a value expected: 'Cw5 reset_n 2e-15'"}]
+    list $status [expr {$output eq "twins: FAIL, $path:7: garbled capacitor line, name, two nodes and a value expected: 'Cw5 reset_n 2e-15'"}]
 } -result {1 1}
 
 test twins-garbled-value "a capacitor line with a negative value fails at its line" -body {
     set path [file join $cases garbled_value.spice]
     lassign [run_check $path] status output
-    list $status [expr {$output eq "twins: FAIL, $path:27: garbled capacitor line, '-6e-15' is not a finite positive capacitance: 'Cw24 nenable VSS -6e-15'"}]
+    list $status [expr {$output eq "twins: FAIL, $path:26: garbled capacitor line, '-6e-15' is not a finite positive capacitance: 'Cw24 nenable VSS -6e-15'"}]
 } -result {1 1}
 
 test twins-include "an include line fails, since the check reads one flat file" -body {
@@ -134,18 +172,26 @@ test twins-two-subcircuits "a netlist of two subcircuits fails" -body {
     list $status [expr {$output eq "twins: FAIL, $path holds 2 subcircuits, a flat netlist is expected"}]
 } -result {1 1}
 
-test twins-missing-net "a net absent from the netlist fails its pair" -body {
+test twins-missing-net "a net absent from the netlist fails its pair's items" -body {
     lassign [run_check [file join $cases missing_net.spice]] status output
     list $status \
-        [regexp -line {^twins: LATCH_Q/LATCH_QB: FAIL, net LATCH_QB is not in the netlist$} $output] \
-        [regexp -line {^twins: FAIL, 1 of 13 pairs out: LATCH_Q/LATCH_QB$} $output]
+        [regexp -line {^twins: SET_N/RESET_N: FAIL, net RESET_N is not in the netlist$} $output] \
+        [regexp -line {^twins: SET_N/RESET_N to CS: FAIL, net RESET_N is not in the netlist$} $output] \
+        [regexp -line {^twins: FAIL, 2 of 25 items out: SET_N/RESET_N, SET_N/RESET_N to CS$} $output]
+} -result {1 1 1 1}
+
+test twins-no-cs "a netlist without CS fails every coupling item" -body {
+    lassign [run_check [file join $cases no_cs.spice]] status output
+    list $status \
+        [regexp -line {^twins: Q/QB to CS: FAIL, net CS is not in the netlist$} $output] \
+        [regexp -line {^twins: FAIL, 13 of 25 items out: Q/QB to CS, } $output]
 } -result {1 1 1}
 
-test twins-unwired-net "a net on a device but on no capacitor fails its pair" -body {
+test twins-unwired-net "a net on a device but on no capacitor fails its pair's items" -body {
     lassign [run_check [file join $cases unwired_net.spice]] status output
     list $status \
-        [regexp -line {^twins: LATCH_Q/LATCH_QB: FAIL, net LATCH_QB has no wiring capacitor$} $output] \
-        [regexp -line {^twins: FAIL, 1 of 13 pairs out: LATCH_Q/LATCH_QB$} $output]
+        [regexp -line {^twins: SET_N/RESET_N: FAIL, net RESET_N has no wiring capacitor$} $output] \
+        [regexp -line {^twins: FAIL, 2 of 25 items out: SET_N/RESET_N, SET_N/RESET_N to CS$} $output]
 } -result {1 1 1}
 
 cleanupTests

@@ -36,4 +36,10 @@ Cw32 left_d VSS 2.5e-15
 Cw33 right_d VSS 2.5e-15
 Cw34 nenable VSS 6e-15
 Cw35 penable VSS 6e-15
+Cw36 q_charge_n VSS 2e-15
+Cw37 qb_charge_n VSS 2e-15
+Cw38 q_charge_mid VSS 1e-15
+Cw39 qb_charge_mid VSS 1e-15
+Cw40 q_charge_low VSS 1e-15
+Cw41 qb_charge_low VSS 1e-15
 .ends komdelay_8n

@@ -1,11 +1,10 @@
-* twins case: LATCH_QB on a device but on no capacitor
+* twins case: RESET_N on a device but on no capacitor
 .subckt komdelay_8n CLK OUT OUTB IREF PD VDD VSS
-X0 latch_qb reset_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+X0 reset_n qb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 Cw0 q VSS 5e-15
 Cw1 qb VSS 5e-15
-Cw2 latch_q VSS 4e-15
+Cw2 cs VSS 2e-15
 Cw4 set_n VSS 2e-15
-Cw5 reset_n VSS 2e-15
 Cw6 clk_pass VSS 2e-15
 Cw7 clk_n VSS 2e-15
 Cw8 clk_i VSS 3e-15
@@ -26,4 +25,12 @@ Cw22 left_d VSS 2.5e-15
 Cw23 right_d VSS 2.5e-15
 Cw24 nenable VSS 6e-15
 Cw25 penable VSS 6e-15
+Cw26 q_charge_n VSS 2e-15
+Cw27 qb_charge_n VSS 2e-15
+Cw28 q_charge_mid VSS 1e-15
+Cw29 qb_charge_mid VSS 1e-15
+Cw30 q_charge_low VSS 1e-15
+Cw31 qb_charge_low VSS 1e-15
+Cw32 q cs 3e-16
+Cw33 qb cs 3e-16
 .ends komdelay_8n
