@@ -166,3 +166,118 @@ The element as first drawn (input pass gate without an input inverter, two-input
      - minor
      - A PMOS keeper from each P node to VDD and an NMOS keeper from each N node to VSS, gated by the enable that disarms the thyristor. In the schematic the P nodes now stay within 0.07 V of VDD and the N nodes within 0.03 V of VSS. The nodes between enable and clock switch (LEFT_D, RIGHT_D) still reach -0.30 V at ff_cold for a short time. They have no keeper, because that junction stays below its turn-on voltage.
      - ``tests/element.test``, inner-nodes-ss_cold and inner-nodes-ff_cold.
+
+Second review of the plan
+-------------------------
+
+The plan's reference section, the idle bench and the sizing target were changed after measurements on the first extracted element, and one fresh reviewer read the changed plan. T6 and T7 are the measurements that led to the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - ngspice holds res_xhigh_po flat over temperature, because it applies a model's tc1 and tc2 only to a fixed-value resistor. A reference nulled in simulation at moderate inversion (-240 ppm/°C) is about -1560 to -2020 ppm/°C in silicon, outside B3.
+     - serious
+     - Temperature figures of the element with its reference will be taken with the kit as ngspice runs it and again with the coefficient applied by scaling the resistor's body length, and the reference will be sized for both.
+     - The temperature study (reference issue), pending as ``check:silicon_temperature``.
+   * - T2
+     - The first delay after an idle was 0.28 to 0.30 ns longer than the running delay, so a sizing that aims the running delay at 8.0 ns leaves the idle rows at their limit.
+     - serious
+     - The cause was removed in the circuit (T7), so the running and the idle delays agree within 1 ps and one target serves both. The sizes were re-centred by hand on the node capacitors (W 5.2 µm in four fingers) to 7.97 and 8.09 ns at tt on the extracted element.
+     - Signoff's B1 rows and the four B1 idle rows at every corner.
+   * - T3
+     - 10 µs is not the long-idle worst case. The delay grew by about 0.08 ns a decade of phase length on the first element.
+     - serious
+     - The idle-length study ran 10 µs, 100 µs and 1 ms idles and the operating-point start at ss_cold and ff_hot on the extracted element. All lie within 1 ps of the running delay (Delay after an idle, Results), so the idle bench starts from the operating point.
+     - ``studies/idle_length.tcl``; ``tests/extracted.test``, idle-against-transient-extracted-tt; ``tests/element.test``, idle-against-transient-tt.
+   * - T4
+     - Release after power-down is set by charging the reference's compensation capacitor, not by the sensing gate's time constant, so a smaller core current with the same capacitor releases more slowly.
+     - serious
+     - The wakeup bench will run at ss_cold and ff_high_rc in every sizing round, and the compensation capacitor will scale with the core current.
+     - The wakeup bench (reference issue), pending under B6.
+   * - T5
+     - With a subtracting resistor left on VDD in power-down, about 7.4 µA flows into its mirror's pull-down, 150 times B5.
+     - minor
+     - Every resistor branch will be opened by a series switch at its VDD end.
+     - The standby bench (reference issue), pending under B5.
+   * - T6
+     - The extracted element alone gave S_V of 0.320 at ss_cold, 0.317 at ss_hot and 0.307 at ss_low_rc with an ideal current.
+     - serious
+     - The latch and its sense inverters were made stronger (latch devices W 2 µm, sense inverters W 1.26 and 2.52 µm), which takes about 0.26 ns of supply-dependent logic out of the edge path. The supply study now gives 0.120 to 0.300 over the ten corners with an ideal 19 µA, 0.300 at ss_cold. The reference must still make ICTRL fall slightly with VDD to leave margin.
+     - ``studies/supply.tcl`` on the extracted element; the supply bench (supply and temperature issue), pending under B2.
+   * - T7
+     - Measured: the first delay after a 10 µs idle was 0.28 to 0.30 ns longer than at 25 MHz (8.45 ns at tt), a 2 MHz clock added 0.15 ns and 12.5 ns phases took 0.07 ns off. The armed thyristor's LEFT_P, LEFT_N and LEFT_D floated behind single-device enable switches and drifted with the phase length.
+     - serious
+     - Each enable switch of each thyristor is a transmission gate (M7, M8 and M9 added on each side), so the armed thyristor's inner nodes sit on Q or QB at full levels in every phase. The idle bench and four locked B1 idle rows measure the first edge after an idle.
+     - Signoff's B1 idle rows; ``tests/element.test``, idle-second-measurement-tt and short-after-idle at ss_cold.
+
+Review of the idle and output changes
+-------------------------------------
+
+The transmission-gate enables and the output pair below were each reviewed before they were built by a reviewer who had no part in them, with simulations on the extracted element and an ideal reference current. The cases are theirs, with what followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - I1
+     - Once the delay is re-centred to 8.0 ns, the transmission-gate enables make S_V worse: 0.39 at ss_cold against 0.33 for the old element at the same delay, because LEFT_N and LEFT_D now load QB over the whole first window.
+     - serious
+     - The latch and sense inverters were strengthened (T6), which more than recovered it: 0.300 at ss_cold on the built and extracted element. B2 has no margin left at ss_cold with an ideal current.
+     - ``studies/supply.tcl`` on the extracted element; B2 pending.
+   * - I2
+     - Short phases get worse. After a rising edge the newly armed thyristor charges RIGHT_N and RIGHT_D from Q, so at the end of a 12 ns high phase Q has not been restored and the next falling delay at ss_cold is 6 % short on the extracted element, against the 2 % of the port rule. The schematic tests did not see it.
+     - serious
+     - The precharge devices were widened to W 2 µm, and the element tests now run the short phases on the extracted element too. The built element gives -2.3 % (high phase) and -1.1 % (low phase) at ss_cold, so the high phase still misses the rule. A wider precharge (W 3 µm) did not help. The remedy lies in t'd, which the sizing engine chooses.
+     - ``tests/extracted.test``, short-high-12ns-extracted-ss_cold (a listed miss) and short-low-12ns-extracted-ss_cold.
+   * - I3
+     - At ngspice's default tolerance a 1 ms idle moved the next delay by about 0.1 ns at ff_hot although every node was within 1 mV of its operating point, and a transient with a coarse maximum step got the delay wrong by 0.7 to 1.0 ns.
+     - minor
+     - The idle study places PWL corners every 20 ps around each edge and runs at reltol 1e-5. The idle bench starts from the operating point and needs neither.
+     - ``studies/idle_length.tcl``.
+   * - O1
+     - The output pair adds one stage to each output path, which raises S_V by about 0.01 at every corner (0.311 at ss_cold before the latch was strengthened).
+     - serious
+     - Accepted for the matched crossing, and measured again after all changes (I1).
+     - ``studies/supply.tcl``; B2 pending.
+   * - O2
+     - With MOUTB1 fed from OUT_PRE, the layout's twin list made LATCH_Q the twin of both LATCH_QB and OUT_PRE, and the layout build would stop.
+     - serious
+     - The output devices were taken out of the twin list and are drawn on the centre line.
+     - ``make layout``; signoff's lvs.
+
+The output pair replaces OUT and OUTB buffered from the two latch nodes. On the first extracted element OUTB fell 0.13 to 0.28 ns after OUT rose and rose 0.14 to 0.29 ns before OUT fell, because the latch node that is set switches one NAND delay before the other, so rise minus fall on OUTB was +0.28 to +0.42 ns while on OUT it was -0.14 to +0.01 ns. Both outputs are now taken from OUT_PRE through a matched pair, a pass gate and an inverter to OUT and two inverters to OUTB, as at the clock input. The delay bench prints OUTB's delays as td_outb_rise_ns and td_outb_fall_ns, which agree with OUT's within 2 ps at tt.
+
+Found while building the mirrored layout
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - The skew was set mostly by how the shared source node CS coupled to one net of a crossing twin pair, not by the totals on Q and QB. One placement seed had CS to Q_CHARGE 1.84 fF against CS to QB_CHARGE 0.22 fF and a skew of -0.365 ns with Q and QB matched to 0.01 fF. Today's -0.047 ns was an accident of asymmetry, and the circuit's own skew with symmetric wiring is about -0.13 to -0.15 ns.
+     - serious
+     - Crossing twin pairs are placed either side of the CS track and CS runs across all of them, so both nets of each pair face it alike on every seed. The latch was strengthened, which brought the systematic skew to -0.125 ns at tt (rise 7.97, fall 8.09 ns). B4 gives -0.271 to +0.013 ns over 40 samples.
+     - Signoff's B4 row; the twin check (Twin net wiring).
+   * - L2
+     - Two layout builds differed in 80 bytes, Magic's date stamps, so a byte comparison of builds could not show that the layout is built the same way each time.
+     - minor
+     - The build overwrites every BGNLIB and BGNSTR date with one fixed stamp, and CI builds the layout a second time and compares the two files byte for byte.
+     - ``make check-repeat`` in CI; ``tests/gds.test``.

@@ -107,6 +107,51 @@ test skew-sign-positive "a longer rise delay gives a positive skew_ns" -body {
     list [expr {$skew > 1.0}] [expr {abs($skew - $difference) < 1e-4}]
 } -result {1 1}
 
+# Idle bench against a second measurement of the same waveforms
+#
+# The bench measures each delay with trig and targ. Here the crossing times of
+# CLK and OUT are found apart with when and subtracted.
+test idle-second-measurement-tt "the idle bench's delays agree with the crossing times of the same waveforms" -body {
+    set map [list \
+        "let td_rise_ns = td_rise_s * 1e9" \
+        "let td_rise_ns = td_rise_s * 1e9\nmeas tran clk_up when v(clk)=\$&half rise=1\nmeas tran out_up when v(out)=\$&half rise=1\nlet rise_again_ns = (out_up - clk_up) * 1e9\nprint rise_again_ns" \
+        "let td_fall_ns = td_fall_s * 1e9" \
+        "let td_fall_ns = td_fall_s * 1e9\nmeas tran clk_down when v(clk)=\$&half fall=1\nmeas tran out_down when v(out)=\$&half fall=1\nlet fall_again_ns = (out_down - clk_down) * 1e9\nprint fall_again_ns"]
+    set figures [run_element idle_again tt benches/idle.sp -map $map]
+    puts "  idle bench [dict get $figures td_rise_ns] / [dict get $figures td_fall_ns] ns, crossings [dict get $figures rise_again_ns] / [dict get $figures fall_again_ns] ns"
+    list [expr {abs([dict get $figures td_rise_ns] - [dict get $figures rise_again_ns]) < 1e-3}] \
+        [expr {abs([dict get $figures td_fall_ns] - [dict get $figures fall_again_ns]) < 1e-3}] \
+        [within $figures td_rise_ns 4 16] [within $figures td_fall_ns 4 16]
+} -result {1 1 ok ok}
+
+# Idle bench against a 10 us idle
+#
+# The bench starts from the operating point, which stands for an idle of any
+# length. A transient with real 10 us idles must give the same first delays.
+test idle-against-transient-tt "the idle bench's delays agree with the first delays after 10 us idles within 0.02 ns" -body {
+    set bench [run_element idle_bench tt benches/idle.sp]
+    set deck [phase_deck idle_10us {20e-9 20e-9 20e-9 20e-9 20e-9 10e-6 10e-6 20e-9} {td_fall_ns fall 3 td_rise_ns rise 4}]
+    set transient [run_element idle_10us tt $deck]
+    puts "  operating point [dict get $bench td_rise_ns] / [dict get $bench td_fall_ns] ns, 10 us idle [dict get $transient td_rise_ns] / [dict get $transient td_fall_ns] ns"
+    list [expr {abs([dict get $bench td_rise_ns] - [dict get $transient td_rise_ns]) < 0.02}] \
+        [expr {abs([dict get $bench td_fall_ns] - [dict get $transient td_fall_ns]) < 0.02}]
+} -result {1 1}
+
+# Short phases right after an idle
+foreach {level phases figure edge count} {
+    high {20e-9 20e-9 20e-9 20e-9 20e-9 10e-6 12e-9 20e-9 20e-9} td_short_ns rise 4
+    low {20e-9 20e-9 20e-9 20e-9 10e-6 12e-9 20e-9 20e-9} td_short_ns fall 3
+} {
+    test short-after-idle-$level-ss_cold "a 12 ns phase right after a 10 us $level idle gives the usual delay on the next edge at ss_cold" -body {
+        set usual [run_element short_after_idle_usual ss_cold benches/delay.sp]
+        set deck [phase_deck short_after_idle_$level $phases [list $figure $edge $count]]
+        set figures [run_element short_after_idle_$level ss_cold $deck]
+        set reference [dict get $usual [expr {$edge eq "rise" ? "td_rise_ns" : "td_fall_ns"}]]
+        puts "  after the 12 ns phase [dict get $figures $figure] ns against [format %.4f $reference] ns at 25 MHz"
+        expr {abs([dict get $figures $figure] - $reference) < 0.02 * $reference}
+    } -result 1
+}
+
 # Delay measurement against equation (8)'s first term
 #
 # 40 fF more on QB adds C*|Vtp|/ICTRL to the rising edge by the first term, with

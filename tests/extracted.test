@@ -1,0 +1,52 @@
+# Element tests on the extracted layout
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# Build the layout and extract it once
+proc extracted_netlist {} {
+    if {[info exists ::extracted]} {
+        return $::extracted
+    }
+    set make [komdelay::tools::find make]
+    puts "  building the layout and extracting it"
+    flush stdout
+    if {[catch {exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $make --no-print-directory -C $::project layout 2>@1} output]} {
+        error "make layout failed: [lindex [split [string trim $output] \n] end]"
+    }
+    komdelay::tools::require extracted signoff
+    if {[catch {exec signoff extract [file join $::project signoff komdelay.toml] 2>@1} output]} {
+        error "signoff extract failed: [lindex [split [string trim $output] \n] end]"
+    }
+    set path build/extracted/komdelay_8n.spice
+    if {![file readable [file join $::project $path]]} {
+        error "signoff extract wrote no $path"
+    }
+    set ::extracted $path
+    return $path
+}
+
+# Idle bench against a 10 us idle
+test idle-against-transient-extracted-tt "on the extracted element the idle bench agrees with the first delays after 10 us idles within 0.02 ns" -body {
+    set netlist [extracted_netlist]
+    set bench [run_element idle_bench_extracted tt benches/idle.sp -netlist $netlist]
+    set deck [phase_deck idle_10us_extracted {20e-9 20e-9 20e-9 20e-9 20e-9 10e-6 10e-6 20e-9} {td_fall_ns fall 3 td_rise_ns rise 4}]
+    set transient [run_element idle_10us_extracted tt $deck -netlist $netlist]
+    set running [run_element delay_extracted tt benches/delay.sp -netlist $netlist]
+    puts "  operating point [dict get $bench td_rise_ns] / [dict get $bench td_fall_ns] ns, 10 us idle [dict get $transient td_rise_ns] / [dict get $transient td_fall_ns] ns, 25 MHz [dict get $running td_rise_ns] / [dict get $running td_fall_ns] ns"
+    list [expr {abs([dict get $bench td_rise_ns] - [dict get $transient td_rise_ns]) < 0.02}] \
+        [expr {abs([dict get $bench td_fall_ns] - [dict get $transient td_fall_ns]) < 0.02}] \
+        [expr {abs([dict get $bench td_rise_ns] - [dict get $running td_rise_ns]) < 0.02}] \
+        [expr {abs([dict get $bench td_fall_ns] - [dict get $running td_fall_ns]) < 0.02}]
+} -result {1 1 1 1}
+
+# Short clock phases on the extracted element
+foreach {phase deck figure} {high short_high td_short_fall_ns low short_low td_short_rise_ns} {
+    test short-$phase-12ns-extracted-ss_cold "on the extracted element a $phase phase of 12 ns at ss_cold gives the usual delay on the next edge within 2 %" -body {
+        set figures [run_element ${deck}_extracted ss_cold tests/cases/$deck.sp -netlist [extracted_netlist]]
+        set usual [dict get $figures td_normal_ns]
+        puts "  after the short phase [dict get $figures $figure] ns against $usual ns"
+        expr {abs([dict get $figures $figure] - $usual) < 0.02 * $usual}
+    } -result 1
+}
+
+cleanupTests

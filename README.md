@@ -31,7 +31,7 @@ The element delays both edges of CLK by the time that one shared current source 
 |---|---|---|
 | CLK | input | Clock to be delayed |
 | OUT | output | Delayed clock, buffered |
-| OUTB | output | Inverse of OUT, buffered |
+| OUTB | output | Inverse of OUT, buffered, crossing OUT within a few ps on both edges |
 | IREF | input | Mirror input current from the reference |
 | PD | input | Power-down, asserted high, holds the mirror gate at VSS |
 | VDD, VSS | supply | 1.62 to 1.98 V |
@@ -44,25 +44,27 @@ CLK must obey these rules:
 | CLK high time and low time | at least 12 ns | The next edge must find the other thyristor armed, which takes the delay plus t'd |
 | CLK still before PD is asserted | from 20 ns before PD rises until PD falls | An edge still in progress when the mirror turns off leaves both nodes floating, and OUT would change at an undefined time |
 
-A phase shorter than 12 ns still gives one output pulse, but the edge after it may come up to about 1 ns early or late. If PD is asserted while an edge is in progress, OUT keeps its old level through the power-down and takes the new one about one delay after PD falls (10.0 ns at tt in the schematic test pd-during-edge-tt), so the edge comes out long after the clock edge that caused it.
+At 12 ns the next delay is within 2 % of the running delay in the schematic. On the extracted element at ss_cold it is 1.1 % short after a 12 ns low phase and 2.3 % short after a 12 ns high phase, which misses the 2 % (listed in `tests/misses.txt`), and 13 ns gives 0.2 %. A phase shorter than 12 ns still gives one output pulse, but the edge after it may come up to about 1 ns early or late. If PD is asserted while an edge is in progress, OUT keeps its old level through the power-down and takes the new one about one delay after PD falls (10.0 ns at tt in the schematic test pd-during-edge-tt), so the edge comes out long after the clock edge that caused it.
 
 The benches load OUT and OUTB with 50 fF each. The delays in the specification hold at that load.
 
 The element contains:
 
-- Two thyristors. Each enable switch is placed between its thyristor device and the node, so that the disarmed thyristor's channels are held at a rail and do not couple one node's ramp into the other.
+- Two thyristors. Each enable switch is placed between its thyristor device and the node, so that the disarmed thyristor's channels are held at a rail and do not couple one node's ramp into the other. Each enable switch is a transmission gate, so the armed thyristor's inner nodes sit on Q or QB at full levels and do not drift during a long phase. The first delay after an idle of any length therefore equals the running delay (see `doc/idle_length.rst`).
 - Two discharge paths, each an enable switch next to the node and a clock switch next to the shared current source.
 - A restore NAND and PMOS precharge device on each node, and an NMOS hold that keeps the discharged node at VSS while the other node is precharged, so that no node floats while the clock is stopped.
 - An input inverter, then a matched clock pair (a pass gate and an inverter for CLK_I, two inverters for CLKB_I). Each precharge device releases two inverter delays after its own clock switch has closed, on both edges, so the shared source node is refilled from VDD and not from the node.
 - Restore NANDs with a third input from the sense latch, so that a clock phase shorter than the delay plus t'd cannot precharge a node that has just regenerated. The hold on each node is driven by the inverse of the other node's restore signal.
 - Keepers that tie the inner nodes of the disarmed thyristor to their rails, so that they do not float above VDD or below VSS.
-- A node capacitor of nfet_01v8 gates to VSS on each node (W 8 µm in four fingers, L 1 µm). Its capacitance in the discharging window grows a little with VDD, and that growth offsets the logic in the delay path, whose delay falls with VDD.
-- A NAND sense latch driven through inverters, so it switches only after regeneration, followed by separate output buffers and an enable delay.
+- A node capacitor of nfet_01v8 gates to VSS on each node (W 5.2 µm in four fingers, L 1 µm). Its capacitance in the discharging window grows a little with VDD, and that growth offsets the logic in the delay path, whose delay falls with VDD.
+- A NAND sense latch driven through inverters, so it switches only after regeneration, followed by an enable delay and an output pair. Both outputs come from one latch node through a matched pair (a pass gate and an inverter to OUT, two inverters to OUTB), because the two latch nodes switch one NAND delay apart and OUTB taken from the other node would overlap OUT by about 0.2 ns.
 - A 1:1 mirror, W = 6 µm and L = 2 µm, with an NMOS pull-down on its gate for power-down. The element needs 19 µA into IREF for 8 ns at tt.
 
 ## Tests
 
-`make test` runs `tests/all.tcl`, which runs every `tests/*.test` file and ends with a line such as `20 passed, 0 failed`. Test cases that fail and stay in the suite are listed in `tests/misses.txt` with their reason, are printed as listed misses, and do not fail the run. The element tests simulate the schematic netlist in ngspice, one thread a run, each in its own folder under `build/tests/`.
+`make test` runs `tests/all.tcl`, which runs every `tests/*.test` file, prints the reason of each failure, and ends with a line such as `240 passed, 0 failed`. Test cases that fail and stay in the suite are listed in `tests/misses.txt` with their reason, are printed as listed misses, and do not fail the run. The element tests simulate the schematic netlist in ngspice, one thread a run, each in its own folder under `build/tests/`. The tests in `tests/extracted.test` build the layout, extract it with `signoff extract` and simulate the extracted element.
+
+After the sign-off, CI runs two checks of the project's own. `make check-twins` holds the wiring of every twin pair of nets in the extracted netlist against a tolerance derived from the skew (see `doc/twin_nets.rst`), and `make check-repeat` builds the layout a second time and compares the two GDS files byte for byte.
 
 ## Tools
 
