@@ -60,6 +60,10 @@ The element contains:
 - A NAND sense latch driven through inverters, so it switches only after regeneration, followed by an enable delay and an output pair. Both outputs come from one latch node through a matched pair (a pass gate and an inverter to OUT, two inverters to OUTB), because the two latch nodes switch one NAND delay apart and OUTB taken from the other node would overlap OUT by about 0.2 ns.
 - A 1:1 mirror, W = 6 µm and L = 2 µm, with an NMOS pull-down on its gate for power-down. The element needs 19 µA into IREF for 8 ns at tt.
 
+The schematic draws the core in the arrangement of the paper's Fig. 4. The left thyristor and the discharge path of QB are on the left, the right half is their mirror image, and Q and QB cross at the centre above the shared current source. The clock pair, release delays, restore NANDs, hold inverters, sense latch, enable delay and output pair are titled groups around it and meet the core through net labels. The picture below is drawn from the schematic by `make schematic-picture`, which you run again whenever you change the schematic.
+
+![Schematic of komdelay_8n](doc/komdelay_8n_schematic.svg)
+
 ## Tests
 
 `make test` runs `tests/all.tcl`, which runs every `tests/*.test` file, prints the reason of each failure, and ends with a line such as `240 passed, 0 failed`. Test cases that fail and stay in the suite are listed in `tests/misses.txt` with their reason, are printed as listed misses, and do not fail the run. The element tests simulate the schematic netlist in ngspice, one thread a run, each in its own folder under `build/tests/`. The tests in `tests/extracted.test` build the layout, extract it with `signoff extract` and simulate the extracted element.
