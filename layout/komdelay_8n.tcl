@@ -7,10 +7,12 @@
 # the right, mirrored about a centre line that the logic rows share, so twin
 # nets get mirror-image wiring in both pairs of rows.
 #
-# The enable chain, the clock input stage and the output pair have no twins
-# and stay on the centre line. Twin nets are not split at the line: a split
-# would join the halves of NENABLE and PENABLE through the core channel,
-# beside Q and QB.
+# The enable chain, the clock input inverter and the output pair have no twins
+# and stay on the centre line. The pass gate and the inverter after the input
+# inverter differ, but are placed as mirror images of each other, so CLK_PASS
+# and CLK_N, which feed the matched clock pair, are wired alike. Twin nets are
+# not split at the line: a split would join the halves of NENABLE and PENABLE
+# through the core channel, beside Q and QB.
 #
 # The shared source node CS swings on every edge, so crossing twin pairs are
 # placed either side of its track and it reaches both nets of each pair alike.
@@ -46,6 +48,7 @@ if {[catch {
             XMREL1P XMRELB1P XMREL2P XMRELB2P XMLQNA XMLQBNA XMLQNB XMLQBNB
             XMLQPA XMLQBPA XMLQPB XMLQBPB
         } \
+        -images {XMTGN XMCKNN XMTGP XMCKNP} \
         -clusters {Q QB} \
         -weights {
             Q 10 QB 10 CS 4 CLK_I 6 CLKB_I 6

@@ -102,4 +102,40 @@ test layout-script-extra "the layout script prints the one line of a size with n
     run_layout_script extra {(\s)M1L m1(\s)} {\1M1L m1 MEXTRA m1\2}
 } -result {1 {sizes: sizes/komdelay_8n.tcl: device MEXTRA has a size but is not in netlist/komdelay_8n.spice}}
 
+
+# Image pairs: different devices placed as mirror images
+source [file join $::project layout lib build.tcl]
+
+# Read the image case with the NMOS and PMOS in their own rows
+proc image_case {} {
+    set netlist [komlayout::read_inputs images [file join $::cases images.spice] [file join $::cases images_sizes.tcl]]
+    set rows [komlayout::row_plan {{nmos XTGN XCKNN XWIDE XLOADN} {pmos XTGP XCKNP}} $netlist VDD VSS]
+    return [list $netlist $rows]
+}
+
+test layout-images-outputs "a pass gate and an inverter make their outputs twin nets" -body {
+    lassign [image_case] netlist rows
+    set images [komlayout::image_map {XTGN XCKNN XTGP XCKNP} $netlist $rows {} VDD VSS]
+    list [dict get $images outputs XTGN] [dict get $images outputs XCKNN] [dict get $images nets CLK_PASS]
+} -result {CLK_PASS CLK_N CLK_N}
+
+foreach {name pairs message} {
+    odd {XTGN XCKNN XTGP} {image list {XTGN XCKNN XTGP} has an odd number of names}
+    unknown {XTGN XNONE} {image list names XNONE, which is not in the netlist}
+    itself {XTGN XTGN} {image list pairs XTGN with itself}
+    rows {XTGN XCKNP} {images XTGN and XCKNP are placed in different rows}
+    width {XTGN XWIDE} {images XTGN and XWIDE differ in W}
+    twice {XTGN XCKNN XCKNN XLOADN} {image list names XCKNN, which is already a twin or an image}
+} {
+    test layout-images-$name "an image list that pairs wrongly fails ($name)" -body {
+        lassign [image_case] netlist rows
+        komlayout::image_map $pairs $netlist $rows {} VDD VSS
+    } -returnCodes error -result $message
+}
+
+test layout-images-twin "a device that is already a twin cannot be an image" -body {
+    lassign [image_case] netlist rows
+    komlayout::image_map {XTGN XCKNN} $netlist $rows [dict create XTGN XLOADN XLOADN XTGN] VDD VSS
+} -returnCodes error -result {image list names XTGN, which is already a twin or an image}
+
 cleanupTests

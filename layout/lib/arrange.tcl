@@ -71,9 +71,8 @@ proc komlayout::row_groups {rows} {
     return [lsort -integer -stride 2 -index 0 $groups]
 }
 
-# Read the twin pairs and check that each pair shares a row
-proc komlayout::twin_map {pairs netlist rows} {
-    set names [dict keys [dict get $netlist devices]]
+# Map each placed device to its row index
+proc komlayout::row_index {rows} {
     set row_of [dict create]
     set index 0
     foreach row $rows {
@@ -82,6 +81,13 @@ proc komlayout::twin_map {pairs netlist rows} {
         }
         incr index
     }
+    return $row_of
+}
+
+# Read the twin pairs and check that each pair shares a row
+proc komlayout::twin_map {pairs netlist rows} {
+    set names [dict keys [dict get $netlist devices]]
+    set row_of [komlayout::row_index $rows]
     if {[llength $pairs] % 2} {
         error "twin list {$pairs} has an odd number of names"
     }
@@ -111,9 +117,124 @@ proc komlayout::twin_map {pairs netlist rows} {
     return $twins
 }
 
-# Map each net to its twin through the terminals of twin devices
-proc komlayout::net_twins {twins netlist} {
-    set map [dict create]
+# Read the image pairs, devices placed as mirror images although their terminals differ
+#
+# The outputs of the two devices become twin nets. A device's output is its
+# diffusion net off the rails, and for a pass device, with both diffusions off
+# the rails, the one of the two that its image does not carry. A pair shares a
+# row and matches in model and size, as twins do.
+proc komlayout::image_map {pairs netlist rows twins supply ground} {
+    set devices [dict get $netlist devices]
+    set names [dict keys $devices]
+    set row_of [komlayout::row_index $rows]
+    if {[llength $pairs] % 2} {
+        error "image list {$pairs} has an odd number of names"
+    }
+    set images [dict create]
+    set outputs [dict create]
+    set nets [dict create]
+    foreach {first second} $pairs {
+        set left [komlayout::lookup_name $names $first]
+        set right [komlayout::lookup_name $names $second]
+        foreach word [list $first $second] instance [list $left $right] {
+            if {$instance eq ""} {
+                error "image list names $word, which is not in the netlist"
+            }
+            if {[dict exists $images $instance] || [dict exists $twins $instance]} {
+                error "image list names $instance, which is already a twin or an image"
+            }
+        }
+        if {$left eq $right} {
+            error "image list pairs $left with itself"
+        }
+        if {[dict get $row_of $left] != [dict get $row_of $right]} {
+            error "images $left and $right are placed in different rows"
+        }
+        foreach key {model w l nf} {
+            if {[dict get $devices $left $key] ne [dict get $devices $right $key]} {
+                error "images $left and $right differ in [string toupper $key]"
+            }
+        }
+
+        # Pair the outputs
+        foreach instance [list $left $right] image [list $right $left] {
+            set found [lsort -unique [lmap key {d s} {
+                set net [dict get $devices $instance $key]
+                expr {$net in [list $supply $ground] ? [continue] : $net}
+            }]]
+            if {[llength $found] > 1} {
+                set carried [lmap key {d g s} {dict get $devices $image $key}]
+                set found [lmap net $found {expr {$net in $carried ? [continue] : $net}}]
+            }
+            if {[llength $found] != 1} {
+                error "image $instance has no single output beside $image: {$found}"
+            }
+            dict set outputs $instance [lindex $found 0]
+        }
+        foreach {net image} [list [dict get $outputs $left] [dict get $outputs $right] [dict get $outputs $right] [dict get $outputs $left]] {
+            if {[dict exists $nets $net] && [dict get $nets $net] ne $image} {
+                error "image pairs make net $net the twin of both [dict get $nets $net] and $image"
+            }
+            dict set nets $net $image
+        }
+        dict set images $left $right
+        dict set images $right $left
+    }
+    return [dict create devices $images outputs $outputs nets $nets]
+}
+
+# Turn the pass devices of image pairs so that each output leaves on its image's side
+#
+# A device with neither diffusion on the rail can take either end as its near
+# terminal, so its drain and source are swapped where that puts its output on
+# the side of its image's output, or on the far side when both are pass
+# devices. The layout draws no drain or source, so nothing else changes.
+proc komlayout::turn_images {netlist rows pairs supply ground} {
+    set images [komlayout::image_map $pairs $netlist $rows {} $supply $ground]
+    set rail_of [dict create]
+    foreach row $rows {
+        foreach instance [dict get $row devices] {
+            dict set rail_of $instance [dict get $row net]
+        }
+    }
+    set devices [dict get $netlist devices]
+    set turned $devices
+    dict for {instance image} [dict get $images devices] {
+        set device [dict get $devices $instance]
+        set rail [dict get $rail_of $instance]
+        set net [dict get $images outputs $instance]
+        if {[dict get $device d] eq $rail || [dict get $device s] eq $rail || $net ni [list [dict get $device d] [dict get $device s]]} {
+            continue
+        }
+        set other [dict get $devices $image]
+        set other_rail [dict get $rail_of $image]
+        set other_net [dict get $images outputs $image]
+        set side far
+        if {[dict get $other d] eq $other_rail || [dict get $other s] eq $other_rail} {
+            lassign [komlayout::terminals $other $other_rail] near far
+            if {$far eq $other_net} {
+                set side far
+            } elseif {$near eq $other_net} {
+                set side near
+            } else {
+                continue
+            }
+        }
+
+        # Put the output on the source for the near side, on the drain for the far side
+        set rest [expr {[dict get $device d] eq $net ? [dict get $device s] : [dict get $device d]}]
+        if {$side eq "far"} {
+            dict set turned $instance [dict replace $device d $net s $rest]
+        } else {
+            dict set turned $instance [dict replace $device d $rest s $net]
+        }
+    }
+    dict set netlist devices $turned
+    return $netlist
+}
+
+# Map each net to its twin through the terminals of twin devices, starting from given pairs
+proc komlayout::net_twins {twins netlist {map {}}} {
     dict for {first second} $twins {
         foreach key {d g s b} {
             set net [dict get $netlist devices $first $key]
@@ -299,11 +420,21 @@ proc komlayout::column_widths {columns shapes rows netlist} {
             set strips [dict get $shapes $instance strips]
             set margin [expr {[dict get $shapes $instance both] ? $side_margin : $device_margin}]
             set body [expr {$margin + [lindex $strips end 2] - [lindex $strips 0 0] + $device_margin}]
-            set width [expr {max($width, $body, [komlayout::column_need $column $rows $netlist] * $pitch)}]
+            set width [expr {max($width, $body, [komlayout::mirror_need $columns $id $rows $netlist] * $pitch)}]
         }
         lappend widths $width
     }
     return $widths
+}
+
+# Count the slots a column needs, and its mirror image's where that needs more
+proc komlayout::mirror_need {columns id rows netlist} {
+    set column [dict get $columns $id]
+    set need [komlayout::column_need $column $rows $netlist]
+    if {[dict exists $column twin]} {
+        set need [expr {max($need, [komlayout::column_need [dict get $columns [dict get $column twin]] $rows $netlist])}]
+    }
+    return $need
 }
 
 # Count the slots a column needs at least
@@ -595,7 +726,9 @@ proc komlayout::arrange {rows netlist shapes options} {
     set groups [komlayout::row_groups $rows]
     set centred [dict get $options -centre]
     set twins [komlayout::twin_map [dict get $options -twins] $netlist $rows]
-    set net_twins [komlayout::net_twins $twins $netlist]
+    set images [komlayout::image_map [dict get $options -images] $netlist $rows $twins $supply $ground]
+    set net_twins [komlayout::net_twins $twins $netlist [dict get $images nets]]
+    set twins [dict merge $twins [dict get $images devices]]
     set sides [komlayout::cluster_sides [dict get $options -clusters] $netlist $net_twins]
     dict for {instance side} $sides {
         if {![dict exists $twins $instance]} {
@@ -651,7 +784,7 @@ proc komlayout::arrange {rows netlist shapes options} {
             incr paired
         }
     }
-    komlayout::say "[dict size $columns] columns, $paired of them stacked pairs, [expr {[dict size $twins] / 2}] twin pairs"
+    komlayout::say "[dict size $columns] columns, $paired of them stacked pairs, [expr {[dict size $twins] / 2}] twin pairs ([expr {[dict size [dict get $images devices]] / 2}] of them images)"
 
     # Anneal from a fixed seed
     set random_state [dict get $options -seed]

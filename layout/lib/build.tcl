@@ -24,7 +24,7 @@ proc komlayout::build {cell args} {
     variable cell_name $cell
     set options [dict create -supply VDD -ground VSS -sizes sizes \
         -gds build/gds/$cell.gds -magdir build/layout/$cell -drc 1 \
-        -weights {} -twins {} -clusters {} -quiet {} -shared {} -seed 1 -passes 40 -restarts 1 -centre 0 -split 1]
+        -weights {} -twins {} -images {} -clusters {} -quiet {} -shared {} -seed 1 -passes 40 -restarts 1 -centre 0 -split 1]
     foreach {key value} $args {
         if {![dict exists $options $key] && $key ni {-netlist -rows -ports}} {
             error "unknown option $key"
@@ -48,6 +48,7 @@ proc komlayout::build {cell args} {
         error "port list {$ports} differs from the netlist's {[dict get $netlist ports]}"
     }
     set rows [komlayout::row_plan [dict get $options -rows] $netlist $supply $ground]
+    set netlist [komlayout::turn_images $netlist $rows [dict get $options -images] $supply $ground]
     komlayout::say "[dict size [dict get $netlist devices]] devices in [llength $rows] rows, sizes agree"
 
     # Generate device cells

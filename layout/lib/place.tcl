@@ -294,7 +294,7 @@ proc komlayout::place_column {id arranged shapes rows netlist pad indices cursor
     }
     set finish [expr {$cursor + $width + $pad * $pitch}]
     set first [expr {int(ceil(double($cursor + $stack_half - [komlayout::slot_x 0]) / $pitch))}]
-    set need [komlayout::column_need $column $rows $netlist]
+    set need [komlayout::mirror_need [dict get $arranged columns] $id $rows $netlist]
     set finish [expr {max($finish, [komlayout::slot_x [expr {$first + $need - 1}]] + $stack_half)}]
 
     # Centre each device in the column

@@ -404,13 +404,16 @@ proc komlayout::fit_units {units segments count crossing} {
     set tracks [lrepeat $count {}]
     set chosen [dict create]
     set anchor ""
+
+    # Track the band of crossing pairs about the anchor, or the middle until there is one
+    set band [dict create centre [expr {($count - 1) / 2.0}] reach -1 keys {}]
     foreach unit $units {
         lassign $unit kind keys
         set segment [dict get $segments [lindex $keys 0]]
 
         # Straddle the anchor's track with a crossing pair, or the channel middle when there is none
         if {$kind eq "cross"} {
-            set middle [expr {$anchor eq "" ? ($count - 1) / 2.0 : double($anchor)}]
+            set middle [dict get $band centre]
             set found ""
             for {set step 0.5} {$step < $count && $found eq ""} {set step [expr {$step + 0.5}]} {
                 foreach sign {1 -1} {
@@ -420,10 +423,18 @@ proc komlayout::fit_units {units segments count crossing} {
                         continue
                     }
                     set places [lmap place $places {expr {int($place)}}]
+
+                    # Keep the widened band clear of other nets
+                    set wider [dict replace $band reach [expr {max([dict get $band reach], $step)}] \
+                        keys [concat [dict get $band keys] $keys]]
+                    if {[komlayout::band_crowded $segments $chosen $wider]} {
+                        continue
+                    }
                     set trial [komlayout::try_tracks $segments $tracks $keys $places $track_gap]
                     if {$trial ne ""} {
                         set found $places
                         set tracks $trial
+                        set band $wider
                         break
                     }
                 }
@@ -461,6 +472,9 @@ proc komlayout::fit_units {units segments count crossing} {
         set found -1
         foreach entry [lsort -real -index 0 [lsort -integer -index 1 $order]] {
             set track [lindex $entry 1]
+            if {!$centred && [komlayout::in_band $segments $band $track $keys]} {
+                continue
+            }
             set trial [komlayout::try_tracks $segments $tracks $keys [lrepeat [llength $keys] $track] $track_gap]
             if {$trial ne ""} {
                 set found $track
@@ -473,12 +487,43 @@ proc komlayout::fit_units {units segments count crossing} {
         }
         if {$centred && $anchor eq ""} {
             set anchor $found
+            set band [dict create centre $found reach 0 keys $keys]
         }
         foreach key $keys {
             dict set chosen $key $found
         }
     }
     return [list 1 $chosen]
+}
+
+# Test whether segments on a track would run along the band of crossing pairs
+#
+# Metal on a band track, or on the track just outside, would lie beside one
+# net of a crossing pair, or between it and the anchor, and not beside the
+# other. Only the anchor and the pairs run there where they overlap.
+proc komlayout::in_band {segments band track keys} {
+    variable track_gap
+    if {[dict get $band reach] < 0 || abs($track - [dict get $band centre]) > [dict get $band reach] + 1} {
+        return 0
+    }
+    foreach key $keys {
+        foreach other [dict get $band keys] {
+            if {$key ne $other && [komlayout::overlaps [dict get $segments $key] [dict get $segments $other] $track_gap]} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
+# Test whether a seated segment outside the band would run along it
+proc komlayout::band_crowded {segments chosen band} {
+    dict for {key track} $chosen {
+        if {$key ni [dict get $band keys] && [komlayout::in_band $segments $band $track [list $key]]} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # Group a channel's segments into units: a mirrored pair shares a track, a crossing pair takes two
