@@ -274,8 +274,8 @@ Found while building the mirrored layout
    * - L1
      - The skew was set mostly by how the shared source node CS coupled to one net of a crossing twin pair, not by the totals on Q and QB. One placement seed had CS to Q_CHARGE 1.84 fF against CS to QB_CHARGE 0.22 fF and a skew of -0.365 ns with Q and QB matched to 0.01 fF. Today's -0.047 ns was an accident of asymmetry, and the circuit's own skew with symmetric wiring is about -0.13 to -0.15 ns.
      - serious
-     - Crossing twin pairs are placed either side of the CS track and CS runs across all of them, so both nets of each pair face it alike on every seed. The latch was strengthened, which brought the systematic skew to -0.125 ns at tt (rise 7.97, fall 8.09 ns). B4 gives -0.271 to +0.013 ns over 40 samples.
-     - Signoff's B4 row; the twin check (Twin net wiring).
+     - Crossing twin pairs are placed either side of the CS track and CS runs across all of them, and the tracks between CS and those pairs hold no other net. The twin check holds each pair's coupling to CS as well as its total. On the element after the idle change it then found CLK_PASS and CLK_N 3.5 fF apart and Q_CHARGE coupled 0.54 fF more to CS than QB_CHARGE, worth about -90 and -50 ps, so the pass gate and the inverter that drive CLK_PASS and CLK_N are now placed as mirror images. The skew at tt fell from -0.125 to -0.060 ns. The check is met by the kept seed only, not by construction on every seed (Twin net wiring).
+     - Signoff's B4 row; ``make check-twins`` in CI.
    * - L2
      - Two layout builds differed in 80 bytes, Magic's date stamps, so a byte comparison of builds could not show that the layout is built the same way each time.
      - minor

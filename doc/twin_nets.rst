@@ -255,7 +255,9 @@ CS, the shared source node, rises by about 0.8 V when a clock switch closes, so 
      - -
      - not twins
 
-On commit 0f4ecdf the check failed on two items, CLK_PASS/CLK_N (8.479 against 4.938 fF) and Q_CHARGE/QB_CHARGE to CS (1.143 against 0.604 fF). By their sensitivities the two moved the skew by roughly -90 ps and -50 ps, most of the element's -125 ps at tt.
+On commit 0f4ecdf the check failed on two items, CLK_PASS/CLK_N (8.479 against 4.938 fF) and Q_CHARGE/QB_CHARGE to CS (1.143 against 0.604 fF). By their sensitivities the two moved the skew by roughly -90 ps and -50 ps, most of the element's -125 ps at tt. Two changes to the layout generator followed. The pass gate and the inverter that drive CLK_PASS and CLK_N are placed as mirror images of each other (the layout's ``-images`` option), and the tracks between CS and the crossing twin pairs around it hold only those nets, so no other net shields one net of a pair from CS and not the other. The kept placement then passes all 25 items, and the skew at tt on the extracted element fell to -60.5 ps.
+
+The check does not bound the skew by itself. Of six placement seeds built after the change, two passed every item and four failed one or two (CLK_PASS/CLK_N by about 0.36 fF on two of them), and the seed that passed with the largest skew gave -98.8 ps, because the sensitivities are linear estimates and leave out nets that are not twins, such as the enable chain. The build keeps one seed, so the check holds the layout that is signed off, and the sign-off's B4 row holds the skew itself.
 
 Accuracy
 --------
