@@ -16,6 +16,12 @@
 #
 # The shared source node CS swings on every edge, so crossing twin pairs are
 # placed either side of its track and it reaches both nets of each pair alike.
+#
+# The release delays' nets are weighted so that their inverters stay close,
+# because wiring on CLK_DLY and CLKB_DLY slows the precharge release with a
+# delay that falls with VDD (S_V 0.35 at ss_cold with 11 fF on each). Seed 4 is
+# kept because it is the first of seeds 1 to 12 whose extraction meets the
+# twin check. Most others miss CLK_PASS/CLK_N or CLK_I/CLKB_I by 0.1 to 0.3 fF.
 if {[catch {
     source layout/lib/build.tcl
     komlayout::build komdelay_8n \
@@ -52,7 +58,7 @@ if {[catch {
         -clusters {Q QB} \
         -weights {
             Q 10 QB 10 CS 4 CLK_I 6 CLKB_I 6
-            CLK_BAR 3 CLK_PASS 3 CLK_N 3 CLK_DLY 3 CLKB_DLY 3 CLK_D 3 CLKB_D 3
+            CLK_BAR 3 CLK_PASS 6 CLK_N 6 CLK_DLY 8 CLKB_DLY 8 CLK_D 6 CLKB_D 6
             Q_CHARGE 3 QB_CHARGE 3 Q_CHARGE_N 2 QB_CHARGE_N 2
             SET_N 3 RESET_N 3 LATCH_Q 3 LATCH_QB 3 OUT_PRE 3 OUT_PASS 3 OUTB_PRE 3
             LEFT_N 4 RIGHT_N 4 LEFT_D 3 RIGHT_D 3 LEFT_P 3 RIGHT_P 3
@@ -61,7 +67,8 @@ if {[catch {
         -shared {CS} \
         -centre 1 \
         -split 0 \
-        -restarts 6 \
+        -seed 4 \
+        -restarts 1 \
         -ports {CLK OUT OUTB IREF PD VDD VSS}
 } message options]} {
     # Print a reader's error as its one line, any other with its trace.
