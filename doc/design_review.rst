@@ -120,7 +120,7 @@ Second review
      - CLK stops low and PD rises on the same edge. The mirror turns off before the discharging node has fallen by one threshold, both nodes float and OUT keeps the old level. A schematic run at tt (``tests/cases/pd_during_edge.sp``) held OUT at 1.8 V and Q at 1.65 V through 240 ns of power-down, and OUT fell 12.5 ns after PD was released.
      - serious
      - CLK must be still from 20 ns before PD rises until PD falls. The rule is in the port table of the README, and will go into the Verilog model and the datasheet. The standby bench, when it is built, must complete an edge to each level before PD is asserted.
-     - ``tests/element.test``, pd-after-edge-tt for the rule, and pd-during-edge-tt for the case itself, which must keep OUT high through the power-down and let it fall 4 to 20 ns after PD is released (10.0 ns at the current sizes); the standby bench (reference issue), which stands in ``signoff/pending`` under B5.
+     - ``tests/element.test``, pd-after-edge-tt for the rule, and pd-during-edge-tt for the case itself, which must keep OUT high through the power-down and let it fall 4 to 20 ns after PD is released (9.1 ns at the current sizes); the standby bench (reference issue), which stands in ``signoff/pending`` under B5.
    * - S2
      - The latch drives the outputs directly and the benches have no load, so a user's 50 fF shifts the edges by 0.3 to 0.5 ns and the skew by 0.2 ns while every row still passes.
      - serious
@@ -189,7 +189,7 @@ The plan's reference section, the idle bench and the sizing target were changed 
    * - T2
      - The first delay after an idle was 0.28 to 0.30 ns longer than the running delay, so a sizing that aims the running delay at 8.0 ns leaves the idle rows at their limit.
      - serious
-     - The cause was removed in the circuit (T7), so the running and the idle delays agree within 1 ps and one target serves both. The sizes were re-centred by hand on the node capacitors (W 5.2 µm in four fingers) to 7.97 and 8.09 ns at tt on the extracted element.
+     - The cause was removed in the circuit (T7), so the running and the idle delays agree within 1 ps and one target serves both. The sizes were re-centred by hand on the node capacitors (W 5.2 µm in four fingers). On the signed-off layout the delays at tt are 8.055 ns rising and 8.108 ns falling, and the idle bench gives the same to 1 ps.
      - Signoff's B1 rows and the four B1 idle rows at every corner.
    * - T3
      - 10 µs is not the long-idle worst case. The delay grew by about 0.08 ns a decade of phase length on the first element.
@@ -209,7 +209,7 @@ The plan's reference section, the idle bench and the sizing target were changed 
    * - T6
      - The extracted element alone gave S_V of 0.320 at ss_cold, 0.317 at ss_hot and 0.307 at ss_low_rc with an ideal current.
      - serious
-     - The latch and its sense inverters were made stronger (latch devices W 2 µm, sense inverters W 1.26 and 2.52 µm), which takes about 0.26 ns of supply-dependent logic out of the edge path. The supply study now gives 0.120 to 0.300 over the ten corners with an ideal 19 µA, 0.300 at ss_cold. The reference must still make ICTRL fall slightly with VDD to leave margin.
+     - The latch and its sense inverters were made stronger (latch devices W 2 µm, sense inverters W 1.26 and 2.52 µm), which takes about 0.26 ns of supply-dependent logic out of the edge path. The supply study then gave 0.120 to 0.300 over the ten corners with an ideal 19 µA (commit 0f4ecdf). The layout that meets the twin check (L1) carries more wiring in the edge path and gives 0.134 to 0.322, 0.322 at ss_cold (commit 93515f6), so B2 is not met there with an ideal current. The reference must make ICTRL fall slightly with VDD.
      - ``studies/supply.tcl`` on the extracted element; the supply bench (supply and temperature issue), pending under B2.
    * - T7
      - Measured: the first delay after a 10 µs idle was 0.28 to 0.30 ns longer than at 25 MHz (8.45 ns at tt), a 2 MHz clock added 0.15 ns and 12.5 ns phases took 0.07 ns off. The armed thyristor's LEFT_P, LEFT_N and LEFT_D floated behind single-device enable switches and drifted with the phase length.
@@ -234,7 +234,7 @@ The transmission-gate enables and the output pair below were each reviewed befor
    * - I1
      - Once the delay is re-centred to 8.0 ns, the transmission-gate enables make S_V worse: 0.39 at ss_cold against 0.33 for the old element at the same delay, because LEFT_N and LEFT_D now load QB over the whole first window.
      - serious
-     - The latch and sense inverters were strengthened (T6), which more than recovered it: 0.300 at ss_cold on the built and extracted element. B2 has no margin left at ss_cold with an ideal current.
+     - The latch and sense inverters were strengthened (T6), which recovered most of it: 0.300 at ss_cold on the built and extracted element of commit 0f4ecdf, and 0.322 on the layout that meets the twin check (commit 93515f6).
      - ``studies/supply.tcl`` on the extracted element; B2 pending.
    * - I2
      - Short phases get worse. After a rising edge the newly armed thyristor charges RIGHT_N and RIGHT_D from Q, so at the end of a 12 ns high phase Q has not been restored and the next falling delay at ss_cold is 6 % short on the extracted element, against the 2 % of the port rule. The schematic tests did not see it.
@@ -274,7 +274,7 @@ Found while building the mirrored layout
    * - L1
      - The skew was set mostly by how the shared source node CS coupled to one net of a crossing twin pair, not by the totals on Q and QB. One placement seed had CS to Q_CHARGE 1.84 fF against CS to QB_CHARGE 0.22 fF and a skew of -0.365 ns with Q and QB matched to 0.01 fF. Today's -0.047 ns was an accident of asymmetry, and the circuit's own skew with symmetric wiring is about -0.13 to -0.15 ns.
      - serious
-     - Crossing twin pairs are placed either side of the CS track and CS runs across all of them, and the tracks between CS and those pairs hold no other net. The twin check holds each pair's coupling to CS as well as its total. On the element after the idle change it then found CLK_PASS and CLK_N 3.5 fF apart and Q_CHARGE coupled 0.54 fF more to CS than QB_CHARGE, worth about -90 and -50 ps, so the pass gate and the inverter that drive CLK_PASS and CLK_N are now placed as mirror images. The skew at tt fell from -0.125 to -0.060 ns. The check is met by the kept seed only, not by construction on every seed (Twin net wiring).
+     - Crossing twin pairs are placed either side of the CS track and CS runs across all of them, and the tracks between CS and those pairs hold no other net. The twin check holds each pair's coupling to CS as well as its total. On the element after the idle change it then found CLK_PASS and CLK_N 3.5 fF apart and Q_CHARGE coupled 0.54 fF more to CS than QB_CHARGE, worth about -90 and -50 ps, so the pass gate and the inverter that drive CLK_PASS and CLK_N are now placed as mirror images. The kept placement (seed 4) meets the check, and the skew at tt fell from -0.125 to -0.053 ns. B4 gives -0.233 to +0.105 ns over 40 samples. The check is met by the kept seed, not by construction on every seed (Twin net wiring).
      - Signoff's B4 row; ``make check-twins`` in CI.
    * - L2
      - Two layout builds differed in 80 bytes, Magic's date stamps, so a byte comparison of builds could not show that the layout is built the same way each time.

@@ -255,9 +255,9 @@ CS, the shared source node, rises by about 0.8 V when a clock switch closes, so 
      - -
      - not twins
 
-On commit 0f4ecdf the check failed on two items, CLK_PASS/CLK_N (8.479 against 4.938 fF) and Q_CHARGE/QB_CHARGE to CS (1.143 against 0.604 fF). By their sensitivities the two moved the skew by roughly -90 ps and -50 ps, most of the element's -125 ps at tt. Two changes to the layout generator followed. The pass gate and the inverter that drive CLK_PASS and CLK_N are placed as mirror images of each other (the layout's ``-images`` option), and the tracks between CS and the crossing twin pairs around it hold only those nets, so no other net shields one net of a pair from CS and not the other. The kept placement then passes all 25 items, and the skew at tt on the extracted element fell to -60.5 ps.
+On commit 0f4ecdf the check failed on two items, CLK_PASS/CLK_N (8.479 against 4.938 fF) and Q_CHARGE/QB_CHARGE to CS (1.143 against 0.604 fF). By their sensitivities the two moved the skew by roughly -90 ps and -50 ps, most of the element's -125 ps at tt. Two changes to the layout generator followed. The pass gate and the inverter that drive CLK_PASS and CLK_N are placed as mirror images of each other (the layout's ``-images`` option), and the tracks between CS and the crossing twin pairs around it hold only those nets, so no other net shields one net of a pair from CS and not the other. The release delays' nets were weighted more, because their wiring also slows the precharge release with a delay that falls with VDD, and placement seed 4 is kept because it is the first of seeds 1 to 12 that passes all 25 items. The skew at tt on its extracted element is -53 ps (commit 93515f6).
 
-The check does not bound the skew by itself. Of six placement seeds built after the change, two passed every item and four failed one or two (CLK_PASS/CLK_N by about 0.36 fF on two of them), and the seed that passed with the largest skew gave -98.8 ps, because the sensitivities are linear estimates and leave out nets that are not twins, such as the enable chain. The build keeps one seed, so the check holds the layout that is signed off, and the sign-off's B4 row holds the skew itself.
+The check does not bound the skew by itself. Of twelve placement seeds built with the kept weights, two passed every item and ten failed one or two items (CLK_PASS/CLK_N or CLK_I/CLKB_I, by 0.1 to 0.3 fF). With the weights before that change one seed passed with a skew of -98.8 ps, because the sensitivities are linear estimates and leave out nets that are not twins, such as the enable chain. The build keeps one seed, so the check holds the layout that is signed off, and the sign-off's B4 row holds the skew itself.
 
 Accuracy
 --------
