@@ -189,12 +189,12 @@ The plan's reference section, the idle bench and the sizing target were changed 
    * - T2
      - The first delay after an idle was 0.28 to 0.30 ns longer than the running delay, so a sizing that aims the running delay at 8.0 ns leaves the idle rows at their limit.
      - serious
-     - The cause was removed in the circuit (T7), so the running and the idle delays agree within 1 ps and one target serves both. The sizes were re-centred by hand on the node capacitors (W 5.2 µm in four fingers). On the signed-off layout the delays at tt are 8.055 ns rising and 8.108 ns falling, and the idle bench gives the same to 1 ps.
+     - The cause was removed in the circuit (T7), so the running and the idle delays agree within 2 ps and one target serves both. The sizes were re-centred by hand on the node capacitors (W 5.2 µm in four fingers). On the signed-off layout the delays at tt are 8.055 ns rising and 8.108 ns falling, and the idle bench gives the same to 1 ps.
      - Signoff's B1 rows and the four B1 idle rows at every corner.
    * - T3
      - 10 µs is not the long-idle worst case. The delay grew by about 0.08 ns a decade of phase length on the first element.
      - serious
-     - The idle-length study ran 10 µs, 100 µs and 1 ms idles and the operating-point start at ss_cold and ff_hot on the extracted element. All lie within 1 ps of the running delay (Delay after an idle, Results), so the idle bench starts from the operating point.
+     - The idle-length study ran 10 µs, 100 µs and 1 ms idles and the operating-point start at ss_cold and ff_hot on the extracted element. All lie within 2 ps of the running delay (Delay after an idle, Results), so the idle bench starts from the operating point.
      - ``studies/idle_length.tcl``; ``tests/extracted.test``, idle-against-transient-extracted-tt; ``tests/element.test``, idle-against-transient-tt.
    * - T4
      - Release after power-down is set by charging the reference's compensation capacitor, not by the sensing gate's time constant, so a smaller core current with the same capacitor releases more slowly.
@@ -239,7 +239,7 @@ The transmission-gate enables and the output pair below were each reviewed befor
    * - I2
      - Short phases get worse. After a rising edge the newly armed thyristor charges RIGHT_N and RIGHT_D from Q, so at the end of a 12 ns high phase Q has not been restored and the next falling delay at ss_cold is 6 % short on the extracted element, against the 2 % of the port rule. The schematic tests did not see it.
      - serious
-     - The precharge devices were widened to W 2 µm, and the element tests now run the short phases on the extracted element too. The built element gives -2.3 % (high phase) and -1.1 % (low phase) at ss_cold, so the high phase still misses the rule. A wider precharge (W 3 µm) did not help. The remedy lies in t'd, which the sizing engine chooses.
+     - The precharge devices were widened to W 2 µm, and the element tests now run the short phases on the extracted element too. The first built element gave -2.3 % (high phase) and -1.1 % (low phase) at ss_cold, and the signed-off layout (commit 93515f6) gives -4.3 % and -1.0 %, so the high phase misses the rule, while a 13 ns high phase gives +0.2 %. A wider precharge (W 3 µm) did not help. The remedy lies in t'd, which the sizing engine chooses.
      - ``tests/extracted.test``, short-high-12ns-extracted-ss_cold (a listed miss) and short-low-12ns-extracted-ss_cold.
    * - I3
      - At ngspice's default tolerance a 1 ms idle moved the next delay by about 0.1 ns at ff_hot although every node was within 1 mV of its operating point, and a transient with a coarse maximum step got the delay wrong by 0.7 to 1.0 ns.

@@ -15,7 +15,7 @@ The study ``studies/idle_length.tcl`` compares the bench with real idles. It dri
 Results
 -------
 
-The figures below came from this command, run on the extracted netlist that ``signoff run signoff/komdelay.toml`` wrote at commit 0f4ecdf (ideal 19 µA into IREF, 50 fF on each output):
+The figures below came from this command, run on the extracted netlist that ``signoff run signoff/komdelay.toml`` wrote at commit 93515f6 (ideal 19 µA into IREF, 50 fF on each output):
 
 .. code-block:: console
 
@@ -34,89 +34,89 @@ Each step is the change from the second cycle of a 25 MHz clock.
      - Falling step (ns)
    * - ss_cold
      - 25 MHz
-     - 8.659
-     - 8.857
+     - 8.774
+     - 8.894
      - 0
      - 0
    * - ss_cold
      - 2 MHz
-     - 8.659
-     - 8.857
-     - 0.000
-     - 0.000
+     - 8.775
+     - 8.894
+     - +0.000
+     - +0.000
    * - ss_cold
      - 12 ns phases
-     - 8.615
-     - 8.693
-     - -0.044
-     - -0.164
+     - 8.767
+     - 8.520
+     - -0.007
+     - -0.374
    * - ss_cold
      - 10 µs idle
-     - 8.659
-     - 8.857
-     - 0.000
-     - 0.000
+     - 8.775
+     - 8.894
+     - +0.000
+     - +0.000
    * - ss_cold
      - 100 µs idle
-     - 8.659
-     - 8.857
-     - -0.001
-     - 0.000
+     - 8.775
+     - 8.894
+     - +0.001
+     - +0.001
    * - ss_cold
      - 1 ms idle
-     - 8.659
-     - 8.857
-     - -0.001
-     - 0.000
+     - 8.775
+     - 8.894
+     - +0.001
+     - +0.001
    * - ss_cold
      - infinite idle (operating point)
-     - 8.660
-     - 8.858
-     - +0.000
-     - +0.001
+     - 8.776
+     - 8.896
+     - +0.002
+     - +0.002
    * - ff_hot
      - 25 MHz
-     - 7.207
-     - 7.285
+     - 7.242
+     - 7.257
      - 0
      - 0
    * - ff_hot
      - 2 MHz
-     - 7.206
-     - 7.285
-     - 0.000
-     - 0.000
+     - 7.243
+     - 7.257
+     - +0.000
+     - +0.000
    * - ff_hot
      - 12 ns phases
-     - 7.214
-     - 7.295
-     - +0.007
+     - 7.253
+     - 7.270
      - +0.010
+     - +0.013
    * - ff_hot
      - 10 µs idle
-     - 7.206
-     - 7.285
-     - -0.001
-     - 0.000
+     - 7.243
+     - 7.257
+     - +0.000
+     - +0.000
    * - ff_hot
      - 100 µs idle
-     - 7.206
-     - 7.284
-     - -0.001
-     - -0.001
+     - 7.243
+     - 7.257
+     - +0.000
+     - +0.000
    * - ff_hot
      - 1 ms idle
-     - 7.206
-     - 7.284
-     - -0.001
-     - -0.001
+     - 7.243
+     - 7.257
+     - +0.000
+     - +0.000
    * - ff_hot
      - infinite idle (operating point)
-     - 7.207
-     - 7.285
+     - 7.245
+     - 7.258
+     - +0.002
      - +0.001
-     - 0.000
 
-Every idle from 10 µs to 1 ms and the operating-point start lie within 1 ps of the running delay, so the bench's operating-point start gives the long-idle limit. The middle nodes of the restore NAND3 gates still move with the phase length (from about -0.4 V after an edge to slightly above VSS at the operating point, at tt), but the delay no longer depends on them.
+Every idle from 10 µs to 1 ms and the operating-point start lie within 2 ps of the running delay, so the bench's operating-point start gives the long-idle limit. The same study on the layout of commit 0f4ecdf, before the twin-check changes, gave the same within 1 ps. The middle nodes of the restore NAND3 gates still move with the phase length (from about -0.4 V after an edge to slightly above VSS at the operating point, at tt), but the delay no longer depends on them.
 
-The one case that moves is a clock whose phases are all 12 ns long at ss_cold, where the falling delay is 0.164 ns (1.9 %) short. After a rising edge the armed right thyristor charges RIGHT_N and RIGHT_D from Q, and the precharge device has little time to restore Q before the next falling edge. This is a short-phase effect, not an idle effect, and it is held by the short-phase tests.
+The one case that moves is a clock whose phases are all 12 ns long at ss_cold, where the falling delay is 0.374 ns (4.2 %) short. After a rising edge the armed right thyristor charges RIGHT_N and RIGHT_D from Q, and the precharge device has little time to restore Q before the next falling edge. This is a short-phase effect, not an idle effect, and it is held by the short-phase tests, where it stands as a listed miss.

@@ -44,7 +44,7 @@ CLK must obey these rules:
 | CLK high time and low time | at least 12 ns | The next edge must find the other thyristor armed, which takes the delay plus t'd |
 | CLK still before PD is asserted | from 20 ns before PD rises until PD falls | An edge still in progress when the mirror turns off leaves both nodes floating, and OUT would change at an undefined time |
 
-At 12 ns the next delay is within 2 % of the running delay in the schematic. On the extracted element at ss_cold it is 1.1 % short after a 12 ns low phase and 2.3 % short after a 12 ns high phase, which misses the 2 % (listed in `tests/misses.txt`), and 13 ns gives 0.2 %. A phase shorter than 12 ns still gives one output pulse, but the edge after it may come up to about 1 ns early or late. If PD is asserted while an edge is in progress, OUT keeps its old level through the power-down and takes the new one about one delay after PD falls (9.1 ns at tt in the schematic test pd-during-edge-tt), so the edge comes out long after the clock edge that caused it.
+At 12 ns the next delay is within 2 % of the running delay in the schematic. On the extracted element at ss_cold it is 1.0 % short after a 12 ns low phase and 4.3 % short after a 12 ns high phase, which misses the 2 % (listed in `tests/misses.txt`), while 13 ns gives 0.2 % long. A phase shorter than 12 ns still gives one output pulse, but the edge after it may come up to about 1 ns early or late. If PD is asserted while an edge is in progress, OUT keeps its old level through the power-down and takes the new one about one delay after PD falls (9.1 ns at tt in the schematic test pd-during-edge-tt), so the edge comes out long after the clock edge that caused it.
 
 The benches load OUT and OUTB with 50 fF each. The delays in the specification hold at that load.
 
