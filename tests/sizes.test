@@ -72,7 +72,7 @@ test sizes-plain "a file with a sizes array alone still reads" -body {
 test sizes-project "the project's sizes file reads with every device" -body {
     set sizes [komdelay::sizes::read [file join $::project sizes komdelay_8n.tcl]]
     list [dict size [dict get $sizes devices]] [dict get $sizes devices M1L]
-} -result {89 {W 4    L 0.5  nf 1}}
+} -result {97 {W 4    L 0.5  nf 1}}
 
 test sizes-role-missing "a device whose role has no size fails with one line" -body {
     read_case role_missing
