@@ -52,19 +52,12 @@ proc phase_deck {phases measures} {
         [deck_body "Vclk clk 0 [dict get $clock pwl]" $control]] \n]
 }
 
-# Deck for the first edges after an infinite idle, from the operating point at each level
+# Idle bench for the first edges after an infinite idle, at the study's tolerance
 proc infinite_deck {} {
-    set lines [list ".param start_high=0" ".param level_a={vdd*start_high} level_b={vdd*(1-start_high)}"]
-    set nodeset ".nodeset"
-    foreach {net value} {q level_a qb level_b latch_q level_a latch_qb level_b nenable level_a penable level_b} {
-        append nodeset " v(xdut.$net)={$value}"
-    }
-    lappend lines "$nodeset v(out)={level_a} v(outb)={level_b}"
-    set control [list "tran 20p 30n 0 20p" "let half = v(half)\[0\]" {*}[edge_measure rise_infinite rise 1] \
-        "alterparam start_high=1" "reset" \
-        "tran 20p 30n 0 20p" "let half = v(half)\[0\]" {*}[edge_measure fall_infinite fall 1]]
-    lappend lines [deck_body "Vclk clk 0 pwl(0 {level_a} 5n {level_a} 5.1n {level_b} 45n {level_b})" $control]
-    return [join $lines \n]
+    set channel [open [file join $::project benches idle.sp] r]
+    set text [read $channel]
+    close $channel
+    return [join [list ".options reltol=$::reltol" [join [lrange [split $text \n] 1 end] \n]] \n]
 }
 
 if {[catch {
@@ -112,8 +105,8 @@ foreach name $names {
     set base_fall [dict get $running fall_run_ns]
     foreach {case body} $cases {
         set values [dict get $figures $name-$case]
-        set rise [lindex [dict values [dict filter $values key rise_*_ns]] 0]
-        set fall [lindex [dict values [dict filter $values key fall_*_ns]] 0]
+        set rise [lindex [dict values [dict filter $values key *rise*_ns]] 0]
+        set fall [lindex [dict values [dict filter $values key *fall*_ns]] 0]
         if {$rise eq "" || $fall eq ""} {
             puts stderr "idle study: $name-$case printed no delay"
             exit 1
