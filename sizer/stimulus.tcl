@@ -105,3 +105,26 @@ proc ::komdelay::stimulus::rest_state {level {instance xdut}} {
     }
     return ".nodeset [join $lines { }] v(out)=$low v(outb)=$high"
 }
+
+# Deck body that drives the element with a clock of given phases from the rest state after a low phase
+#
+# measures holds a figure name, the edge (rise or fall) and its count for
+# each delay from CLK to OUT. The deck has no title and no models.
+proc ::komdelay::stimulus::phase_deck {phases measures current {options {}}} {
+    set clock [::komdelay::stimulus::clock 0 $phases]
+    set stop [format %.6g [expr {[dict get $clock end] + 20e-9}]]
+    set lines [list {*}$options [rest_state 0] \
+        "Vdd vdd 0 {vdd}" "Vpd pd 0 0" "Vhalf half 0 {vdd/2}" "Iref vdd iref $current" \
+        "Vclk clk 0 [dict get $clock pwl]" "Xdut clk out outb iref pd vdd 0 komdelay_8n" \
+        "Cout out 0 50f" "Coutb outb 0 50f" ".control" "set num_threads=1" \
+        "tran 20p $stop 0 200n" "let half = v(half)\[0\]"]
+    foreach {figure edge count} $measures {
+        if {$edge ni {rise fall} || ![string is integer -strict $count] || $count < 1} {
+            error "stimulus: cannot measure edge '$edge' number '$count' for $figure"
+        }
+        lappend lines "meas tran ${figure}_s trig v(clk) val=\$&half $edge=$count targ v(out) val=\$&half $edge=$count" \
+            "let $figure = ${figure}_s * 1e9" "print $figure"
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}

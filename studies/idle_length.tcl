@@ -18,38 +18,13 @@ while {[string index [lindex $argv 0] 0] eq "-"} {
 }
 set names [expr {[llength $argv] > 0 ? $argv : {ss_cold ff_hot}}]
 
-# Deck lines around the clock source
+# Deck for a clock with given phases from the rest state after a low phase
 #
 # ngspice's default tolerance lets a 1 ms idle move the next delay by about
 # 0.1 ns at ff_hot where no node has moved, so every case runs at a tighter
 # tolerance.
-proc deck_body {clock_line control} {
-    return [join [list ".options reltol=$::reltol" \
-        "Vdd vdd 0 {vdd}" "Vpd pd 0 0" "Vhalf half 0 {vdd/2}" \
-        "Iref vdd iref $::current" \
-        $clock_line \
-        "Xdut clk out outb iref pd vdd 0 komdelay_8n" \
-        "Cout out 0 50f" "Coutb outb 0 50f" \
-        ".control" "set num_threads=1" {*}$control ".endc" ".end"] \n]
-}
-
-# Measure lines for one edge of the clock and the same edge of OUT
-proc edge_measure {name edge count} {
-    return [list \
-        "meas tran ${name}_s trig v(clk) val=\$&half $edge=$count targ v(out) val=\$&half $edge=$count" \
-        "let ${name}_ns = ${name}_s * 1e9" "print ${name}_ns"]
-}
-
-# Deck for a clock with given phases from the rest state after a low phase
 proc phase_deck {phases measures} {
-    set clock [komdelay::stimulus::clock 0 $phases]
-    set stop [expr {[dict get $clock end] + 20e-9}]
-    set control [list "tran 20p [format %.6g $stop] 0 200n" "let half = v(half)\[0\]"]
-    foreach {name edge count} $measures {
-        lappend control {*}[edge_measure $name $edge $count]
-    }
-    return [join [list [komdelay::stimulus::rest_state 0] \
-        [deck_body "Vclk clk 0 [dict get $clock pwl]" $control]] \n]
+    return [komdelay::stimulus::phase_deck $phases $measures $::current [list ".options reltol=$::reltol"]]
 }
 
 # Idle bench for the first edges after an infinite idle, at the study's tolerance
@@ -69,13 +44,13 @@ if {[catch {
 
     # list the cases: running clocks, finite idles and the infinite idle
     set cases [list \
-        running [phase_deck {20e-9 20e-9 20e-9 20e-9 20e-9 20e-9} {rise_run rise 2 fall_run fall 2}] \
-        2mhz [phase_deck {20e-9 250e-9 250e-9 250e-9 250e-9} {rise_2mhz rise 2 fall_2mhz fall 2}] \
-        12ns [phase_deck {20e-9 12e-9 12e-9 12e-9 12e-9 12e-9 12e-9} {rise_12ns rise 3 fall_12ns fall 3}] \
+        running [phase_deck {20e-9 20e-9 20e-9 20e-9 20e-9 20e-9} {rise_run_ns rise 2 fall_run_ns fall 2}] \
+        2mhz [phase_deck {20e-9 250e-9 250e-9 250e-9 250e-9} {rise_2mhz_ns rise 2 fall_2mhz_ns fall 2}] \
+        12ns [phase_deck {20e-9 12e-9 12e-9 12e-9 12e-9 12e-9 12e-9} {rise_12ns_ns rise 3 fall_12ns_ns fall 3}] \
         infinite [infinite_deck]]
     foreach idle $idles {
         set phases [list 20e-9 20e-9 20e-9 20e-9 20e-9 $idle $idle 20e-9]
-        lappend cases idle_$idle [phase_deck $phases [list fall_idle fall 3 rise_idle rise 4]]
+        lappend cases idle_$idle [phase_deck $phases [list fall_idle_ns fall 3 rise_idle_ns rise 4]]
     }
 
     # write one run a case and corner

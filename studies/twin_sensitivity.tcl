@@ -75,10 +75,11 @@ set bench_path [file join $project benches delay.sp]
 set channel [open $bench_path r]
 set bench [read $channel]
 close $channel
-if {![regexp {\nIref vdd iref ([0-9.]+)u\n} $bench -> ictrl_ua]} {
-    puts stderr "twin study: no stand-in current in $bench_path"
+if {[catch {komdelay::stimulus::stand_in_current $bench_path} current]} {
+    puts stderr "twin study: $current"
     exit 1
 }
+set ictrl_ua [string trimright $current u]
 if {[catch {::twins::read_totals $netlist} reading]} {
     puts stderr "twin study: $reading"
     exit 1

@@ -65,22 +65,11 @@ proc run_element {name corner deck_path args} {
 
 # Write a deck that drives the element with a clock of given phases from the rest state after a low phase
 proc phase_deck {name phases measures} {
-    set clock [komdelay::stimulus::clock 0 $phases]
-    set stop [format %.6g [expr {[dict get $clock end] + 20e-9}]]
-    set lines [list "* komdelay $name" [komdelay::stimulus::rest_state 0] \
-        "Vdd vdd 0 {vdd}" "Vpd pd 0 0" "Vhalf half 0 {vdd/2}" "Iref vdd iref {stand_in_current}" \
-        "Vclk clk 0 [dict get $clock pwl]" "Xdut clk out outb iref pd vdd 0 komdelay_8n" \
-        "Cout out 0 50f" "Coutb outb 0 50f" ".control" "set num_threads=1" \
-        "tran 20p $stop 0 200n" "let half = v(half)\[0\]"]
-    foreach {figure edge count} $measures {
-        lappend lines "meas tran ${figure}_s trig v(clk) val=\$&half $edge=$count targ v(out) val=\$&half $edge=$count" \
-            "let $figure = ${figure}_s * 1e9" "print $figure"
-    }
-    lappend lines "meas tran out_rises_10u when v(out)=\$&half rise=1 td=10u" ".endc" ".end"
     set path [file join $::project build tests $name.sp]
     file mkdir [file dirname $path]
     set channel [open $path w]
-    puts $channel [join $lines \n]
+    puts $channel "* komdelay $name"
+    puts $channel [komdelay::stimulus::phase_deck $phases $measures {{stand_in_current}}]
     close $channel
     return $path
 }

@@ -93,4 +93,16 @@ test rest-state-both "the rest states after a low and a high phase are mirror im
     list [komdelay::stimulus::rest_state 0] [komdelay::stimulus::rest_state 1 x1]
 } -result {{.nodeset v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.latch_q)=0 v(xdut.latch_qb)={vdd} v(xdut.nenable)=0 v(xdut.penable)={vdd} v(out)=0 v(outb)={vdd}} {.nodeset v(x1.q)={vdd} v(x1.qb)=0 v(x1.latch_q)={vdd} v(x1.latch_qb)=0 v(x1.nenable)={vdd} v(x1.penable)=0 v(out)={vdd} v(outb)=0}}
 
+test phase-deck-measures "a phase deck holds its options first, the rest state and one measure a figure" -body {
+    set deck [komdelay::stimulus::phase_deck {20e-9 20e-9} {td_rise_ns rise 1 td_fall_ns fall 1} 19u {{.options reltol=1e-5}}]
+    set lines [split $deck \n]
+    list [lindex $lines 0] [string match ".nodeset v(xdut.q)=0 *" [lindex $lines 1]] \
+        [llength [lsearch -all -regexp $lines {^meas tran td_(rise|fall)_ns_s trig v\(clk\)}]] \
+        [expr {"Iref vdd iref 19u" in $lines}] [lindex $lines end]
+} -result {{.options reltol=1e-5} 1 2 1 .end}
+
+test phase-deck-bad-edge "a measure of an edge that is neither rise nor fall fails" -body {
+    komdelay::stimulus::phase_deck {20e-9 20e-9} {td_ns up 1} 19u
+} -returnCodes error -result {stimulus: cannot measure edge 'up' number '1' for td_ns}
+
 cleanupTests
