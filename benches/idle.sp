@@ -14,7 +14,8 @@
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
 Vhalf half 0 {vdd/2}
-Iref vdd iref 19u
+.include komdelay_8n_iref.sp
+Iref vdd iref {iref_stand_in}
 
 * one edge at 5 ns after the idle, then a normal phase
 Vclk clk 0 pwl(0 {level_a} 5n {level_a} 5.1n {level_b} 45n {level_b} 45.1n {level_a})

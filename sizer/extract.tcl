@@ -16,7 +16,7 @@ namespace eval ::komdelay::extract {
     }
     variable names {
         vtn vtp kappa c1 c2 c1_162 c1_198 c2_162 c2_198
-        cs_step cs_charge imirror_162 imirror_198 vcs_162 vcs_198
+        cs_step cs_charge imirror_162 imirror_198 vcs_162 vcs_198 c1_capacitor
     }
 }
 
@@ -113,7 +113,7 @@ proc ::komdelay::extract::run {corner_name args} {
         set where [file join $folder window_$supply run.log]
         set windows [window_points $supply [dict get $devices $supply vtn] [dict get $devices $supply vtp] $steps]
         set wanted {penable_v nenable_v qb_hold_v q_hold_v source_v mirror_a}
-        foreach node {qb q} {
+        foreach node {qb q capacitor} {
             for {set k 0} {$k <= $steps} {incr k} {
                 lappend wanted [format %s_capacitance_%02d $node $k]
             }
@@ -130,6 +130,9 @@ proc ::komdelay::extract::run {corner_name args} {
             dict set figures $supply $name $value
             dict set figures $supply ${node}_capacitances $capacitances
         }
+        set points [dict get $windows qb]
+        dict set figures $supply c1_capacitor [expr {[trapezoid $points [series $values capacitor_capacitance $steps]] \
+            / ([lindex $points end] - [lindex $points 0])}]
         if {$supply in $supplies} {
             set label [string map {. ""} $supply]
             dict set result c1_$label [dict get $figures $supply c1]
@@ -145,6 +148,7 @@ proc ::komdelay::extract::run {corner_name args} {
     }
     dict set result c1 [dict get $figures $own c1]
     dict set result c2 [dict get $figures $own c2]
+    dict set result c1_capacitor [dict get $figures $own c1_capacitor]
 
     # find the charge and step that the source node takes from QB
     #
@@ -199,7 +203,7 @@ proc ::komdelay::extract::instances {netlist sizes} {
     }
 
     # check the devices and nodes that the decks use
-    foreach {device terminal node} {M1L 1 QB M2L 1 Q M5L 0 QB MMIROUT 0 CS M6L 2 CS} {
+    foreach {device terminal node} {M1L 1 QB M2L 1 Q M5L 0 QB MMIROUT 0 CS M6L 2 CS MCQBN 1 QB} {
         if {![dict exists $result $device]} {
             error "extract: $netlist has no $device"
         }
@@ -327,6 +331,10 @@ proc ::komdelay::extract::window_deck {corner supply instances iref vtn vtp step
     lappend lines {*}[armed_lines $instances $iref \
         {"vclk CLK 0 {vdd}" "vclk_i CLK_I 0 {vdd}" "vclkb_i CLKB_I 0 0"} "vqb QB 0 dc {vdd} ac 0"]
 
+    # lone copy of QB's node capacitor, held with QB
+    lappend lines "* node capacitor of QB alone" [device_line $instances MCQBN MCQBN_ALONE "VSS qb_alone VSS VSS"] \
+        "vqb_alone qb_alone 0 dc {vdd} ac 0" ""
+
     # check the armed state
     lappend lines .control "set num_threads=1" op \
         "let penable_v = v(penable)" "let nenable_v = v(nenable)" \
@@ -334,12 +342,14 @@ proc ::komdelay::extract::window_deck {corner supply instances iref vtn vtp step
         "print penable_v nenable_v qb_hold_v q_hold_v"
 
     # step QB over the first window with Q low
-    lappend lines "alter vqb acmag = 1"
+    lappend lines "alter vqb acmag = 1" "alter vqb_alone acmag = 1"
     set k 0
     foreach point [dict get $windows qb] {
         set name [format qb_capacitance_%02d $k]
-        lappend lines "alter vqb dc = $point" $analysis \
-            "let $name = -imag(i(vqb)) / (2 * pi * $frequency)" "print $name"
+        set alone [format capacitor_capacitance_%02d $k]
+        lappend lines "alter vqb dc = $point" "alter vqb_alone dc = $point" $analysis \
+            "let $name = -imag(i(vqb)) / (2 * pi * $frequency)" \
+            "let $alone = -imag(i(vqb_alone)) / (2 * pi * $frequency)" "print $name $alone"
         incr k
     }
 

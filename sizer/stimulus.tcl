@@ -79,17 +79,58 @@ proc ::komdelay::stimulus::clock {start phases args} {
     return [dict create pwl "pwl([join $points { }])" edges $edges end $time level $level]
 }
 
-# Stand-in reference current of a bench, such as 19u
+# Stand-in reference current that a bench includes, such as 19u
+#
+# A bench takes IREF from the generated file that its stand-in line
+# includes, which the sizing engine writes beside it.
 proc ::komdelay::stimulus::stand_in_current {bench} {
+    set path [stand_in_file $bench]
+    if {[catch {open $path r} channel]} {
+        error "stimulus: cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    if {![regexp {(?n)^\.param iref_stand_in=([0-9.]+u)$} $text -> current]} {
+        error "stimulus: no stand-in current in $path"
+    }
+    return $current
+}
+
+# File of the stand-in current that a bench includes
+proc ::komdelay::stimulus::stand_in_file {bench} {
     if {[catch {open $bench r} channel]} {
         error "stimulus: cannot read $bench"
     }
     set text [read $channel]
     close $channel
-    if {![regexp {\nIref vdd iref ([0-9.]+u)\n} $text -> current]} {
-        error "stimulus: no stand-in current in $bench"
+    if {![regexp {(?n)^\.include (\S+_iref\.sp)$} $text -> name]} {
+        error "stimulus: $bench includes no stand-in current"
     }
-    return $current
+    return [file join [file dirname $bench] $name]
+}
+
+# Bench text with its stand-in include replaced by a given current
+#
+# A deck run outside signoff sits in a folder of its own, where the relative
+# include would not be found.
+proc ::komdelay::stimulus::bench {path current} {
+    set name [file tail [stand_in_file $path]]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set count 0
+    set lines {}
+    foreach line [split $text \n] {
+        if {$line eq ".include $name"} {
+            set line ".param iref_stand_in=$current"
+            incr count
+        }
+        lappend lines $line
+    }
+    if {$count != 1} {
+        error "stimulus: $path does not include $name once"
+    }
+    return [join $lines \n]
 }
 
 # Nodeset line that puts the element in the state after an edge to the given clock level

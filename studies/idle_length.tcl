@@ -29,9 +29,7 @@ proc phase_deck {phases measures} {
 
 # Idle bench for the first edges after an infinite idle, at the study's tolerance
 proc infinite_deck {} {
-    set channel [open [file join $::project benches idle.sp] r]
-    set text [read $channel]
-    close $channel
+    set text [komdelay::stimulus::bench [file join $::project benches idle.sp] $::current]
     return [join [list ".options reltol=$::reltol" [join [lrange [split $text \n] 1 end] \n]] \n]
 }
 

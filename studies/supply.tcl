@@ -29,9 +29,7 @@ if {[catch {
 
     # write one deck a run
     set corners [komdelay::corners::read [file join $project signoff komdelay.limits.toml]]
-    set channel [open $bench_path r]
-    set bench [read $channel]
-    close $channel
+    set bench [komdelay::stimulus::bench $bench_path [komdelay::stimulus::stand_in_current $bench_path]]
     set runs {}
     foreach name $names {
         if {![dict exists $corners $name]} {

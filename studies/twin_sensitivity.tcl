@@ -72,11 +72,11 @@ if {![dict exists $corners $corner_name]} {
     exit 1
 }
 set bench_path [file join $project benches delay.sp]
-set channel [open $bench_path r]
-set bench [read $channel]
-close $channel
-if {[catch {komdelay::stimulus::stand_in_current $bench_path} current]} {
-    puts stderr "twin study: $current"
+if {[catch {
+    set current [komdelay::stimulus::stand_in_current $bench_path]
+    set bench [komdelay::stimulus::bench $bench_path $current]
+} message]} {
+    puts stderr "twin study: $message"
     exit 1
 }
 set ictrl_ua [string trimright $current u]

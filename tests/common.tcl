@@ -45,6 +45,9 @@ proc run_element {name corner deck_path args} {
     close $channel
 
     set text [project_file $deck_path]
+    if {[string match benches/* $deck_path]} {
+        set text [komdelay::stimulus::bench [file join $::project $deck_path] $::stand_in_current]
+    }
     set map [dict get $options -map]
     if {$map ne ""} {
         set mapped [string map $map $text]

@@ -83,7 +83,20 @@ test stand-in-current "the delay bench's stand-in current is read" -body {
 
 test stand-in-missing "a bench without a stand-in current fails" -body {
     komdelay::stimulus::stand_in_current [file join $::project tests cases stimulus no_current.sp]
-} -returnCodes error -match glob -result {stimulus: no stand-in current in *no_current.sp}
+} -returnCodes error -match glob -result {stimulus: *no_current.sp includes no stand-in current}
+
+test stand-in-garbled "an included stand-in current that is no current fails" -body {
+    komdelay::stimulus::stand_in_current [file join $::project tests cases stimulus garbled.sp]
+} -returnCodes error -match glob -result {stimulus: no stand-in current in *garbled_iref.sp}
+
+test stand-in-bench "a bench's stand-in include is replaced by the given current" -body {
+    set text [komdelay::stimulus::bench [file join $::project benches delay.sp] 7u]
+    list [regexp -all {(?n)^\.param iref_stand_in=7u$} $text] [regexp -all {(?n)^\.include } $text]
+} -result {1 0}
+
+test stand-in-bench-twice "a bench that includes its stand-in twice fails" -body {
+    komdelay::stimulus::bench [file join $::project tests cases stimulus twice.sp] 7u
+} -returnCodes error -match glob -result {stimulus: *twice.sp does not include twice_iref.sp once}
 
 test stand-in-no-file "a missing bench fails" -body {
     komdelay::stimulus::stand_in_current [file join $::project tests cases stimulus absent.sp]

@@ -1,0 +1,5 @@
+* fit cell case
+.subckt cell Q QB VDD VSS
+C1 Q VSS 10f
+C2 QB VSS 12f
+.ends

@@ -1,0 +1,2 @@
+* stand-in current that is no current
+.param iref_stand_in=abc

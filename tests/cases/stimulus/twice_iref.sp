@@ -1,0 +1,2 @@
+* stand-in current
+.param iref_stand_in=7u
