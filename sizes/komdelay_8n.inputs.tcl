@@ -32,7 +32,7 @@ set budgets {
     avt_p                 5.9e-3
     m1_mismatch           0.08e-9
     regeneration          0.3
-    mirror_ratio          0.6
+    mirror_ratio          0.45
     mirror_accuracy       0.03
     mirror_square_current 6.333e-6
     mirror_lengths        {0.5 1 1.5 2 3 4}

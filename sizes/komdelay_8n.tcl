@@ -3,27 +3,23 @@
 # target, regeneration time of the last fit, wiring of the last extraction and the delay
 # that the rest of that layout adds, SI units unless named
 set target_delay_ns 8
-set dt_s 1.570848e-09
-set wiring {Q 1.727830e-14 QB 1.731562e-14}
+set dt_s 1.511780e-09
+set wiring {Q 1.699527e-14 QB 1.703258e-14}
 set wiring_source {build/signoff/komdelay/netlists/komdelay_8n.spice}
-set extracted_offset_ns 1.2540
+set extracted_offset_ns 1.1954
 
 # model figures at tt with the wiring, rising edge
 set figures {
     vtn      6.598394e-01
     vtp      9.666346e-01
     kappa    3.361965e-04
-    c1       8.780864e-14
-    c2       6.666396e-14
+    c1       8.752560e-14
+    c2       6.638093e-14
     cs_step  1.318369e-01
 }
 
 # rounds: ICTRL uA, M1 W, capacitor W, mirror W/L, C1 fF, C2 fF, dt ns, predicted ns, simulated ns
-#     0   19.000      4    5.2      6/2      88.26   70.42   1.197         -     8.082
-#     1   19.257   3.66    5.2   4.56/1.5    87.53   68.98   1.562       8.0     8.361
-#     2   20.484   3.14   5.28   4.86/1.5    87.42   67.11   1.568       8.0     8.084
-#     3   20.789      3   5.36   4.92/1.5    87.86   66.83   1.571       8.0     8.059
-#     4   21.009   2.96   5.36   4.98/1.5    87.81   66.66   1.571       8.0     8.005
+#     0   21.009   2.96   5.36   4.98/1.5    87.53   66.38   1.512         -     7.924
 
 set iref_ua 21.009
 
