@@ -38,8 +38,8 @@ First review
    * - R5
      - The sizing flow is open loop. δt fitted on trial sizes misses the sized element, and 3 fF of wiring a node moves the delay by 0.5 ns.
      - serious
-     - The engine will repeat size, schematic and fit until the tt delay is within 0.1 ns of the target, and run one more round on the extracted netlist. The first layout showed the hazard in full: about 23 fF of wiring on each node roughly doubled the first term.
-     - The sizing engine issue; the delay bench on the extracted netlist.
+     - The engine repeats size, schematic and fit, at most four rounds, until the tt delay is within 0.1 ns of the target. Each round adds the last extraction's wiring to Q and QB, takes it off the node capacitor, and adds the delay that the rest of the layout gives (1.2 ns, measured as the extracted element against the schematic with Q and QB's wiring). The R5 round on the extraction of the re-sized element kept every size; that layout gives 7.894 and 7.953 ns at tt (see ``doc/sizing.rst``).
+     - ``tests/engine.test``, engine-rounds-count; signoff's B1 rows on the extracted netlist.
    * - R6
      - A NAND latch wired straight to Q and QB switches on the linear discharge, 3.7 ns before regeneration.
      - minor
@@ -58,18 +58,18 @@ First review
    * - R9
      - A short t'd leaves the discharged node floating at 0.15 to 0.32 V when its thyristor is disarmed.
      - minor
-     - The discharged node is now held at VSS by an NMOS device, driven by the inverse of the other node's restore signal, while the other node is precharged, so it never floats between edges. t'd still follows regeneration, which pulls the node to VSS first. It is set by the four inverters from LATCH_Q to NENABLE, of which the second and third (MEN2 and MEN3, L = 1 µm) are long-channel, and a fifth inverter gives PENABLE.
-     - ``tests/element.test``, functional at ss_cold and ff_hot_lowv, with the clock stopped for 1 µs high and low.
+     - The discharged node is now held at VSS by an NMOS device, driven by the inverse of the other node's restore signal, while the other node is precharged, so it never floats between edges. t'd still follows regeneration, which pulls the node to VSS first. It is set by the four inverters from LATCH_Q to NENABLE, of which the second and third (MEN2 and MEN3, L = 1 µm) are long-channel, and a fifth inverter gives PENABLE. The engine checks, but does not size, t'd on both edges at tt, ss_cold and ff_hot_lowv: the discharged node must be below 50 mV before the enable edge, and the delay with t'd must end inside 15 ns. On the re-sized element t'd is 4.03 to 5.66 ns, inside windows of 3.04 to 8.73 ns.
+     - ``tests/element.test``, functional at ss_cold and ff_hot_lowv, with the clock stopped for 1 µs high and low; the window table that ``komdelay-sizer size`` prints; ``tests/rules.test``, the enable window cases.
    * - R10
      - The supply budget missed the nfet capacitor at the end of the first window and the shared source node, which follows VDD and moves the mirror current by about 11 %/V. S_V was 0.35 at ss_cold.
      - serious
-     - The node capacitor of R4 was chosen from S_V at 1.62, 1.80 and 1.98 V on the extracted netlist with the real mirror in place. The mirror (W 6, L 2 at 19 µA) keeps the source node in saturation at ss_cold and 1.62 V. A capacitor on the mirror gate, tried against the kick, moved S_V by less than 0.02 and was not kept.
+     - The node capacitor of R4 was chosen from S_V at 1.62, 1.80 and 1.98 V on the extracted netlist with the real mirror in place. The hand-sized mirror (W 6, L 2 at 19 µA) kept the source node in saturation at ss_cold and 1.62 V. The engine's mirror (W 4.98, L 1.5 at 21 µA) has not been through the supply study yet. A capacitor on the mirror gate, tried against the kick, moved S_V by less than 0.02 and was not kept.
      - The schematic supply study; the supply bench on the extracted netlist (supply and temperature issue).
    * - R11
      - The mirror cannot stay saturated down to the lowest node voltage, so a rule that asks for it never closes.
      - serious
-     - The engine will size the mirror for a current ratio at stated instants at ss_cold and exit non-zero when no size meets it.
-     - An engine test with an unreachable ratio (sizing engine issue).
+     - The engine measures mirror candidates at L of 0.5 to 4 µm at ss_cold, with QB held at the end of the first window and where the delay bench found it when Q reached Vtn, and takes the shortest that meets the ratio, copies ICTRL within 3 % and keeps its drain charge under 1 ns. With none it exits non-zero and names the shortfall. At the second instant the source node sits at 0.06 to 0.09 V, in the mirror's triode region for every size, so the ratio is 0.44 to 0.69 and depends more on M1 than on the mirror. The bound was lowered from 0.6 to 0.45 after M1 shrank, and the length is in practice set by the copy accuracy.
+     - ``tests/rules.test``, the mirror cases, among them a ratio that no candidate meets.
    * - R12
      - The Q_CHARGE fault is caught only for a short t'd.
      - serious
@@ -281,3 +281,36 @@ Found while building the mirrored layout
      - minor
      - The build overwrites every BGNLIB and BGNSTR date with one fixed stamp, and CI builds the layout a second time and compares the two files byte for byte.
      - ``make check-repeat`` in CI; ``tests/gds.test``.
+
+Found while building the sizing engine
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - N1
+     - The schematic with the wiring of Q and QB added ran 1.25 ns shorter than the extracted element at the same sizes (6.83 against 8.08 ns at tt), so an engine that closed its rounds on it would have put the extracted delay near 9.3 ns, outside B1.
+     - serious
+     - ``size --extracted`` keeps the difference between the extracted element and the schematic with Q and QB's wiring as an offset that every round adds. The offset must be taken again after a layout change.
+     - The R5 round in ``doc/sizing.rst``; signoff's B1 rows.
+   * - N2
+     - The mirror's R11 ratio depends on M1 more than on the mirror. With the second instant taken afresh in every round, the choice swung from L = 0.5 µm to L = 3 µm between rounds, and the shortest length, which passed the ratio, copied ICTRL 5 % low and moved the delay by 0.5 ns.
+     - serious
+     - The instants are taken once, from the starting sizes, and the mirror must copy ICTRL within 3 % at the first instant. The ratio bound (0.45) rules out no length on today's element; the length is set by the copy accuracy.
+     - ``tests/rules.test``, the mirror cases; the candidate table that ``size`` prints.
+   * - N3
+     - The source node's step, measured with the restore device released, is 0.13 V (13 % of \|Vtp\|). The plan takes it off \|Vtp\| in the first term, but the restore device refills the source node before it releases, so the subtraction would bend the model's 1/ICTRL slope.
+     - minor
+     - The step is printed and kept in the sizes file but not subtracted. δt takes up the rest at the sized current. The prediction check over a decade of ICTRL decides whether that holds.
+     - The prediction check (prediction issue).
+   * - N4
+     - The engine's sizes changed the layout, and seed 4 then missed the twin check on CLK_PASS/CLK_N by 0.15 fF. Of seeds 1 to 19, only seed 18 meets it; eleven of the eighteen misses are CLK_PASS/CLK_N, always with CLK_PASS the larger by 0.19 to 0.26 fF.
+     - minor
+     - Seed 18 is kept. The steady CLK_PASS excess points at the placement of the pass gate against its image, which is not mended yet; every resize needs a new seed search until it is.
+     - ``make check-twins`` in CI.

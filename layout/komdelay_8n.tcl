@@ -19,9 +19,10 @@
 #
 # The release delays' nets are weighted so that their inverters stay close,
 # because wiring on CLK_DLY and CLKB_DLY slows the precharge release with a
-# delay that falls with VDD (S_V 0.35 at ss_cold with 11 fF on each). Seed 4 is
-# kept because it is the first of seeds 1 to 12 whose extraction meets the
-# twin check. Most others miss CLK_PASS/CLK_N or CLK_I/CLKB_I by 0.1 to 0.3 fF.
+# delay that falls with VDD (S_V 0.35 at ss_cold with 11 fF on each). Seed 18
+# is kept because it is the only one of seeds 1 to 19 whose extraction meets
+# the twin check at the sizes that the engine wrote at commit 9ee0d05. The others
+# miss CLK_PASS/CLK_N (most often by 0.2 fF), CLK_I/CLKB_I or LEFT_N/RIGHT_N.
 if {[catch {
     source layout/lib/build.tcl
     komlayout::build komdelay_8n \
@@ -67,7 +68,7 @@ if {[catch {
         -shared {CS} \
         -centre 1 \
         -split 0 \
-        -seed 4 \
+        -seed 18 \
         -restarts 1 \
         -ports {CLK OUT OUTB IREF PD VDD VSS}
 } message options]} {

@@ -1,0 +1,77 @@
+Sizing the element
+==================
+
+``bin/komdelay-sizer`` sizes the 8 ns element from its hand-written inputs, ``sizes/komdelay_8n.inputs.tcl``, and writes ``sizes/komdelay_8n.tcl``, the one file of device sizes that the schematic writer and the layout generator both read. The engine measures the kit's devices in ngspice at the drawn sizes, solves equation (8) of "A Low Power Thyristor-Based CMOS Programmable Delay Element" for ICTRL, sizes the devices that set the delay, and repeats with a transient of the sized element until the delay lands on the target.
+
+Commands
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - What it does
+   * - ``extract --corner NAME``
+     - Measures Vtn of M2, \|Vtp\| and κ of M1, C1 and C2 as the charge over each window divided by its swing (at 1.62 V, 1.98 V and the corner's supply), the node capacitor's own share of C1, the source node's charge and step, and the mirror current at the source node's voltage. It writes ``build/sizer/figures_NAME.tcl``.
+   * - ``fit``
+     - Runs the delay bench at tt, ss_cold and ff_hot_lowv and the idle bench at tt on the committed netlist, with the last extraction's wiring on Q and QB, and prints δt, the middle of the four tt delays less the two model terms.
+   * - ``size --delay 8n [--extracted FILE]``
+     - Sizes in rounds, then writes the sizes, the stand-in current that the benches include (``benches/komdelay_8n_iref.sp``), the schematic and the netlist. ``--extracted`` takes signoff's extracted netlist of the committed sizes.
+   * - ``schematic [--build]``
+     - Fills ``xschem/komdelay_8n_template.sch`` with the committed sizes and netlists it with xschem. ``--build`` writes under ``build/sizer/schematic/`` only, which is what ``make netlist`` and signoff's rebuilt check use.
+   * - ``predict --ictrl 21u``
+     - Prints the model's delay, with the committed figures and δt.
+
+``make`` runs ``extract --corner tt`` and ``size --delay 8n``. Every command prints its progress on stderr and its table on stdout, and a failure is one line on stderr with exit status 1. A failed ``size`` leaves the committed files as they were, because every round works under ``build/sizer/``.
+
+How a round sizes the element
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Size
+     - Rule
+   * - ICTRL
+     - Equation (8) with the tt figures, C1 and C2 including the wiring on QB and Q, and the last δt, solved between 1 µA and 60 µA. A target outside that range fails and names the current that stops it.
+   * - M1
+     - The larger of two widths at L = 0.5 µm. The mismatch rule keeps 3σ of one edge under 0.08 ns from the gate area, with A_Vt of 5.9 mV·µm. The regeneration rule keeps the second term under 30 % of the target, with κ scaled by the width.
+   * - Node capacitor
+     - The width that brings C1 with QB's wiring to 88 fF, from the node capacitor's own windowed capacitance.
+   * - Mirror
+     - Candidates at L of 0.5 to 4 µm at 6.33 µA a square are measured at ss_cold. The shortest wins whose current ratio (QB at the end of the first window against QB when Q reaches Vtn, the instants of finding R11) is at least 0.45, whose output copies ICTRL within 3 %, and whose drain charge is worth less than 1 ns at ICTRL. Where none is left, the run stops and names the rule and the shortfall.
+   * - t'd
+     - Checked, not sized. On both edges at tt, ss_cold and ff_hot_lowv the enable edge must come after the discharged node has settled below 50 mV and before 75 % of the 20 ns half period. A t'd outside the window stops the run.
+
+The rounds stop when the delay is within 0.1 ns of the target, with no more than four. A design that has landed keeps its sizes unless the rules move one of them by more than 2 %, so ``make`` on unchanged inputs leaves the files as they were. The target is the middle of the running and idle delays at tt. The reference is not built yet and the benches feed an ideal current, so only tt is fitted, and the engine aims at 8.0 ns and says so.
+
+The schematic-level delay runs about 1.2 ns short of the extracted one, because the layout adds wiring to the release, logic and output nets as well as to Q and QB. ``size --extracted`` therefore measures the extracted element and the schematic with Q and QB's wiring at the committed sizes, and keeps the difference as an offset that every later round adds. Run it again after each layout change that moves the sizes.
+
+The model term of the source node's step is measured and printed but not taken from \|Vtp\|. The step is measured with the restore device released, while in the element the restore device refills the source node before it releases, so subtracting it would bend the model's 1/ICTRL slope. The prediction check will decide this.
+
+Sizing the 8 ns element
+-----------------------
+
+The hand-sized element (ICTRL 19 µA, M1 W 4, node capacitor W 5.2, mirror W 6 L 2) was re-sized by ``bin/komdelay-sizer size --delay 8n --extracted build/signoff/komdelay/netlists/komdelay_8n.spice``, with the extraction of commit e30d35b, and landed in four rounds:
+
+.. code-block:: text
+
+   round  ICTRL uA  M1 W   cap W  mirror W/L  C1 fF   C2 fF   dt ns  pred. ns  sim. ns
+   0       19.000      4    5.2      6/2      88.26   70.42   1.197         -     8.082
+   1       19.257   3.66    5.2   4.56/1.5    87.53   68.98   1.562     8.000     8.361
+   2       20.484   3.14   5.28   4.86/1.5    87.42   67.11   1.568     8.000     8.084
+   3       20.789      3   5.36   4.92/1.5    87.86   66.83   1.571     8.000     8.059
+   4       21.009   2.96   5.36   4.98/1.5    87.81   66.66   1.571     8.000     8.005
+
+The simulated column is the schematic with Q and QB's wiring plus the layout's offset. M1 shrank because the regeneration rule binds (2.96 µm against 1.71 µm by mismatch), and the mirror moved to L = 1.5 µm, the shortest length that copies ICTRL within 3 % at ss_cold. The first mirror bound, a ratio of 0.6, was taken from the hand element, where QB sat at 0.126 V when Q reached Vtn. The smaller M1 regenerates more slowly, QB then sits at 0.080 V, and every candidate gives 0.44 to 0.48, so the bound was lowered to 0.45. At that instant the source node is in the mirror's triode region for any size on the grid.
+
+The layout drawn from these sizes and signed off at 9ee0d05 gave 7.894 ns rising and 7.953 ns falling at tt, and a second run with ``--extracted`` on that extraction kept every size (the R5 round):
+
+.. code-block:: text
+
+   round  ICTRL uA  M1 W   cap W  mirror W/L  C1 fF   C2 fF   dt ns  pred. ns  sim. ns
+   0       21.009   2.96   5.36   4.98/1.5    87.53   66.38   1.512         -     7.924
+
+Seed 4 of the layout then missed the twin check, and seed 18 is kept (case N4 of the design review). The same sizes drawn with seed 18 and signed off at the commit that made that change give 8.086 ns rising and 8.129 ns falling at tt (8.087 and 8.130 ns after an idle), 7.454 to 8.916 ns over the ten corners and B4 from -0.182 to +0.071 ns, with an area of 1818 µm². The layout seed alone moves the tt delay by about 0.19 ns. The middle of the four tt delays, 8.108 ns, is 0.108 ns above the target, just outside the engine's 0.1 ns, while the sizes file still holds the offset of the seed 4 layout. ``size --extracted`` on the seed 18 extraction has not been run, because it would re-size the mirror and start another seed search.
+
+The first run took 88 ngspice runs in 85 s, and the R5 round 21 runs in 21 s, three runs at a time on a machine of eight cores.

@@ -1,21 +1,25 @@
 # komdelay-sizer
 
-komdelay-sizer is meant to size, draw and sign off current-controlled CMOS thyristor delay elements and their bias reference on SKY130 at 1.8 V. Today it draws and signs off one element, sized by hand and fed by an ideal reference current in its benches. The elements serve a duty-cycled sensor interface that needs non-overlapping clocks and self-timed strobes which hold over supply and temperature, draw no static current and are valid within 1 µs of wake-up.
+komdelay-sizer is meant to size, draw and sign off current-controlled CMOS thyristor delay elements and their bias reference on SKY130 at 1.8 V. Today it sizes, draws and signs off one element, fed by an ideal reference current in its benches. The elements serve a duty-cycled sensor interface that needs non-overlapping clocks and self-timed strobes which hold over supply and temperature, draw no static current and are valid within 1 µs of wake-up.
 
-The first block is `komdelay_8n`, an 8 ns element of the charge-sharing-cancelled form described in "A Low Power Thyristor-Based CMOS Programmable Delay Element" (Section II, Fig. 4), with its current mirror. Its schematic is in `xschem/`, its device sizes in `sizes/komdelay_8n.tcl`, and its layout is drawn by the Magic script `layout/komdelay_8n.tcl`. The sizing engine, the bias reference and the 4 ns and 16 ns variants are not built yet. `signoff/pending` lists every part that is still open.
+The first block is `komdelay_8n`, an 8 ns element of the charge-sharing-cancelled form described in "A Low Power Thyristor-Based CMOS Programmable Delay Element" (Section II, Fig. 4), with its current mirror. The sizing engine `bin/komdelay-sizer` writes its device sizes into `sizes/komdelay_8n.tcl`, its schematic `xschem/komdelay_8n.sch` from a template, and its netlist, and the Magic script `layout/komdelay_8n.tcl` draws its layout from the same sizes. The bias reference and the 4 ns and 16 ns variants are not built yet. `signoff/pending` lists every part that is still open.
 
 ## Quick start
 
 On a fresh machine with the tools listed below, two commands do all the work:
 
 ```
-make          # netlists the 8 ns element from its schematic
+make          # sizes the 8 ns element at tt and writes its schematic and netlist
 make test     # runs the project's own tests
 ```
 
+`make` runs `bin/komdelay-sizer extract --corner tt` and `bin/komdelay-sizer size --delay 8n`, which takes about a minute on a few cores. On unchanged inputs it leaves the committed files as they were. The engine, its rules and the record of the 8 ns element's sizing are described in `doc/sizing.rst`.
+
+To size for another target, edit the budgets in `sizes/komdelay_8n.inputs.tcl` if you need to and run `bin/komdelay-sizer size --delay 7.5n`. After the layout has been drawn and signed off with new sizes, run `bin/komdelay-sizer size --delay 8n --extracted build/signoff/komdelay/netlists/komdelay_8n.spice` once more, so that the engine takes the delay that the layout adds from the new extraction. `bin/komdelay-sizer predict --ictrl 21u` prints the model's delay at another current. The tools need tcllib's cmdline package.
+
 If a tool or the PDK is missing, `make` stops at once with one line that names it, such as `Makefile:15: *** xschem is not on the path.  Stop.`
 
-`make layout` draws the element into `build/gds/komdelay_8n.gds`, and `make signoff` draws it and runs the sign-off. `make lock` copies the locked specification from the shared folder, and `make clean` removes `build/`.
+`make netlist` writes the schematic and netlist from the committed sizes under `build/sizer/schematic/`, where signoff's rebuilt check compares them with the committed ones. `make layout` draws the element into `build/gds/komdelay_8n.gds`, and `make signoff` draws it and runs the sign-off. `make lock` copies the locked specification from the shared folder, and `make clean` removes `build/`.
 
 ## Sign-off
 
@@ -56,9 +60,9 @@ The element contains:
 - An input inverter, then a matched clock pair (a pass gate and an inverter for CLK_I, two inverters for CLKB_I). Each precharge device releases two inverter delays after its own clock switch has closed, on both edges, so the shared source node is refilled from VDD and not from the node.
 - Restore NANDs with a third input from the sense latch, so that a clock phase shorter than the delay plus t'd cannot precharge a node that has just regenerated. The hold on each node is driven by the inverse of the other node's restore signal.
 - Keepers that tie the inner nodes of the disarmed thyristor to their rails, so that they do not float above VDD or below VSS.
-- A node capacitor of nfet_01v8 gates to VSS on each node (W 5.2 µm in four fingers, L 1 µm). Its capacitance in the discharging window grows a little with VDD, and that growth offsets the logic in the delay path, whose delay falls with VDD.
+- A node capacitor of nfet_01v8 gates to VSS on each node (W 5.36 µm in four fingers, L 1 µm). Its capacitance in the discharging window grows a little with VDD, and that growth offsets the logic in the delay path, whose delay falls with VDD.
 - A NAND sense latch driven through inverters, so it switches only after regeneration, followed by an enable delay and an output pair. Both outputs come from one latch node through a matched pair (a pass gate and an inverter to OUT, two inverters to OUTB), because the two latch nodes switch one NAND delay apart and OUTB taken from the other node would overlap OUT by about 0.2 ns.
-- A 1:1 mirror, W = 6 µm and L = 2 µm, with an NMOS pull-down on its gate for power-down. The element needs 19 µA into IREF for 8 ns at tt.
+- A 1:1 mirror, W = 4.98 µm and L = 1.5 µm, with an NMOS pull-down on its gate for power-down. The element needs 21.0 µA into IREF for 8 ns at tt.
 
 The schematic draws the core in the arrangement of the paper's Fig. 4. The left thyristor and the discharge path of QB are on the left, the right half is their mirror image, and Q and QB cross at the centre above the shared current source. The clock pair, release delays, restore NANDs, hold inverters, sense latch, enable delay and output pair are titled groups around it and meet the core through net labels. The picture below is drawn from the schematic by `make schematic-picture`, which you run again whenever you change the schematic.
 
