@@ -38,7 +38,7 @@ First review
    * - R5
      - The sizing flow is open loop. δt fitted on trial sizes misses the sized element, and 3 fF of wiring a node moves the delay by 0.5 ns.
      - serious
-     - The engine repeats size, schematic and fit, at most four rounds, until the tt delay is within 0.1 ns of the target. Each round adds the last extraction's wiring to Q and QB, takes it off the node capacitor, and adds the delay that the rest of the layout gives (1.2 ns, measured as the extracted element against the schematic with Q and QB's wiring). The R5 round on the extraction of the re-sized element kept every size; that layout gives 7.894 and 7.953 ns at tt (see ``doc/sizing.rst``).
+     - The engine repeats size, schematic and fit, at most four rounds, until the tt delay is within 0.1 ns of the target. Each round adds the last extraction's wiring to Q and QB, takes it off the node capacitor, and adds the delay that the rest of the layout gives (1.2 ns, measured as the extracted element against the schematic with Q and QB's wiring). The R5 round on the extraction of the re-sized element (layout seed 4) kept every size; that layout gave 7.894 and 7.953 ns at tt, and the seed 18 layout kept for the twin check gives 8.086 and 8.129 ns (see ``doc/sizing.rst``).
      - ``tests/engine.test``, engine-rounds-count; signoff's B1 rows on the extracted netlist.
    * - R6
      - A NAND latch wired straight to Q and QB switches on the linear discharge, 3.7 ns before regeneration.
