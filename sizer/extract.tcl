@@ -515,13 +515,7 @@ proc ::komdelay::extract::write {figures path command} {
     }
     lappend lines "\}"
 
-    file mkdir [file dirname $path]
-    set temporary $path.partial
-    set channel [open $temporary w]
-    puts $channel [join $lines \n]
-    close $channel
-    file rename -force $temporary $path
-    return $path
+    return [komdelay::schematic::write $path "[join $lines \n]\n"]
 }
 
 # Read back a figures file that write made
