@@ -293,9 +293,10 @@ proc ::komdelay::engine::size {target args} {
     # The rest of the layout's wiring, on the release, logic and output nets,
     # adds a delay that Q and QB's wiring alone do not give. It is taken as
     # an offset between the extracted element and the schematic with Q and
-    # QB's wiring, at the committed sizes.
+    # QB's wiring, at the committed sizes, and rounded as the sizes file
+    # keeps it, so that a later run on the kept offset gives the same dt.
     if {$extracted_middle ne ""} {
-        set offset [expr {$extracted_middle - $middle}]
+        set offset [format %.4f [expr {$extracted_middle - $middle}]]
     }
     say [format "the layout adds %.3f ns beyond Q and QB's wiring" $offset]
     set middle [expr {$middle + $offset}]

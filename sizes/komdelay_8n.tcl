@@ -3,7 +3,7 @@
 # target, regeneration time of the last fit, wiring of the last extraction and the delay
 # that the rest of that layout adds, SI units unless named
 set target_delay_ns 8
-set dt_s 1.511780e-09
+set dt_s 1.511823e-09
 set wiring {Q 1.699527e-14 QB 1.703258e-14}
 set wiring_source {build/signoff/komdelay/netlists/komdelay_8n.spice}
 set extracted_offset_ns 1.1954
