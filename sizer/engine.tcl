@@ -220,7 +220,7 @@ proc ::komdelay::engine::size_round {inputs role_size figures instants wiring dt
 # Size a variant to a target delay in rounds of size, schematic and fit
 proc ::komdelay::engine::size {target args} {
     set options [dict merge [dict create -inputs sizes/komdelay_8n.inputs.tcl -sizes sizes/komdelay_8n.tcl \
-        -extracted "" -folder build/sizer -jobs 3 -command "komdelay-sizer size"] $args]
+        -extracted "" -folder build/sizer/size -jobs 3 -command "komdelay-sizer size"] $args]
     set inputs [inputs [komdelay::extract::path [dict get $options -inputs]]]
     set budgets [dict get $inputs budgets]
     set cell [dict get $inputs cell]
