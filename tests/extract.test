@@ -152,17 +152,17 @@ test extract-run-error "an ngspice run that errors fails and no figures file is 
 } -result {1 1 0}
 
 test extract-sizes-missing "a sizes file without M1L fails with one line" -body {
-    set sizes [changed_copy sizes/komdelay_8n.tcl {M1L m1\s+} {} sizes_missing.tcl]
+    set sizes [changed_copy sizes/komdelay_8n.tcl {M1L\s+m1\s+} {} sizes_missing.tcl]
     komdelay::extract::run tt -sizes $sizes -folder build/extract_tests/sizes_missing
 } -returnCodes error -result "sizes: $folder/sizes_missing.tcl: device XM1L of $project/netlist/komdelay_8n.spice has no size"
 
 test extract-sizes-role "a sizes file where M1L has a role with no size fails with one line" -body {
-    set sizes [changed_copy sizes/komdelay_8n.tcl {(\s)M1L m1(\s)} {\1M1L foo\2} sizes_role.tcl]
+    set sizes [changed_copy sizes/komdelay_8n.tcl {(\s)M1L\s+m1(\s)} {\1M1L foo\2} sizes_role.tcl]
     komdelay::extract::run tt -sizes $sizes -folder build/extract_tests/sizes_role
 } -returnCodes error -result "sizes: $folder/sizes_role.tcl: device M1L has role 'foo', which has no size"
 
 test extract-sizes-extra "a sizes file with a device that the netlist lacks fails with one line" -body {
-    set sizes [changed_copy sizes/komdelay_8n.tcl {(\s)M1L m1(\s)} {\1M1L m1 MEXTRA m1\2} sizes_extra.tcl]
+    set sizes [changed_copy sizes/komdelay_8n.tcl {(\s)M1L\s+m1(\s)} {\1M1L m1 MEXTRA m1\2} sizes_extra.tcl]
     komdelay::extract::run tt -sizes $sizes -folder build/extract_tests/sizes_extra
 } -returnCodes error -result "sizes: $folder/sizes_extra.tcl: device MEXTRA has a size but is not in $project/netlist/komdelay_8n.spice"
 

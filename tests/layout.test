@@ -91,15 +91,15 @@ test layout-missing-file "a missing netlist fails" -body {
 } -returnCodes error -match glob -result {netlist: cannot read *absent.spice}
 
 test layout-script-role "the layout script prints the one line of a role with no size and stops" -body {
-    run_layout_script role {(\s)M1L m1(\s)} {\1M1L foo\2}
+    run_layout_script role {(\s)M1L\s+m1(\s)} {\1M1L foo\2}
 } -result {1 {sizes: sizes/komdelay_8n.tcl: device M1L has role 'foo', which has no size}}
 
 test layout-script-missing "the layout script prints the one line of a device with no size and stops" -body {
-    run_layout_script missing {(\s)M1L m1\s+} {\1}
+    run_layout_script missing {(\s)M1L\s+m1\s+} {\1}
 } -result {1 {sizes: sizes/komdelay_8n.tcl: device XM1L of netlist/komdelay_8n.spice has no size}}
 
 test layout-script-extra "the layout script prints the one line of a size with no device and stops" -body {
-    run_layout_script extra {(\s)M1L m1(\s)} {\1M1L m1 MEXTRA m1\2}
+    run_layout_script extra {(\s)M1L\s+m1(\s)} {\1M1L m1 MEXTRA m1\2}
 } -result {1 {sizes: sizes/komdelay_8n.tcl: device MEXTRA has a size but is not in netlist/komdelay_8n.spice}}
 
 

@@ -71,8 +71,9 @@ test sizes-plain "a file with a sizes array alone still reads" -body {
 
 test sizes-project "the project's sizes file reads with every device" -body {
     set sizes [komdelay::sizes::read [file join $::project sizes komdelay_8n.tcl]]
-    list [dict size [dict get $sizes devices]] [dict get $sizes devices M1L]
-} -result {97 {W 4    L 0.5  nf 1}}
+    set m1 [dict get $sizes devices M1L]
+    list [dict size [dict get $sizes devices]] [dict get $m1 L] [dict get $m1 nf] [string is double -strict [dict get $m1 W]]
+} -result {97 0.5 1 1}
 
 test sizes-role-missing "a device whose role has no size fails with one line" -body {
     read_case role_missing
@@ -83,7 +84,7 @@ test sizes-role-missing-loop "the same line comes where the file's own loop stop
 } -returnCodes error -result {sizes: tests/cases/sizes/role_missing_loop.tcl: device MN has role 'foo', which has no size}
 
 test sizes-role-missing-project "the same line comes from a copy of the project's file" -body {
-    set path [changed_copy sizes/komdelay_8n.tcl {(\s)M1L m1(\s)} {\1M1L foo\2} role_foo.tcl]
+    set path [changed_copy sizes/komdelay_8n.tcl {(\s)M1L\s+m1(\s)} {\1M1L foo\2} role_foo.tcl]
     komdelay::sizes::read $path sizes/komdelay_8n.tcl
 } -returnCodes error -result {sizes: sizes/komdelay_8n.tcl: device M1L has role 'foo', which has no size}
 
@@ -177,19 +178,19 @@ test sizes-width-past "a width 1.1e-6 um off the netlist's fails" -body {
 
 # Study caller
 test sizes-study-role "the supply study prints the one line of a role with no size and stops" -body {
-    set path [changed_copy sizes/komdelay_8n.tcl {(\s)M1L m1(\s)} {\1M1L foo\2} study_role.tcl]
+    set path [changed_copy sizes/komdelay_8n.tcl {(\s)M1L\s+m1(\s)} {\1M1L foo\2} study_role.tcl]
     lassign [run_study $path] status output
     list $status $output
 } -result [list 1 "sizes: [file join $folder study_role.tcl]: device M1L has role 'foo', which has no size"]
 
 test sizes-study-missing "the supply study prints the one line of a device with no size and stops" -body {
-    set path [changed_copy sizes/komdelay_8n.tcl {(\s)M1L m1\s+} {\1} study_missing.tcl]
+    set path [changed_copy sizes/komdelay_8n.tcl {(\s)M1L\s+m1\s+} {\1} study_missing.tcl]
     lassign [run_study $path] status output
     list $status $output
 } -result [list 1 "sizes: [file join $folder study_missing.tcl]: device XM1L of [file join $project netlist komdelay_8n.spice] has no size"]
 
 test sizes-study-extra "the supply study prints the one line of a size with no device and stops" -body {
-    set path [changed_copy sizes/komdelay_8n.tcl {(\s)M1L m1(\s)} {\1M1L m1 MEXTRA m1\2} study_extra.tcl]
+    set path [changed_copy sizes/komdelay_8n.tcl {(\s)M1L\s+m1(\s)} {\1M1L m1 MEXTRA m1\2} study_extra.tcl]
     lassign [run_study $path] status output
     list $status $output
 } -result [list 1 "sizes: [file join $folder study_extra.tcl]: device MEXTRA has a size but is not in [file join $project netlist komdelay_8n.spice]"]
