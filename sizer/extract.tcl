@@ -3,7 +3,6 @@
 namespace eval ::komdelay::extract {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable cell komdelay_8n
-    variable supplies {1.62 1.98}
     variable overdrives {0.2 0.4}
     variable frequency 1e7
     variable defaults {
@@ -13,6 +12,7 @@ namespace eval ::komdelay::extract {
         -folder {}
         -steps 24
         -jobs 3
+        -supplies {1.62 1.98}
     }
     variable names {
         vtn vtp kappa c1 c2 c1_162 c1_198 c2_162 c2_198
@@ -23,7 +23,6 @@ namespace eval ::komdelay::extract {
 # Measure every figure at one locked corner
 proc ::komdelay::extract::run {corner_name args} {
     variable defaults
-    variable supplies
 
     # read the options and inputs
     if {[llength $args] % 2 != 0} {
@@ -43,6 +42,12 @@ proc ::komdelay::extract::run {corner_name args} {
     set jobs [dict get $options -jobs]
     if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 3} {
         error "extract: -jobs must be 1, 2 or 3, got '$jobs'"
+    }
+    set supplies [dict get $options -supplies]
+    foreach supply $supplies {
+        if {![string is double -strict $supply] || $supply <= 0} {
+            error "extract: -supplies must hold supply voltages, got '$supply'"
+        }
     }
     set corners [komdelay::corners::read [path [dict get $options -limits]]]
     if {![dict exists $corners $corner_name]} {

@@ -57,6 +57,14 @@ test engine-kit-nokit "a kit that is not on this machine gives one line and exit
     sizer --kit nokit predict --ictrl 19u
 } -match glob -result {1 {komdelay-sizer: no kit 'nokit' under PDK_ROOT (*)}}
 
+test engine-check-study "check names one study, and another name gives one line and exit 1" -body {
+    sizer check supply
+} -result {1 {komdelay-sizer: check: the study must be 'prediction', not 'supply'}}
+
+test engine-check-corner "a corner that the limits file does not have stops the prediction check with exit 1" -body {
+    sizer check prediction --corners "tt nocorner"
+} -result {1 {komdelay-sizer: check: no corner 'nocorner' in signoff/komdelay.limits.toml}}
+
 test engine-corner-missing "a corner that the limits file does not have gives one error line and exit 1" -body {
     lassign [sizer extract --corner nocorner] code output
     list $code [lindex [split $output \n] end]

@@ -203,6 +203,10 @@ test extract-jobs "more than three runs at a time is refused" -body {
     komdelay::extract::run tt -jobs 4 -folder build/extract_tests/jobs
 } -returnCodes error -result {extract: -jobs must be 1, 2 or 3, got '4'}
 
+test extract-supplies-garbled "a supply that is not a voltage is refused" -body {
+    komdelay::extract::run tt -supplies {1.62 high} -folder build/extract_tests/supplies
+} -returnCodes error -result {extract: -supplies must hold supply voltages, got 'high'}
+
 test extract-write-read "the figures file names its command first and reads back" -body {
     set figures [tt_figures]
     set path [komdelay::extract::write $figures [file join $::folder figures_tt.tcl] {tclsh tests/extract.test}]
