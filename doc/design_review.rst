@@ -19,7 +19,7 @@ First review
      - The delay spread comes from ICTRL, not from the capacitors, because the kit's models move gate capacitance by only about 0.2 %. At ff_high_rc ICTRL is about 18 % low, and an element at 8.4 ns at tt reaches 9.7 to 10.3 ns, outside 6 to 10 ns.
      - serious
      - The sizing engine will aim at the largest smallest margin over the B1 rows at every locked corner rather than at 8.0 ns at tt, and the reference will use nfet_01v8. Until the reference exists the element is fed by an ideal current, so this spread is not seen yet.
-     - The engine's prediction check and signoff's B1 rows at all ten corners, once the reference is built (sizing engine and reference issues).
+     - ``make check-prediction`` prints the predicted and simulated delay at all ten corners, with an ideal current. Signoff's B1 rows at all ten corners once the reference is built (reference issue).
    * - R2
      - The shared source node CS sits at VSS between edges and takes 6 to 11 fC from the armed node when a clock switch closes. If it is refilled from VDD on one edge only, the mean rise-minus-fall skew exceeds 0.5 ns.
      - serious
@@ -307,10 +307,20 @@ Found while building the sizing engine
    * - N3
      - The source node's step, measured with the restore device released, is 0.13 V (13 % of \|Vtp\|). The plan takes it off \|Vtp\| in the first term, but the restore device refills the source node before it releases, so the subtraction would bend the model's 1/ICTRL slope.
      - minor
-     - The step is printed and kept in the sizes file but not subtracted. δt takes up the rest at the sized current. The prediction check over a decade of ICTRL decides whether that holds.
-     - The prediction check (prediction issue).
+     - The step is printed and kept in the sizes file but not subtracted. δt takes up the rest at the sized current. Over a decade of ICTRL the model without the subtraction stays within 4 % at every locked corner, and at tt it is +2.4 % at the bottom of the decade. Taking the step off \|Vtp\|, with δt fitted again, would give -4.1 % there and +15.6 % at the top of the decade at ff_hot.
+     - ``make check-prediction``; the step column of its table.
    * - N4
      - The engine's sizes changed the layout, and seed 4 then missed the twin check on CLK_PASS/CLK_N by 0.15 fF. Of seeds 1 to 19, only seed 18 meets it; eleven of the eighteen misses are CLK_PASS/CLK_N, always with CLK_PASS the larger by 0.19 to 0.26 fF.
      - minor
      - Seed 18 is kept. The steady CLK_PASS excess points at the placement of the pass gate against its image, which is not mended yet; every resize needs a new seed search until it is.
      - ``make check-twins`` in CI.
+   * - N5
+     - At the top of the prediction check's decade the mirror does not copy the stand-in current. With 66.4 µA into IREF its output carries 56.6 µA at tt and 43.5 µA at ss_cold while QB discharges, because the source node leaves it too little headroom. Fed the nominal 66.4 µA, the model would have missed by about 31 % at ss_cold and 12 % at tt.
+     - minor
+     - The check measures ICTRL as the mirror output's drain current averaged over both model terms of each edge. The 4 ns variant, which needs about twice the current, must be sized with its own mirror.
+     - ``make check-prediction``, the ICTRL column; the variants issue.
+   * - N6
+     - The swapped-threshold fault moves the first term of equation (8) by 32 %, but the check fits δt at the operating current of each corner, and δt takes up most of the swap there. The swap then shows only towards the ends of the decade, as -7 to -14 % at the bottom and +12 to +26 % at the top, so it is outside 15 % at eight corners and inside at ss_hot (+11.6 %) and fs (+14.2 %).
+     - minor
+     - None needed. The fault is caught because any one unlisted miss fails the check, and δt is fitted once a corner, never a point.
+     - Signoff's faults check (vt_swap) with ``make check-prediction``.

@@ -21,6 +21,8 @@ Commands
      - Fills ``xschem/komdelay_8n_template.sch`` with the committed sizes and netlists it with xschem. ``--build`` writes under ``build/sizer/schematic/`` only, which is what ``make netlist`` and signoff's rebuilt check use.
    * - ``predict --ictrl 21u``
      - Prints the model's delay, with the committed figures and δt.
+   * - ``check prediction [--corners LIST] [--points 5]``
+     - Compares the model with ngspice over a decade of ICTRL at every locked corner (see below). ``make check-prediction`` runs it.
 
 ``make`` runs ``extract --corner tt`` and ``size --delay 8n``. Every command prints its progress on stderr and its table on stdout, and a failure is one line on stderr with exit status 1. A failed ``size`` leaves the committed files as they were, because every round works under ``build/sizer/``.
 
@@ -47,7 +49,7 @@ The rounds stop when the delay is within 0.1 ns of the target, with no more than
 
 The schematic-level delay runs about 1.2 ns short of the extracted one, because the layout adds wiring to the release, logic and output nets as well as to Q and QB. ``size --extracted`` therefore measures the extracted element and the schematic with Q and QB's wiring at the committed sizes, and keeps the difference as an offset that every later round adds. Run it again after each layout change that moves the sizes.
 
-The model term of the source node's step is measured and printed but not taken from \|Vtp\|. The step is measured with the restore device released, while in the element the restore device refills the source node before it releases, so subtracting it would bend the model's 1/ICTRL slope. The prediction check will decide this.
+The model term of the source node's step is measured and printed but not taken from \|Vtp\|. The step is measured with the restore device released, while in the element the restore device refills the source node before it releases, so subtracting it would bend the model's 1/ICTRL slope. The prediction check below bears this out.
 
 Sizing the 8 ns element
 -----------------------
@@ -75,3 +77,57 @@ The layout drawn from these sizes and signed off at 9ee0d05 gave 7.894 ns rising
 Seed 4 of the layout then missed the twin check, and seed 18 is kept (case N4 of the design review). The same sizes drawn with seed 18 and signed off at the commit that made that change give 8.086 ns rising and 8.129 ns falling at tt (8.087 and 8.130 ns after an idle), 7.454 to 8.916 ns over the ten corners and B4 from -0.182 to +0.071 ns, with an area of 1818 µm². The layout seed alone moves the tt delay by about 0.19 ns. The middle of the four tt delays, 8.108 ns, is 0.108 ns above the target, just outside the engine's 0.1 ns, while the sizes file still holds the offset of the seed 4 layout. ``size --extracted`` on the seed 18 extraction has not been run, because it would re-size the mirror and start another seed search.
 
 The first run took 88 ngspice runs in 85 s, and the R5 round 21 runs in 21 s, three runs at a time on a machine of eight cores.
+
+Prediction check
+----------------
+
+``bin/komdelay-sizer check prediction`` holds equation (8) against ngspice over a decade of ICTRL. At every locked corner it measures the device figures at the corner's own supply, adds the wiring of the sizes file to C1 and C2, and runs the element at five stand-in currents spaced evenly on a log scale from the operating current divided by √10 to the operating current times √10 (6.64 to 66.4 µA around 21.0 µA). The element is the committed netlist with Q and QB's wiring, as in ``fit``. The clock's half period is 20 ns, or 2.5 times the model's delay on a 5 ns grid where that is longer, and the second cycle is measured with a maximum step of 40 ps per 20 ns of half period.
+
+The model is given the current that flows in the mirror output, not the stand-in current. For each edge the mirror output's drain current is averaged from the clock edge to the instant at which the charging node reaches Vtn, where both terms of equation (8) end. δt is fitted once a corner, at the operating current, as the mean over both edges of the delay less the two terms. It is never fitted again for another point. Each edge of each point is then compared, and a point whose prediction differs from the simulated delay by more than 15 % is a miss.
+
+The requirements ask for tt, ss and ff. The locked corners with ss and ff devices at 1.80 V and 27 °C are ss_low_rc and ff_high_rc, and the other seven corners are extra rows. Every row counts the same. A miss fails the check unless ``signoff/pending`` lists it under a row such as ``check:prediction:ss_cold:6.64uA``, and a listed row under which nothing misses fails the check too, so that the list stays true. ``make check-prediction`` runs the whole check (30 extraction runs and 50 transients).
+
+The check at commit e22df0d, run with ``KOMDELAY_JOBS=2`` on two cores in 2 min 21 s, found no miss. The largest error at each corner was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest error
+     - Point
+   * - tt
+     - +2.4 %
+     - 6.64 µA, rise
+   * - ss_cold
+     - +3.4 %
+     - 6.64 µA, rise
+   * - ss_hot
+     - +3.5 %
+     - 6.64 µA, rise
+   * - ff_hot
+     - +2.8 %
+     - 6.64 µA, fall
+   * - ff_cold
+     - +2.2 %
+     - 6.64 µA, fall
+   * - ff_hot_lowv
+     - +3.1 %
+     - 6.64 µA, rise
+   * - ss_low_rc
+     - +2.5 %
+     - 6.64 µA, rise
+   * - ff_high_rc
+     - +2.3 %
+     - 6.64 µA, rise
+   * - sf
+     - +2.3 %
+     - 6.64 µA, fall
+   * - fs
+     - +2.5 %
+     - 6.64 µA, fall
+
+The model runs a little long at the bottom of the decade and a little short at the top (-1.8 % at 66.4 µA at tt). At 66.4 µA the mirror output carries only 56.6 µA at tt and 43.5 µA at ss_cold, because the source node leaves it too little headroom (case N5 of the design review), which is why the check measures the current. The source node's step, printed in the step column, is not taken off \|Vtp\|. Taking it off would give -4.1 % at the bottom of the decade at tt and +15.6 % at the top at ff_hot (case N3).
+
+One row worked by hand from the printed figures of tt (Vtn 0.6598 V, \|Vtp\| 0.9666 V, κ 3.362e-4 A/V², C1 87.526 fF, C2 66.381 fF, δt 0.349 ns) at the measured 6.881 µA gives a first term of 12.295 ns, a second term of 5.019 ns and a delay of 17.663 ns, as the table prints, against 17.248 ns simulated. ``tests/check.test`` repeats this sum. With 20 ps instead of 40 ps as the maximum step at 20 ns of half period, the delays at tt moved by at most 0.35 % at 66.4 µA and 0.3 % at 6.64 µA.
+
+The planted fault ``tests/faults/vt_swap.patch`` swaps Vtn and \|Vtp\| in equation (8). Because δt is fitted at the operating current, it takes up most of the swap there, and the swap shows at the ends of the decade: -7 to -14 % at 6.64 µA and +12 to +26 % at 66.4 µA. It is outside 15 % at eight corners and inside at ss_hot and fs (case N6), and signoff's faults check runs ``make check-prediction`` with the patch, which must print an unlisted miss.

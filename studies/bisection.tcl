@@ -19,8 +19,8 @@ if {[catch {
     set state [komdelay::engine::state $sizes_path]
     set inputs [komdelay::engine::inputs [file join $project sizes komdelay_8n.inputs.tcl]]
     set target [expr {[dict get $state target_delay_ns] - [dict get $state extracted_offset_ns]}]
-    set low [dict get $inputs budgets ictrl_least]
-    set high [dict get $inputs budgets ictrl_most]
+    set low [expr {[dict get $inputs budgets ictrl_least] * 1e-6}]
+    set high [expr {[dict get $inputs budgets ictrl_most] * 1e-6}]
 
     # write the cell with the wiring
     set folder [file join $project build studies bisection]

@@ -72,7 +72,7 @@ The schematic draws the core in the arrangement of the paper's Fig. 4. The left 
 
 `make test` runs `tests/all.tcl`, which runs every `tests/*.test` file, prints the reason of each failure, and ends with a line such as `229 passed, 0 failed`. Test cases that fail and stay in the suite are listed in `tests/misses.txt` with their reason, are printed as listed misses, and do not fail the run. The element tests simulate the schematic netlist in ngspice, one thread a run, each in its own folder under `build/tests/`. The tests in `tests/extracted.test` build the layout, extract it with `signoff extract` and simulate the extracted element.
 
-After the sign-off, CI runs two checks of the project's own. `make check-twins` holds the wiring of every twin pair of nets in the extracted netlist against a tolerance derived from the skew (see `doc/twin_nets.rst`), and `make check-repeat` builds the layout a second time and compares the two GDS files byte for byte.
+After the sign-off, CI runs three checks of the project's own. `make check-twins` holds the wiring of every twin pair of nets in the extracted netlist against a tolerance derived from the skew (see `doc/twin_nets.rst`), and `make check-repeat` builds the layout a second time and compares the two GDS files byte for byte. `make check-prediction` compares the sizing engine's model with ngspice over a decade of ICTRL at every locked corner and fails on a point outside 15 % that `signoff/pending` does not list (see `doc/sizing.rst`). It takes about two and a half minutes on two cores.
 
 ## Tools
 
