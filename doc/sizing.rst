@@ -87,7 +87,7 @@ The model is given the current that flows in the mirror output, not the stand-in
 
 The requirements ask for tt, ss and ff. The locked corners with ss and ff devices at 1.80 V and 27 °C are ss_low_rc and ff_high_rc, and the other seven corners are extra rows. Every row counts the same. A miss fails the check unless ``signoff/pending`` lists it under a row such as ``check:prediction:ss_cold:6.64uA``, and a listed row under which nothing misses fails the check too, so that the list stays true. ``make check-prediction`` runs the whole check (30 extraction runs and 50 transients).
 
-The check at commit e22df0d, run with ``KOMDELAY_JOBS=2`` on two cores in 2 min 21 s, found no miss. The largest error at each corner was:
+The check on the sizes of commit e22df0d found no miss. It took 2 min 21 s with ``KOMDELAY_JOBS=2`` on two cores, and the CI run of that commit printed the same table. The largest error at each corner was:
 
 .. list-table::
    :header-rows: 1
