@@ -1,16 +1,13 @@
 * komdelay delay bench
 *
-* IREF comes from a stand-in current source in this bench until the bias
-* reference is built, so the B rows measured here describe the element with an
-* ideal reference current, not the element with its reference. The sizing
-* engine writes the current into the included file.
+* The element takes IREF from its bias reference, which runs from the
+* operating point on.
 
-* supply and stand-in reference current
+* supply and reference
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
 Vhalf half 0 {vdd/2}
-.include komdelay_8n_iref.sp
-Iref vdd iref {iref_stand_in}
+Xbias iref pd vdd 0 komdelay_bias
 
 * 25 MHz clock, first rising edge at 20 ns, second cycle measured
 Vclk clk 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)

@@ -10,12 +10,11 @@
 .param start_high=0
 .param level_a={vdd*start_high} level_b={vdd*(1-start_high)}
 
-* supply and stand-in reference current
+* supply and reference
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
 Vhalf half 0 {vdd/2}
-.include komdelay_8n_iref.sp
-Iref vdd iref {iref_stand_in}
+Xbias iref pd vdd 0 komdelay_bias
 
 * one edge at 5 ns after the idle, then a normal phase
 Vclk clk 0 pwl(0 {level_a} 5n {level_a} 5.1n {level_b} 45n {level_b} 45.1n {level_a})

@@ -48,13 +48,13 @@ First review
    * - R7
      - A temperature null at tt leaves about +650 ppm/°C at sf and -640 ppm/°C at fs.
      - minor
-     - The reference's inversion level will be chosen for the smallest largest S_T over the ten corners.
-     - The temperature bench at every corner (reference and co-sizing issues).
+     - The engine chooses MS's width, and with it the inversion level, for the smaller of the larger predicted S_T at tt with the resistor flat and with the kit's coefficient applied (``doc/bias.rst``). The choice over the ten corners waits for the temperature bench.
+     - The temperature rule's table that ``size`` prints; the temperature bench at every corner (co-sizing issue).
    * - R8
      - The reference gate's time constant grows as L², so L of 3.5 µm or more misses the 1 µs wake-up.
      - minor
-     - The engine will bound the reference's L by that time constant.
-     - The wakeup bench at every corner (reference issue).
+     - The engine stops when Cgg/gm of MS at tt exceeds 60 ns. The chosen MS (W 6 µm, L 0.5 µm) gives 1.1 ns.
+     - Signoff's B6 row at every corner (226.8 to 529.4 ns on the extracted element with the reference's schematic).
    * - R9
      - A short t'd leaves the discharged node floating at 0.15 to 0.32 V when its thyristor is disarmed.
      - minor
@@ -324,3 +324,41 @@ Found while building the sizing engine
      - minor
      - None needed. The fault is caught because any one unlisted miss fails the check, and δt is fitted once a corner, never a point.
      - Signoff's faults check (vt_swap) with ``make check-prediction``.
+
+Found while building the reference
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - N7
+     - Signoff fails every row whose bench instantiates a cell without a layout, so with the reference at schematic level the B1 and B4 rows, met before on an ideal current, fail although their ROW/schematic items pass.
+     - minor
+     - The rows stand in ``signoff/pending`` with reasons that start with 'tool:' and give the schematic figures, because the requirements put the reference's layout in a later release. The ROW/schematic items are not listed, so a miss on them still fails CI.
+     - Signoff's ROW/schematic items in CI.
+   * - N8
+     - With the reference, IREF spreads from 16.5 µA (ff_high_rc) to 27.3 µA (ss_low_rc), and the longest corner delay is 9.61 ns at ss_hot, 0.39 ns inside B1 (finding R1).
+     - serious
+     - None yet. The engine sizes the reference at tt only, and the co-sizing for the smallest margin over all corners is the next issue.
+     - Signoff's B1 corner items on the schematic of the reference.
+   * - N9
+     - The resistor is flat in ngspice and falls about 2470 ppm/°C in silicon, so no width of MS brings the predicted delay coefficient under 1000 ppm/°C both ways at tt. The best, W 6 µm, gives +946 ppm/°C flat and -1063 ppm/°C with the kit's coefficient.
+     - serious
+     - None yet. Setting only part of ICTRL through the resistor, as the plan suggests, is left to the co-sizing.
+     - The table that ``size`` prints; B3 and ``check:silicon_temperature`` (pending).
+   * - N10
+     - After PD falls, IREF overshoots three to six times for about 50 ns, and the element makes no output edge for the first one to three clock edges, then short ones.
+     - minor
+     - None. The wake-up bench counts those edges as unsettled, and B6 is met at every corner with at least 470 ns to spare.
+     - Signoff's B6 items; ``tests/benches.test``.
+   * - N11
+     - The standby current is 6.16 nA at tt but about 1.28 µA at ff_hot on the schematic netlists, mostly the element's leakage, which the users' "no static current" would not expect.
+     - minor
+     - None. B5 holds tt only, and the leakage is that of the element's devices.
+     - Signoff's B5 item at tt; ff_hot is not gated.

@@ -16,15 +16,15 @@ Commands
    * - ``fit``
      - Runs the delay bench at tt, ss_cold and ff_hot_lowv and the idle bench at tt on the committed netlist, with the last extraction's wiring on Q and QB, and prints δt, the middle of the four tt delays less the two model terms.
    * - ``size --delay 8n [--extracted FILE]``
-     - Sizes in rounds, then writes the sizes, the stand-in current that the benches include (``benches/komdelay_8n_iref.sp``), the schematic and the netlist. ``--extracted`` takes signoff's extracted netlist of the committed sizes.
+     - Sizes in rounds, then writes the sizes, the ideal current that the element-only benches include (``benches/element/komdelay_8n_iref.sp``), the schematic and the netlist. ``--extracted`` takes signoff's extracted netlist of the committed sizes. It then sizes the bias reference for the element's current and writes ``sizes/komdelay_bias.tcl``, its schematic and its netlist (see ``doc/bias.rst``).
    * - ``schematic [--build]``
-     - Fills ``xschem/komdelay_8n_template.sch`` with the committed sizes and netlists it with xschem. ``--build`` writes under ``build/sizer/schematic/`` only, which is what ``make netlist`` and signoff's rebuilt check use.
+     - Fills ``xschem/komdelay_8n_template.sch`` with the committed sizes, draws the reference's schematic from its inputs and sizes, and netlists both with xschem. ``--build`` writes under ``build/sizer/schematic/`` only, which is what ``make netlist`` and signoff's rebuilt check use.
    * - ``predict --ictrl 21u``
      - Prints the model's delay, with the committed figures and δt.
    * - ``check prediction [--corners LIST] [--points 5]``
      - Compares the model with ngspice over a decade of ICTRL at every locked corner (see below). ``make check-prediction`` runs it.
 
-``make`` runs ``extract --corner tt`` and ``size --delay 8n``. Every command prints its progress on stderr and its table on stdout, and a failure is one line on stderr with exit status 1. A failed ``size`` leaves the committed files as they were, because every round works under ``build/sizer/``.
+``make`` runs ``extract --corner tt`` and ``size --delay 8n``, which sizes the element and then the reference. Every command prints its progress on stderr and its table on stdout, and a failure is one line on stderr with exit status 1. A failed ``size`` leaves the committed files as they were, because every round works under ``build/sizer/``.
 
 How a round sizes the element
 -----------------------------
@@ -45,7 +45,7 @@ How a round sizes the element
    * - t'd
      - Checked, not sized. On both edges at tt, ss_cold and ff_hot_lowv the enable edge must come after the discharged node has settled below 50 mV and before 75 % of the 20 ns half period. A t'd outside the window stops the run.
 
-The rounds stop when the delay is within 0.1 ns of the target, with no more than four. A design that has landed keeps its sizes unless the rules move one of them by more than 2 %, so ``make`` on unchanged inputs leaves the files as they were. The target is the middle of the running and idle delays at tt. The reference is not built yet and the benches feed an ideal current, so only tt is fitted, and the engine aims at 8.0 ns and says so.
+The rounds stop when the delay is within 0.1 ns of the target, with no more than four. A design that has landed keeps its sizes unless the rules move one of them by more than 2 %, so ``make`` on unchanged inputs leaves the files as they were. The target is the middle of the running and idle delays at tt. The element is fitted at tt on an ideal current, and the engine aims at 8.0 ns and says so. The reference is then sized for that current at tt, so the spread of its current over the corners is not yet in the element's target.
 
 The schematic-level delay runs about 1.2 ns short of the extracted one, because the layout adds wiring to the release, logic and output nets as well as to Q and QB. ``size --extracted`` therefore measures the extracted element and the schematic with Q and QB's wiring at the committed sizes, and keeps the difference as an offset that every later round adds. Run it again after each layout change that moves the sizes.
 

@@ -62,7 +62,7 @@ proc ::komdelay::fit::window_lines {vtn} {
 # Returns each corner's figures, the idle figures under tt_idle.
 proc ::komdelay::fit::run {netlist wiring current folder args} {
     variable corners
-    set options [dict merge [dict create -limits signoff/komdelay.limits.toml -benches benches -jobs 3 -vtn {}] $args]
+    set options [dict merge [dict create -limits signoff/komdelay.limits.toml -benches benches/element -jobs 3 -vtn {}] $args]
     set root [komdelay::extract::path ""]
     set locked [komdelay::corners::read [file join $root [dict get $options -limits]]]
     file delete -force $folder

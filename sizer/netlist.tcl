@@ -40,8 +40,9 @@ proc ::komdelay::netlist::lines {path} {
 
 # Read the ports and devices of one subcircuit
 #
-# Each device gives its model, its four nodes, W and L in um, nf and the
-# parameter text as written, which starts at its first key=value word.
+# Each device gives its model, its nodes (four for a MOSFET, three for a kit
+# resistor, two for a kit capacitor), W and L in um, nf and the parameter
+# text as written, which starts at its first key=value word.
 proc ::komdelay::netlist::read {path cell} {
     variable word_pattern
     if {![file readable $path]} {
@@ -113,8 +114,14 @@ proc ::komdelay::netlist::read {path cell} {
         }
         set model [lindex $positional end]
         set nodes [lrange $positional 0 end-1]
-        if {[llength $nodes] != 4} {
-            throw {KOMDELAY NETLIST} "netlist: $path: device $name has [llength $nodes] nodes, not 4"
+        set wanted 4
+        if {[string match -nocase *__res_* $model]} {
+            set wanted 3
+        } elseif {[string match -nocase *__cap_* $model]} {
+            set wanted 2
+        }
+        if {[llength $nodes] != $wanted} {
+            throw {KOMDELAY NETLIST} "netlist: $path: device $name has [llength $nodes] nodes, not $wanted"
         }
 
         # read the size
@@ -138,7 +145,7 @@ proc ::komdelay::netlist::read {path cell} {
         }
 
         # Refuse multipliers, which ngspice can drop on a subcircuit without a word.
-        foreach key {m mult} {
+        foreach key {m mult mf} {
             if {![dict exists $parameters $key]} {
                 continue
             }

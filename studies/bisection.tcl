@@ -43,7 +43,7 @@ if {[catch {
         set current [expr {sqrt($low * $high)}]
         incr runs
         set deck [join [list "* komdelay bisection, run $runs" $header ".include $cell_path" \
-            [komdelay::stimulus::bench [file join $project benches delay.sp] [format %.6g $current]]] \n]
+            [komdelay::stimulus::bench [file join $project benches element delay.sp] [format %.6g $current]]] \n]
         set figures [komdelay::jobs::run [list [list run_$runs [file join $folder run_$runs] $deck]] \
             -jobs 1 -result figures -who bisection]
         set picked [komdelay::ngspice::pick [dict get $figures run_$runs] {td_rise_ns td_fall_ns}]

@@ -29,7 +29,7 @@ proc phase_deck {phases measures} {
 
 # Idle bench for the first edges after an infinite idle, at the study's tolerance
 proc infinite_deck {} {
-    set text [komdelay::stimulus::bench [file join $::project benches idle.sp] $::current]
+    set text [komdelay::stimulus::bench [file join $::project benches element idle.sp] $::current]
     return [join [list ".options reltol=$::reltol" [join [lrange [split $text \n] 1 end] \n]] \n]
 }
 
@@ -37,7 +37,7 @@ if {[catch {
     if {![file readable $netlist]} {
         error "idle study: cannot read $netlist; run make signoff first or give -netlist"
     }
-    set ::current [komdelay::stimulus::stand_in_current [file join $project benches delay.sp]]
+    set ::current [komdelay::stimulus::stand_in_current [file join $project benches element delay.sp]]
     set corners [komdelay::corners::read [file join $project signoff komdelay.limits.toml]]
 
     # list the cases: running clocks, finite idles and the infinite idle

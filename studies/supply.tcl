@@ -10,7 +10,7 @@ package require komdelay
 
 set schematic [file join $project netlist komdelay_8n.spice]
 set netlist $schematic
-set bench_path [file join $project benches delay.sp]
+set bench_path [file join $project benches element delay.sp]
 set sizes_path [file join $project sizes komdelay_8n.tcl]
 while {[string index [lindex $argv 0] 0] eq "-"} {
     switch -- [lindex $argv 0] {

@@ -71,7 +71,7 @@ if {![dict exists $corners $corner_name]} {
     puts stderr "twin study: no corner '$corner_name' in the limits file"
     exit 1
 }
-set bench_path [file join $project benches delay.sp]
+set bench_path [file join $project benches element delay.sp]
 if {[catch {
     set current [komdelay::stimulus::stand_in_current $bench_path]
     set bench [komdelay::stimulus::bench $bench_path $current]

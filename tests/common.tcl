@@ -21,7 +21,7 @@ proc project_file {path} {
 }
 
 # Take the stand-in reference current from the delay bench, so that every test deck follows it
-set stand_in_current [komdelay::stimulus::stand_in_current [file join $project benches delay.sp]]
+set stand_in_current [komdelay::stimulus::stand_in_current [file join $project benches element delay.sp]]
 
 # Run a deck on the element at one corner and return its figures
 #

@@ -60,7 +60,7 @@ test pd-during-edge-tt "with PD asserted on a falling CLK edge, OUT stays high t
 
 # Rise and fall match without mismatch
 test skew-tt "the rise-minus-fall delay at tt is below 0.1 ns" -body {
-    set figures [run_element delay tt benches/delay.sp]
+    set figures [run_element delay tt benches/element/delay.sp]
     expr {abs([dict get $figures skew_ns]) < 0.1}
 } -result 1
 
@@ -94,14 +94,14 @@ foreach corner {ss_cold ff_cold} {
 
 # Skew keeps its sign
 test skew-sign-negative "a longer fall delay gives a negative skew_ns" -body {
-    set figures [run_element skew_negative tt benches/delay.sp -extra "Cextra Q VSS 40f"]
+    set figures [run_element skew_negative tt benches/element/delay.sp -extra "Cextra Q VSS 40f"]
     set skew [dict get $figures skew_ns]
     set difference [expr {[dict get $figures td_rise_ns] - [dict get $figures td_fall_ns]}]
     list [expr {$skew < -1.0}] [expr {abs($skew - $difference) < 1e-4}]
 } -result {1 1}
 
 test skew-sign-positive "a longer rise delay gives a positive skew_ns" -body {
-    set figures [run_element skew_positive tt benches/delay.sp -extra "Cextra QB VSS 40f"]
+    set figures [run_element skew_positive tt benches/element/delay.sp -extra "Cextra QB VSS 40f"]
     set skew [dict get $figures skew_ns]
     set difference [expr {[dict get $figures td_rise_ns] - [dict get $figures td_fall_ns]}]
     list [expr {$skew > 1.0}] [expr {abs($skew - $difference) < 1e-4}]
@@ -117,7 +117,7 @@ test idle-second-measurement-tt "the idle bench's delays agree with the crossing
         "let td_rise_ns = td_rise_s * 1e9\nmeas tran clk_up when v(clk)=\$&half rise=1\nmeas tran out_up when v(out)=\$&half rise=1\nlet rise_again_ns = (out_up - clk_up) * 1e9\nprint rise_again_ns" \
         "let td_fall_ns = td_fall_s * 1e9" \
         "let td_fall_ns = td_fall_s * 1e9\nmeas tran clk_down when v(clk)=\$&half fall=1\nmeas tran out_down when v(out)=\$&half fall=1\nlet fall_again_ns = (out_down - clk_down) * 1e9\nprint fall_again_ns"]
-    set figures [run_element idle_again tt benches/idle.sp -map $map]
+    set figures [run_element idle_again tt benches/element/idle.sp -map $map]
     puts "  idle bench [dict get $figures td_rise_ns] / [dict get $figures td_fall_ns] ns, crossings [dict get $figures rise_again_ns] / [dict get $figures fall_again_ns] ns"
     list [expr {abs([dict get $figures td_rise_ns] - [dict get $figures rise_again_ns]) < 1e-3}] \
         [expr {abs([dict get $figures td_fall_ns] - [dict get $figures fall_again_ns]) < 1e-3}] \
@@ -129,7 +129,7 @@ test idle-second-measurement-tt "the idle bench's delays agree with the crossing
 # The bench starts from the operating point, which stands for an idle of any
 # length. A transient with real 10 us idles must give the same first delays.
 test idle-against-transient-tt "the idle bench's delays agree with the first delays after 10 us idles within 0.02 ns" -body {
-    set bench [run_element idle_bench tt benches/idle.sp]
+    set bench [run_element idle_bench tt benches/element/idle.sp]
     set deck [phase_deck idle_10us {20e-9 20e-9 20e-9 20e-9 20e-9 10e-6 10e-6 20e-9} {td_fall_ns fall 3 td_rise_ns rise 4}]
     set transient [run_element idle_10us tt $deck]
     puts "  operating point [dict get $bench td_rise_ns] / [dict get $bench td_fall_ns] ns, 10 us idle [dict get $transient td_rise_ns] / [dict get $transient td_fall_ns] ns"
@@ -143,7 +143,7 @@ foreach {level phases figure edge count} {
     low {20e-9 20e-9 20e-9 20e-9 10e-6 12e-9 20e-9 20e-9} td_short_ns fall 3
 } {
     test short-after-idle-$level-ss_cold "a 12 ns phase right after a 10 us $level idle gives the usual delay on the next edge at ss_cold" -body {
-        set usual [run_element short_after_idle_usual ss_cold benches/delay.sp]
+        set usual [run_element short_after_idle_usual ss_cold benches/element/delay.sp]
         set deck [phase_deck short_after_idle_$level $phases [list $figure $edge $count]]
         set figures [run_element short_after_idle_$level ss_cold $deck]
         set reference [dict get $usual [expr {$edge eq "rise" ? "td_rise_ns" : "td_fall_ns"}]]
@@ -160,8 +160,8 @@ foreach {level phases figure edge count} {
 # The falling edge sees the added capacitance only as C2, inside the second
 # term's cube root.
 test hand-first-term "the delay bench's step for 40 fF more on QB agrees with C*|Vtp|/ICTRL on the rising edge only" -body {
-    set base [run_element hand_base tt benches/delay.sp]
-    set loaded [run_element hand_loaded tt benches/delay.sp -extra "Cextra QB VSS 40f"]
+    set base [run_element hand_base tt benches/element/delay.sp]
+    set loaded [run_element hand_loaded tt benches/element/delay.sp -extra "Cextra QB VSS 40f"]
     set hand [expr {40e-15 * 0.96 / ([string trimright $::stand_in_current u] * 1e-6) * 1e9}]
     set rise_ratio [expr {([dict get $loaded td_rise_ns] - [dict get $base td_rise_ns]) / $hand}]
     set fall_ratio [expr {([dict get $loaded td_fall_ns] - [dict get $base td_fall_ns]) / $hand}]

@@ -29,7 +29,8 @@ proc sizer {args} {
 # Read the committed files that a failed run must leave alone
 proc committed {} {
     set result {}
-    foreach path {sizes/komdelay_8n.tcl xschem/komdelay_8n.sch netlist/komdelay_8n.spice benches/komdelay_8n_iref.sp} {
+    foreach path {sizes/komdelay_8n.tcl xschem/komdelay_8n.sch netlist/komdelay_8n.spice benches/element/komdelay_8n_iref.sp
+            sizes/komdelay_bias.tcl xschem/komdelay_bias.sch netlist/komdelay_bias.spice} {
         lappend result [project_file $path]
     }
     return $result

@@ -28,10 +28,10 @@ proc extracted_netlist {} {
 # Idle bench against a 10 us idle
 test idle-against-transient-extracted-tt "on the extracted element the idle bench agrees with the first delays after 10 us idles within 0.02 ns" -body {
     set netlist [extracted_netlist]
-    set bench [run_element idle_bench_extracted tt benches/idle.sp -netlist $netlist]
+    set bench [run_element idle_bench_extracted tt benches/element/idle.sp -netlist $netlist]
     set deck [phase_deck idle_10us_extracted {20e-9 20e-9 20e-9 20e-9 20e-9 10e-6 10e-6 20e-9} {td_fall_ns fall 3 td_rise_ns rise 4}]
     set transient [run_element idle_10us_extracted tt $deck -netlist $netlist]
-    set running [run_element delay_extracted tt benches/delay.sp -netlist $netlist]
+    set running [run_element delay_extracted tt benches/element/delay.sp -netlist $netlist]
     puts "  operating point [dict get $bench td_rise_ns] / [dict get $bench td_fall_ns] ns, 10 us idle [dict get $transient td_rise_ns] / [dict get $transient td_fall_ns] ns, 25 MHz [dict get $running td_rise_ns] / [dict get $running td_fall_ns] ns"
     list [expr {abs([dict get $bench td_rise_ns] - [dict get $transient td_rise_ns]) < 0.02}] \
         [expr {abs([dict get $bench td_fall_ns] - [dict get $transient td_fall_ns]) < 0.02}] \

@@ -78,7 +78,7 @@ test clock-bad-option "an unknown option fails" -body {
 } -returnCodes error -result {stimulus: unknown option '-width'}
 
 test stand-in-current "the delay bench's stand-in current is read" -body {
-    komdelay::stimulus::stand_in_current [file join $::project benches delay.sp]
+    komdelay::stimulus::stand_in_current [file join $::project benches element delay.sp]
 } -match regexp -result {^[0-9.]+u$}
 
 test stand-in-missing "a bench without a stand-in current fails" -body {
@@ -90,7 +90,7 @@ test stand-in-garbled "an included stand-in current that is no current fails" -b
 } -returnCodes error -match glob -result {stimulus: no stand-in current in *garbled_iref.sp}
 
 test stand-in-bench "a bench's stand-in include is replaced by the given current" -body {
-    set text [komdelay::stimulus::bench [file join $::project benches delay.sp] 7u]
+    set text [komdelay::stimulus::bench [file join $::project benches element delay.sp] 7u]
     list [regexp -all {(?n)^\.param iref_stand_in=7u$} $text] [regexp -all {(?n)^\.include } $text]
 } -result {1 0}
 

@@ -1,15 +1,15 @@
 # komdelay-sizer
 
-komdelay-sizer is meant to size, draw and sign off current-controlled CMOS thyristor delay elements and their bias reference on SKY130 at 1.8 V. Today it sizes, draws and signs off one element, fed by an ideal reference current in its benches. The elements serve a duty-cycled sensor interface that needs non-overlapping clocks and self-timed strobes which hold over supply and temperature, draw no static current and are valid within 1 µs of wake-up.
+komdelay-sizer is meant to size, draw and sign off current-controlled CMOS thyristor delay elements and their bias reference on SKY130 at 1.8 V. Today it sizes, draws and signs off one element, and it sizes its bias reference, which is simulated at schematic level because its layout is a later release. The elements serve a duty-cycled sensor interface that needs non-overlapping clocks and self-timed strobes which hold over supply and temperature, draw no static current and are valid within 1 µs of wake-up.
 
-The first block is `komdelay_8n`, an 8 ns element of the charge-sharing-cancelled form described in "A Low Power Thyristor-Based CMOS Programmable Delay Element" (Section II, Fig. 4), with its current mirror. The sizing engine `bin/komdelay-sizer` writes its device sizes into `sizes/komdelay_8n.tcl`, its schematic `xschem/komdelay_8n.sch` from a template, and its netlist, and the Magic script `layout/komdelay_8n.tcl` draws its layout from the same sizes. The bias reference and the 4 ns and 16 ns variants are not built yet. `signoff/pending` lists every part that is still open.
+The first block is `komdelay_8n`, an 8 ns element of the charge-sharing-cancelled form described in "A Low Power Thyristor-Based CMOS Programmable Delay Element" (Section II, Fig. 4), with its current mirror. The sizing engine `bin/komdelay-sizer` writes its device sizes into `sizes/komdelay_8n.tcl`, its schematic `xschem/komdelay_8n.sch` from a template, and its netlist, and the Magic script `layout/komdelay_8n.tcl` draws its layout from the same sizes. The engine also sizes the bias reference `komdelay_bias` for the element's current and draws its schematic `xschem/komdelay_bias.sch` (see `doc/bias.rst`). The 4 ns and 16 ns variants are not built yet. `signoff/pending` lists every part that is still open.
 
 ## Quick start
 
 On a fresh machine with the tools listed below, two commands do all the work:
 
 ```
-make          # sizes the 8 ns element at tt and writes its schematic and netlist
+make          # sizes the 8 ns element and its reference at tt and writes their schematics and netlists
 make test     # runs the project's own tests
 ```
 
@@ -26,6 +26,8 @@ If a tool or the PDK is missing, `make` stops at once with one line that names i
 The project needs `signoff`, the sign-off command installed on the machine. It runs the kit's DRC and LVS, extracts the layout, runs the benches in `benches/` on the extracted netlist at every corner of the locked specification and holds each figure against its limit. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only items that stand in `signoff/pending`, and it is not signed off.
 
 The configuration is `signoff/komdelay.toml`. It includes `signoff/komdelay.limits.toml`, the locked specification, which you must never edit.
+
+The benches `delay`, `idle`, `standby` and `wakeup` feed the element from its reference. Because the reference has no layout yet, signoff runs them on the extracted element with the reference's schematic netlist and reports each row twice: the row itself fails for want of the reference's layout, and its item ROW/schematic holds that netlist to the limit. The element-only benches in `benches/element/` feed the element from an ideal current that the sizing engine writes, and the engine and the tests use them.
 
 ## The element
 
