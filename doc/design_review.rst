@@ -362,3 +362,8 @@ Found while building the reference
      - minor
      - None. B5 holds tt only, and the leakage is that of the element's devices.
      - Signoff's B5 item at tt; ff_hot is not gated.
+   * - N12
+     - The reference's subtracting branch lowers S_V at the slow corners but raises S_T where the resistor is flat, because its current rises with temperature. At 10 % of IREF the worst S_V fell from 0.470 to 0.389 (ss_low_rc) and the worst S_T rose from 1374 to 1582 ppm/°C (sf); at 20 % S_V reached 0.311 and S_T 1772 ppm/°C.
+     - serious
+     - The branch takes 10 % of IREF at tt. Neither row is met, and the three attempts are recorded in ``doc/attempts.md``. The co-sizing over all corners and a split of ICTRL between the resistor and the rest are not built.
+     - Signoff's B2 and B3 rows (pending); ``doc/attempts.md``.

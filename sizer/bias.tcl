@@ -1,8 +1,8 @@
 # Bias reference
 
 namespace eval ::komdelay::bias {
-    variable budget_keys {sense_widths sense_finger iref_tolerance resistor_grid resistor_rounds wake_tau temperatures}
-    variable sized_roles {sense reference}
+    variable budget_keys {sense_widths sense_finger iref_tolerance resistor_grid resistor_rounds wake_tau temperatures subtract_share}
+    variable sized_roles {sense reference subtract}
     variable kinds {nfet {sky130_fd_pr/nfet_01v8.sym 4} pfet {sky130_fd_pr/pfet_01v8.sym 4}
         res {sky130_fd_pr/res_xhigh_po.sym 3} cap {sky130_fd_pr/cap_mim_m3_1.sym 2}}
 
@@ -253,7 +253,8 @@ proc ::komdelay::bias::op_deck {corner temperature bias_path element_path} {
         "let sense_v = v(xbias.a)" \
         "let sense_tau_ns = @m.xbias.xms.msky130_fd_pr__nfet_01v8\[cgg\] / @m.xbias.xms.msky130_fd_pr__nfet_01v8\[gm\] * 1e9" \
         "let sense_na = @m.xbias.xms.msky130_fd_pr__nfet_01v8\[id\] * 1e9" \
-        "print iref_ua supply_ua sense_v sense_tau_ns sense_na" .endc .end] \n]
+        "let subtract_ua = @m.xbias.xmdo.msky130_fd_pr__nfet_01v8\[id\] * 1e6" \
+        "print iref_ua supply_ua sense_v sense_tau_ns sense_na subtract_ua" .endc .end] \n]
 }
 
 # Figures of an operating-point run, each a number, IREF positive
@@ -262,7 +263,7 @@ proc ::komdelay::bias::read_op {log where} {
         fail "$figures in $where"
     }
     set result [dict create]
-    foreach name {iref_ua supply_ua sense_v sense_tau_ns sense_na} {
+    foreach name {iref_ua supply_ua sense_v sense_tau_ns sense_na subtract_ua} {
         if {![dict exists $figures $name]} {
             fail "the run gave no $name in $where"
         }
@@ -461,7 +462,9 @@ proc ::komdelay::bias::size {target args} {
         }
         dict set texts $width [resize $start MS [dict create W $width nf [expr {int(round($fingers))}]]]
         dict set lengths $width [dict get $role_size reference L]
+        dict set subtract_lengths $width [dict get $role_size subtract L]
     }
+    set subtract_target [expr {[dict get $budgets subtract_share] * $target}]
     set solved [dict create]
     for {set round 1} {$round <= [dict get $budgets resistor_rounds] && [dict size $solved] < [llength $widths]} {incr round} {
         set runs {}
@@ -471,6 +474,7 @@ proc ::komdelay::bias::size {target args} {
             }
             set name w${width}_r$round
             set text [resize [dict get $texts $width] RREF [dict create L [dict get $lengths $width]]]
+            set text [resize $text RS [dict create L [dict get $subtract_lengths $width]]]
             set path [save [file join $folder $name] bias.spice $text]
             lappend runs [list $width [file join $folder $name op] [op_deck $tt $nominal $path $element]]
         }
@@ -479,11 +483,18 @@ proc ::komdelay::bias::size {target args} {
             set width [lindex $run 0]
             set values [read_op [dict get $logs $width] [file join [lindex $run 1] run.log]]
             set iref [expr {[dict get $values iref_ua] * 1e-6}]
-            if {abs($iref / $target - 1.0) <= [dict get $budgets iref_tolerance]} {
+            set subtract [expr {[dict get $values subtract_ua] * 1e-6}]
+            set tolerance [dict get $budgets iref_tolerance]
+            if {abs($iref / $target - 1.0) <= $tolerance && abs($subtract / $subtract_target - 1.0) <= $tolerance} {
                 dict set solved $width $values
-            } else {
-                dict set lengths $width [next_length [dict get $lengths $width] $iref $target [dict get $budgets resistor_grid]]
+                continue
             }
+
+            # The subtracted current goes as 1/RS, and IREF then moves by its change.
+            set grid [dict get $budgets resistor_grid]
+            dict set subtract_lengths $width [next_length [dict get $subtract_lengths $width] $subtract $subtract_target $grid]
+            dict set lengths $width [next_length [dict get $lengths $width] [expr {$iref + $subtract}] \
+                [expr {$target + $subtract_target}] $grid]
         }
     }
     foreach width $widths {
@@ -497,6 +508,7 @@ proc ::komdelay::bias::size {target args} {
     set runs {}
     foreach width $widths {
         set text [resize [dict get $texts $width] RREF [dict create L [dict get $lengths $width]]]
+        set text [resize $text RS [dict create L [dict get $subtract_lengths $width]]]
         foreach temperature [list $cold $nominal $hot] {
             foreach way {flat silicon} {
                 if {$way eq "flat" && $temperature == $nominal} {
@@ -513,7 +525,7 @@ proc ::komdelay::bias::size {target args} {
     set candidates {}
     set table {}
     foreach width $widths {
-        set row [dict create width $width length [dict get $lengths $width] \
+        set row [dict create width $width length [dict get $lengths $width] subtract_length [dict get $subtract_lengths $width] \
             iref [dict get $solved $width iref_ua] tau [dict get $solved $width sense_tau_ns] \
             density [expr {[dict get $solved $width sense_na] / ($width / [dict get $role_size sense L])}]]
         foreach way {flat silicon} {
@@ -539,6 +551,7 @@ proc ::komdelay::bias::size {target args} {
     set fingers [expr {int(round($width / double($finger)))}]
     dict set role_size sense [dict create W $width L [dict get $role_size sense L] nf $fingers]
     dict set role_size reference [dict create W [dict get $role_size reference W] L [dict get $lengths $width]]
+    dict set role_size subtract [dict create W [dict get $role_size subtract W] L [dict get $subtract_lengths $width]]
     set chosen [dict get $solved $width]
     set bound [expr {[dict get $budgets wake_tau] * 1e9}]
     if {[dict get $chosen sense_tau_ns] > $bound} {

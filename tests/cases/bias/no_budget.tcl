@@ -14,6 +14,10 @@
 # and while S is high it lifts B through MSU and holds A at VSS through MSA.
 # PD opens the resistor branch at its VDD end (MPRS), pulls G to VDD, B and K
 # to VSS, holds S high and opens the injector (MSUS).
+#
+# The subtracting branch RS and the diode MD carry (VDD - Vgs)/RS, and MDO
+# takes that current from IREF, so IREF falls a little as VDD rises. PD opens
+# RS at its VDD end (MPSS) and pulls D to VSS (MDD).
 
 set cell komdelay_bias
 set iref_ua 21.0
@@ -21,18 +25,20 @@ set iref_ua 21.0
 # Budgets, SI units unless named
 #
 # sense_widths are the widths of MS that the temperature rule tries, each in
-# fingers of sense_finger um. The resistor's length is solved at tt until
-# IREF is within iref_tolerance of the element's current, on a grid of
+# fingers of sense_finger um. The resistors' lengths are solved at tt until
+# IREF is within iref_tolerance of the element's current and the subtracted
+# current within the same share of subtract_share of it, on a grid of
 # resistor_grid um, in at most resistor_rounds runs. wake_tau bounds the
 # time constant Cgg/gm of MS at tt (finding R8). temperatures are the three
 # points of the temperature rule in C.
 set budgets {
-    sense_widths    {6 9 12 15 18 21 27 42 57}
+    sense_widths    {3 6 9 12 15 18 21 27 42 57}
     sense_finger    3
     iref_tolerance  0.002
     resistor_grid   0.01
     resistor_rounds 6
     temperatures    {0 27 85}
+    subtract_share  0.1
 }
 
 # ports in the order of the subcircuit
@@ -66,6 +72,11 @@ array set device_nodes {
     MBD   {nfet B PD VSS VSS}
     MKD   {nfet K PD VSS VSS}
     MSS   {pfet S PDB VDD VDD}
+    MPSS  {pfet TS PD VDD VDD}
+    RS    {res TS D VSS}
+    MD    {nfet D D VSS VSS}
+    MDO   {nfet IREF D VSS VSS}
+    MDD   {nfet D PD VSS VSS}
 }
 
 # sizes by role
@@ -94,6 +105,8 @@ array set role_size {
     open_p       {W 1      L 0.15  nf 1}
     pull_p       {W 0.42   L 0.15  nf 1}
     pull_n       {W 0.42   L 0.15  nf 1}
+    subtract     {W 0.69   L 80}
+    subtract_n   {W 1      L 1     nf 1}
 }
 
 # role of each device
@@ -103,4 +116,5 @@ array set device_role {
     MPK copy_p  MK copy_n  MSD flip_n  MSW1 pullup_p  MSW2 pullup_p  MXP inv_p  MXN inv_n
     MSUS switch_p  MSU inject_p  MSA clamp_n  MIP switch_p  MIN inv_n
     MGU pull_p  MBD pull_n  MKD pull_n  MSS pull_p
+    MPSS open_p  RS subtract  MD subtract_n  MDO subtract_n  MDD pull_n
 }

@@ -1,0 +1,19 @@
+# Attempts on unmet rows
+
+This record lists each attempt on a specification row that stays unmet, with what was changed and the figures it gave. Each figure below was taken on the extracted element of the seed 18 layout with the reference's schematic netlist, with ngspice holding res_xhigh_po flat over temperature, as signoff does.
+
+## B2 (S_V at most 0.30) and B3 (S_T at most 1000 ppm/°C)
+
+The reference moves both rows at once. Its supply-subtracting branch lowers S_V at the slow corners, but its current rises with temperature, because the diode's Vgs falls, so it makes S_T worse wherever the resistor is flat. The width of MS moves S_T both ways at once, and with the resistor flat no width brings it under 1000 ppm/°C at sf (cases N9 and N12 of the design review).
+
+| Attempt | What was changed | B2, worst and where above 0.30 | B3, worst and where above 1000 | Longest B1 delay |
+|---|---|---|---|---|
+| 1 | Reference without the subtracting branch, MS W 6 µm chosen by the temperature rule at tt | 0.470 at ss_low_rc; also ss_cold 0.312, sf 0.305 | 1374 at sf; tt 977 | 9.61 ns at ss_hot |
+| 2 | Subtracting branch taking 20 % of IREF at tt (RS 76.01 µm), MS W 6 µm | 0.311 at ss_low_rc; tt 0.207, sf 0.185, ss_cold 0.172 | 1772 at sf; tt 1335, ss_cold 1114, fs 941 | not run |
+| 3 | Subtracting branch taking 10 % of IREF at tt (RS 163.8 µm), MS W 6 µm | 0.389 at ss_low_rc; ss_cold 0.220, sf 0.202, tt 0.074 | 1582 at sf; tt 1164, ss_cold 999.5, fs 793 | 9.56 ns at ss_hot |
+
+Attempt 1 was the full signoff run of the working tree after the reference was added (all ten corners). Attempts 2 and 3 ran the supply bench at ss_low_rc, ss_cold, sf and tt, the temperature bench at sf, tt, fs and ss_cold, and attempt 3 the delay bench at ss_hot, ff_high_rc, ss_cold and tt, each once, through `tclsh` with the kit's corner models and the two netlists included, in the same way as the tests. Attempt 3 is the committed design, and its figures at all ten corners are those of the CI run of the commit that adds this record.
+
+Measured as a share of its limit, the smallest margin over B1 to B3 is -57 % in attempt 1 (B2 at ss_low_rc), -77 % in attempt 2 (B3 at sf) and -58 % in attempt 3 (B3 at sf). Attempts 1 and 3 are close, and attempt 3 is kept because it builds the plan's subtracting branch and leaves B2 above its limit at one corner instead of three. With the kit's coefficient applied, the engine predicts -948 ppm/°C at tt for attempt 3 against -1063 for attempt 1.
+
+Neither row is met by the reference alone. The plan's remaining step, setting only part of ICTRL through the resistor, and the co-sizing of the node capacitor's make-up and the target delay over all corners are not built, so the three attempts above are not yet the analysis that would put either row out of reach.
