@@ -30,22 +30,7 @@ proc ::komdelay::bias::inputs {path} {
     variable kinds
     set sizes [komdelay::sizes::read $path $path]
 
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set interp [interp create -safe]
-    catch {$interp eval $text}
-    set values [dict create]
-    foreach name {cell budgets ports device_nodes role_size device_role} {
-        if {[$interp eval [list info exists $name]]} {
-            if {[$interp eval [list array exists $name]]} {
-                dict set values $name [$interp eval [list array get $name]]
-            } else {
-                dict set values $name [$interp eval [list set $name]]
-            }
-        }
-    }
-    interp delete $interp
+    set values [komdelay::sizes::variables $path {cell budgets ports device_nodes role_size device_role}]
     foreach name {cell budgets ports device_nodes} {
         if {![dict exists $values $name]} {
             fail "$path sets no '$name'"
@@ -259,19 +244,9 @@ proc ::komdelay::bias::op_deck {corner temperature bias_path element_path} {
 
 # Figures of an operating-point run, each a number, IREF positive
 proc ::komdelay::bias::read_op {log where} {
-    if {[catch {komdelay::ngspice::figures $log} figures]} {
-        fail "$figures in $where"
-    }
-    set result [dict create]
-    foreach name {iref_ua supply_ua sense_v sense_tau_ns sense_na subtract_ua} {
-        if {![dict exists $figures $name]} {
-            fail "the run gave no $name in $where"
-        }
-        set value [dict get $figures $name]
-        if {![komdelay::sizes::finite $value]} {
-            fail "$name is not a finite number ('$value') in $where"
-        }
-        dict set result $name $value
+    set names {iref_ua supply_ua sense_v sense_tau_ns sense_na subtract_ua}
+    if {[catch {komdelay::ngspice::numbers $log $names $where} result]} {
+        fail $result
     }
     if {[dict get $result iref_ua] <= 0} {
         fail "the reference carries no current ([dict get $result iref_ua] uA) in $where"

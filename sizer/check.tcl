@@ -106,19 +106,9 @@ proc ::komdelay::check::deck {header cell_path current half vtn mirror} {
 
 # Figures of one point's run, each a positive number
 proc ::komdelay::check::read_point {log where} {
-    if {[catch {komdelay::ngspice::figures $log} figures]} {
-        fail "$figures in $where"
-    }
-    set result [dict create]
-    foreach name {td_rise_ns td_fall_ns window_rise_ns window_fall_ns ictrl_rise_ua ictrl_fall_ua} {
-        if {![dict exists $figures $name]} {
-            fail "the run gave no $name in $where"
-        }
-        set value [dict get $figures $name]
-        if {![komdelay::sizes::finite $value] || $value <= 0} {
-            fail "$name is not a positive number ('$value') in $where"
-        }
-        dict set result $name $value
+    set names {td_rise_ns td_fall_ns window_rise_ns window_fall_ns ictrl_rise_ua ictrl_fall_ua}
+    if {[catch {komdelay::ngspice::numbers $log $names $where 1} result]} {
+        fail $result
     }
     return $result
 }
@@ -287,15 +277,8 @@ proc ::komdelay::check::row_text {row} {
 # Run the check and return its rows and the corners' figures
 proc ::komdelay::check::run {args} {
     variable defaults
-    if {[llength $args] % 2 != 0} {
-        fail "option '[lindex $args end]' has no value"
-    }
-    set options $defaults
-    foreach {key value} $args {
-        if {![dict exists $defaults $key]} {
-            fail "unknown option '$key'"
-        }
-        dict set options $key $value
+    if {[catch {komdelay::tools::options check $defaults $args} options]} {
+        throw {KOMDELAY CHECK} $options
     }
     set jobs [dict get $options -jobs]
     if {$jobs eq ""} {

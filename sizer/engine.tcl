@@ -37,22 +37,7 @@ proc ::komdelay::engine::inputs {path} {
     set label [file tail $path]
     set sizes [komdelay::sizes::read $path $path]
 
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set interp [interp create -safe]
-    catch {$interp eval $text}
-    set values [dict create]
-    foreach name {cell template budgets role_size device_role} {
-        if {[$interp eval [list info exists $name]]} {
-            if {[$interp eval [list array exists $name]]} {
-                dict set values $name [$interp eval [list array get $name]]
-            } else {
-                dict set values $name [$interp eval [list set $name]]
-            }
-        }
-    }
-    interp delete $interp
+    set values [komdelay::sizes::variables $path {cell template budgets role_size device_role}]
 
     foreach name {cell template budgets} {
         if {![dict exists $values $name]} {

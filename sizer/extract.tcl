@@ -25,16 +25,7 @@ proc ::komdelay::extract::run {corner_name args} {
     variable defaults
 
     # read the options and inputs
-    if {[llength $args] % 2 != 0} {
-        error "extract: option '[lindex $args end]' has no value"
-    }
-    set options $defaults
-    foreach {key value} $args {
-        if {![dict exists $defaults $key]} {
-            error "extract: unknown option '$key'"
-        }
-        dict set options $key $value
-    }
+    set options [komdelay::tools::options extract $defaults $args]
     set steps [dict get $options -steps]
     if {![string is integer -strict $steps] || $steps < 4} {
         error "extract: -steps must be an integer of 4 or more, got '$steps'"
@@ -473,19 +464,8 @@ proc ::komdelay::extract::drop_for_charge {points values charge where} {
 
 # Read the named figures of a log, each a finite number
 proc ::komdelay::extract::read_log {log names where} {
-    if {[catch {komdelay::ngspice::figures $log} figures]} {
-        error "extract: $figures in $where"
-    }
-    set result [dict create]
-    foreach name $names {
-        if {![dict exists $figures $name]} {
-            error "extract: figure $name was not printed in $where"
-        }
-        set value [dict get $figures $name]
-        if {![finite $value]} {
-            error "extract: figure $name is not a finite number: '$value' in $where"
-        }
-        dict set result $name $value
+    if {[catch {komdelay::ngspice::numbers $log $names $where} result]} {
+        error "extract: $result"
     }
     return $result
 }

@@ -65,3 +65,25 @@ proc ::komdelay::ngspice::pick {figures names} {
     }
     return $result
 }
+
+# Read the named figures of a log, each a finite number, and positive where asked
+proc ::komdelay::ngspice::numbers {log names where {positive 0}} {
+    if {[catch {figures $log} figures]} {
+        error "$figures in $where"
+    }
+    set result [dict create]
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "figure $name was not printed in $where"
+        }
+        set value [dict get $figures $name]
+        if {$positive && (![komdelay::sizes::finite $value] || $value <= 0)} {
+            error "figure $name is not a positive number: '$value' in $where"
+        }
+        if {![komdelay::sizes::finite $value]} {
+            error "figure $name is not a finite number: '$value' in $where"
+        }
+        dict set result $name $value
+    }
+    return $result
+}

@@ -179,3 +179,27 @@ proc ::komdelay::sizes::check {sizes netlist} {
         }
     }
 }
+
+# Variables and arrays that a Tcl inputs file sets, run in a safe interpreter
+#
+# A file that fails part way still gives what it set, because the reader
+# that follows names whatever is missing.
+proc ::komdelay::sizes::variables {path names} {
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    set interp [interp create -safe]
+    catch {$interp eval $text}
+    set values [dict create]
+    foreach name $names {
+        if {[$interp eval [list info exists $name]]} {
+            if {[$interp eval [list array exists $name]]} {
+                dict set values $name [$interp eval [list array get $name]]
+            } else {
+                dict set values $name [$interp eval [list set $name]]
+            }
+        }
+    }
+    interp delete $interp
+    return $values
+}

@@ -43,3 +43,18 @@ proc ::komdelay::tools::kit {who} {
     }
     return $kit
 }
+
+# Options of a procedure over its defaults, failing with one line on an odd or unknown one
+proc ::komdelay::tools::options {who defaults arguments} {
+    if {[llength $arguments] % 2 != 0} {
+        error "$who: option '[lindex $arguments end]' has no value"
+    }
+    set options $defaults
+    foreach {key value} $arguments {
+        if {![dict exists $defaults $key]} {
+            error "$who: unknown option '$key'"
+        }
+        dict set options $key $value
+    }
+    return $options
+}

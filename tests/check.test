@@ -100,12 +100,12 @@ test check-read-garbled "a garbled figure in a run fails" -body {
 
 test check-read-no-delay "a run that measured no falling delay fails" -body {
     check_error komdelay::check::read_point [case_text point_no_delay.txt] point_no_delay.txt
-} -result {check: the run gave no td_fall_ns in point_no_delay.txt}
+} -result {check: figure td_fall_ns was not printed in point_no_delay.txt}
 
 test check-read-negative "a negative delay fails" -body {
     set log [string map {{td_rise_ns = 6.713} {td_rise_ns = -6.713}} [case_text point_log.txt]]
     check_error komdelay::check::read_point $log point_log.txt
-} -result {check: td_rise_ns is not a positive number ('-6.713') in point_log.txt}
+} -result {check: figure td_rise_ns is not a positive number: '-6.713' in point_log.txt}
 
 test check-corner-missing "a corner that the limits file does not have fails before any run" -body {
     check_error komdelay::check::run -corners {tt no_corner}

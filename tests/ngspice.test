@@ -48,4 +48,12 @@ test find-fresh "a command is looked up again after the search path changes" -bo
     list $found $lost
 } -result {1 1}
 
+test ngspice-numbers "named figures are read, and a missing, garbled or non-positive one fails" -body {
+    set log "a = 1.5\nb = -2\nc = 3x"
+    list [komdelay::ngspice::numbers "a = 1.5\nb = -2" {a b} here] \
+        [catch {komdelay::ngspice::numbers "a = 1.5" {a b} here} message] $message \
+        [catch {komdelay::ngspice::numbers $log {a} here} message] $message \
+        [catch {komdelay::ngspice::numbers "a = 1.5\nb = -2" {a b} here 1} message] $message
+} -result {{a 1.5 b -2} 1 {figure b was not printed in here} 1 {ngspice: figure c is not a number: '3x' in here} 1 {figure b is not a positive number: '-2' in here}}
+
 cleanupTests

@@ -195,4 +195,13 @@ test sizes-study-extra "the supply study prints the one line of a size with no d
     list $status $output
 } -result [list 1 "sizes: [file join $folder study_extra.tcl]: device MEXTRA has a size but is not in [file join $project netlist komdelay_8n.spice]"]
 
+test sizes-variables "a scalar and an array are taken, an unset name is left out, and a failing file keeps what it set" -body {
+    set path [file join $project build tests sizes_variables.tcl]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "set cell x\narray set roles {a 1}\nerror stop\nset late 2"
+    close $channel
+    komdelay::sizes::variables $path {cell roles late missing}
+} -result {cell x roles {a 1}}
+
 cleanupTests

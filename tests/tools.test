@@ -82,4 +82,10 @@ test make-unchanged "no committed file changed in any of the runs above" -body {
     expr {[committed_state] eq $before}
 } -result 1
 
+test tools-options "options merge over the defaults, and an odd or unknown one fails" -body {
+    list [komdelay::tools::options who {-a 1 -b 2} {-b 3}] \
+        [catch {komdelay::tools::options who {-a 1} {-a}} message] $message \
+        [catch {komdelay::tools::options who {-a 1} {-c 2}} message] $message
+} -result {{-a 1 -b 3} 1 {who: option '-a' has no value} 1 {who: unknown option '-c'}}
+
 cleanupTests
