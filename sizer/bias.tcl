@@ -39,18 +39,8 @@ proc ::komdelay::bias::inputs {path} {
 
     # check the budgets
     set budgets [dict get $values budgets]
-    if {[catch {dict size $budgets}]} {
-        fail "$path: budgets is not a list of names and values"
-    }
-    foreach key $budget_keys {
-        if {![dict exists $budgets $key]} {
-            fail "$path: budget $key is missing"
-        }
-        foreach value [dict get $budgets $key] {
-            if {![komdelay::sizes::finite $value] || ($value <= 0 && $key ne "temperatures")} {
-                fail "$path: budget $key is not a positive number: '[dict get $budgets $key]'"
-            }
-        }
+    if {[catch {komdelay::sizes::budgets $budgets $budget_keys $path temperatures} message]} {
+        fail $message
     }
     if {[llength [dict get $budgets temperatures]] != 3} {
         fail "$path: temperatures must hold three points, low, nominal and high"

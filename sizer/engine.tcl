@@ -44,20 +44,7 @@ proc ::komdelay::engine::inputs {path} {
             error "size: $path sets no '$name'"
         }
     }
-    set budgets [dict get $values budgets]
-    if {[catch {dict size $budgets}]} {
-        error "size: $path: budgets is not a list of names and values"
-    }
-    foreach key $budget_keys {
-        if {![dict exists $budgets $key]} {
-            error "size: $path: budget $key is missing"
-        }
-        foreach value [dict get $budgets $key] {
-            if {![komdelay::sizes::finite $value] || $value <= 0} {
-                error "size: $path: budget $key is not a positive number: '[dict get $budgets $key]'"
-            }
-        }
-    }
+    komdelay::sizes::budgets [dict get $values budgets] $budget_keys "size: $path"
     foreach role $sized_roles {
         if {![dict exists $values role_size $role]} {
             error "size: $path: the sized role $role has no starting size"

@@ -203,3 +203,22 @@ proc ::komdelay::sizes::variables {path names} {
     interp delete $interp
     return $values
 }
+
+# Check an inputs file's budgets: every key present, each value a positive number
+#
+# A key in signed may also be zero or negative, such as a temperature.
+proc ::komdelay::sizes::budgets {budgets keys label {signed {}}} {
+    if {[catch {dict size $budgets}]} {
+        error "$label: budgets is not a list of names and values"
+    }
+    foreach key $keys {
+        if {![dict exists $budgets $key]} {
+            error "$label: budget $key is missing"
+        }
+        foreach value [dict get $budgets $key] {
+            if {![finite $value] || ($value <= 0 && $key ni $signed)} {
+                error "$label: budget $key is not a positive number: '[dict get $budgets $key]'"
+            }
+        }
+    }
+}

@@ -204,4 +204,11 @@ test sizes-variables "a scalar and an array are taken, an unset name is left out
     komdelay::sizes::variables $path {cell roles late missing}
 } -result {cell x roles {a 1}}
 
+test sizes-budgets "a missing key, a zero and a garbled list fail, and a signed key may be negative" -body {
+    list [catch {komdelay::sizes::budgets {a 1} {a b} L} message] $message \
+        [catch {komdelay::sizes::budgets {a 0} {a} L} message] $message \
+        [catch {komdelay::sizes::budgets "a \{1" {a} L} message] $message \
+        [catch {komdelay::sizes::budgets {t {0 27 85}} {t} L t}]
+} -result {1 {L: budget b is missing} 1 {L: budget a is not a positive number: '0'} 1 {L: budgets is not a list of names and values} 0}
+
 cleanupTests
