@@ -367,3 +367,8 @@ Found while building the reference
      - serious
      - The branch takes 10 % of IREF at tt. Neither row is met, and the three attempts are recorded in ``doc/attempts.md``. The co-sizing over all corners and a split of ICTRL between the resistor and the rest are not built.
      - Signoff's B2 and B3 rows (pending); ``doc/attempts.md``.
+   * - N13
+     - The layout's added delay depends on the supply. A prediction on the schematic with Q and QB's wiring and a fixed 1.195 ns offset gave sv of 0.172 at tt and 0.175 at ss_low_rc, while the extracted element gives 0.074 and 0.390, so sizing for B2 at schematic level would aim at the wrong corner.
+     - serious
+     - ``check margins --extracted`` and ``size --extracted`` predict on the extracted element, and agree with the benches within 0.002 in sv and 6 ppm/°C in st. ``size`` without ``--extracted`` prints a note that its sv does not follow signoff.
+     - ``doc/sizing.rst``, predicted margins; ``tests/margins.test``.

@@ -21,6 +21,8 @@ Commands
      - Fills ``xschem/komdelay_8n_template.sch`` with the committed sizes, draws the reference's schematic from its inputs and sizes, and netlists both with xschem. ``--build`` writes under ``build/sizer/schematic/`` only, which is what ``make netlist`` and signoff's rebuilt check use.
    * - ``predict --ictrl 21u``
      - Prints the model's delay, with the committed figures and δt.
+   * - ``check margins [--extracted FILE]``
+     - Predicts B1 to B3 at every locked corner for the committed sizes and prints each row's margin (see below). ``size`` prints the same table before it puts its files in place.
    * - ``check prediction [--corners LIST] [--points 5]``
      - Compares the model with ngspice over a decade of ICTRL at every locked corner (see below). ``make check-prediction`` runs it.
 
@@ -131,3 +133,28 @@ The model runs a little long at the bottom of the decade and a little short at t
 One row worked by hand from the printed figures of tt (Vtn 0.6598 V, \|Vtp\| 0.9666 V, κ 3.362e-4 A/V², C1 87.526 fF, C2 66.381 fF, δt 0.349 ns) at the measured 6.881 µA gives a first term of 12.295 ns, a second term of 5.019 ns and a delay of 17.663 ns, as the table prints, against 17.248 ns simulated. ``tests/check.test`` repeats this sum. With 20 ps instead of 40 ps as the maximum step at 20 ns of half period, the delays at tt moved by at most 0.35 % at 66.4 µA and 0.3 % at 6.64 µA.
 
 The planted fault ``tests/faults/vt_swap.patch`` swaps Vtn and \|Vtp\| in equation (8). Because δt is fitted at the operating current, it takes up most of the swap there, and the swap shows at the ends of the decade: -7 to -14 % at 6.64 µA and +12 to +26 % at 66.4 µA. It is outside 15 % at eight corners and inside at ss_hot and fs (case N6), and signoff's faults check runs ``make check-prediction`` with the patch, which must print an unlisted miss.
+
+Predicted margins
+-----------------
+
+``bin/komdelay-sizer check margins`` predicts the delays, S_V and S_T of the element with its reference at every locked corner without running the benches. At each point that the benches need (the corner itself, 1.62, 1.80 and 1.98 V at its temperature, and 0, 27 and 85 °C at its supply, 40 points in all) it takes the reference's current from an operating point, feeds the element alone with that current as an ideal source, and measures its delays. The delays, sv and st then follow the benches' own arithmetic, and each row's margin is printed as a share of its limit (B1 at tt against its 0.4 ns window, at the other corners against its 2 ns half window). ``size`` prints the same table for the sizes it has just made, before it puts them in place, but it does not yet choose the sizes by it.
+
+With ``--extracted`` on the extracted element of the seed 18 layout and the sizes of commit 72afc2c, the prediction (KOMDELAY_JOBS=4, 2 min) agreed with the benches run on the same netlists for that commit's attempt 3 (``doc/attempts.md``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Predicted
+     - Benches
+   * - sv at tt, ss_cold, ss_low_rc, sf
+     - 0.074, 0.221, 0.390, 0.203
+     - 0.074, 0.220, 0.389, 0.202
+   * - st_ppm at tt, ss_cold, sf, fs
+     - 1158, 995, 1577, 789
+     - 1164, 999.5, 1582, 793
+   * - falling delay at tt, ss_hot, ff_high_rc, ns
+     - 8.131, 9.554, 9.523
+     - 8.134, 9.559, 9.528
+
+On the schematic with Q and QB's wiring and the fixed layout offset, the same prediction gave sv of 0.172 at tt and 0.175 at ss_low_rc, against 0.074 and 0.390 on the extracted element, because the delay that the layout adds depends on the supply itself (case N13 of the design review). ``size`` says so when it runs without ``--extracted``.
