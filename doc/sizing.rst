@@ -158,3 +158,5 @@ With ``--extracted`` on the extracted element of the seed 18 layout and the size
      - 8.134, 9.559, 9.528
 
 On the schematic with Q and QB's wiring and the fixed layout offset, the same prediction gave sv of 0.172 at tt and 0.175 at ss_low_rc, against 0.074 and 0.390 on the extracted element, because the delay that the layout adds depends on the supply itself (case N13 of the design review). ``size`` says so when it runs without ``--extracted``.
+
+``--silicon`` scales the bodies of the reference's res_xhigh_po at each point's temperature by the kit's tc1 and tc2 for the corner's sheet resistance, which ngspice leaves out. On the same netlists it predicts st_ppm of 994 (tt), 1191 (ss_cold and ss_hot), 985 (ff_hot and ff_cold), 967 (ff_hot_lowv), 811 (ss_low_rc), 1254 (ff_high_rc), 612 (sf) and 1457 (fs), against 1158, 995, 1095, 1076, 1068, 1169, 1577 and 789 with the resistor flat. B3 is met neither way: the flat figure fails at seven corners and the silicon figure at four, and both fail at ff_high_rc. The delay falls with temperature in silicon and rises in ngspice, as the temperature rule predicted at tt.

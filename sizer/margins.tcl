@@ -121,12 +121,27 @@ proc ::komdelay::margins::predict {corners element offset} {
 #
 # The element sees an ideal current equal to the reference's operating point,
 # so the reference's own transient at each edge is left out.
-proc ::komdelay::margins::run {corners cell_path bench_path bias_path element_path folder jobs} {
+#
+# With silicon set, each point's reference has its resistors' bodies scaled
+# by the kit's coefficients at the point's temperature, which ngspice leaves out.
+proc ::komdelay::margins::run {corners cell_path bench_path bias_path element_path folder jobs {silicon 0}} {
     set points [points $corners]
     set runs {}
+    if {$silicon} {
+        set channel [open $bias_path r]
+        set text [read $channel]
+        close $channel
+    }
     dict for {key corner} $points {
+        set path $bias_path
+        if {$silicon} {
+            set path [file join $folder silicon_$key.spice]
+            set channel [open $path w]
+            puts $channel [komdelay::bias::silicon $text [dict get $corner temp] [komdelay::bias::coefficients $corner]]
+            close $channel
+        }
         lappend runs [list $key [file join $folder bias_$key] \
-            [komdelay::bias::op_deck $corner [dict get $corner temp] $bias_path $element_path]]
+            [komdelay::bias::op_deck $corner [dict get $corner temp] $path $element_path]]
     }
     set logs [komdelay::jobs::run $runs -jobs $jobs -who margins]
     set currents [dict create]
