@@ -15,7 +15,7 @@ make test     # runs the project's own tests
 
 `make` runs `bin/komdelay-sizer extract --corner tt` and `bin/komdelay-sizer size --delay 8n`, which takes about a minute on a few cores. On unchanged inputs it leaves the committed files as they were. The engine, its rules and the record of the 8 ns element's sizing are described in `doc/sizing.rst`.
 
-To size for another target, edit the budgets in `sizes/komdelay_8n.inputs.tcl` if you need to and run `bin/komdelay-sizer size --delay 7.5n`. After the layout has been drawn and signed off with new sizes, run `bin/komdelay-sizer size --delay 8n --extracted build/signoff/komdelay/netlists/komdelay_8n.spice` once more, so that the engine takes the delay that the layout adds from the new extraction. `bin/komdelay-sizer predict --ictrl 21u` prints the model's delay at another current. The tools need tcllib's cmdline package.
+To size for another target, edit the budgets in `sizes/komdelay_8n.inputs.tcl` if you need to and run `bin/komdelay-sizer size --delay 7.5n`. After the layout has been drawn and signed off with new sizes, run `bin/komdelay-sizer size --delay 8n --extracted build/signoff/komdelay/netlists/komdelay_8n.spice` once more, so that the engine takes the delay that the layout adds from the new extraction. `bin/komdelay-sizer predict --ictrl 21u` prints the model's delay at another current, and `bin/komdelay-sizer check margins --extracted build/signoff/komdelay/netlists/komdelay_8n.spice` predicts the delays, S_V and S_T of the element with its reference at every corner in about two minutes, without the sign-off (add `--silicon` for the figures with the kit's resistor coefficients applied). The tools need tcllib's cmdline package.
 
 If a tool or the PDK is missing, `make` stops at once with one line that names it, such as `Makefile:15: *** xschem is not on the path.  Stop.`
 

@@ -12,7 +12,7 @@ The reference moves both rows at once. Its supply-subtracting branch lowers S_V 
 | 2 | Subtracting branch taking 20 % of IREF at tt (RS 76.01 µm), MS W 6 µm | 0.311 at ss_low_rc; tt 0.207, sf 0.185, ss_cold 0.172 | 1772 at sf; tt 1335, ss_cold 1114, fs 941 | not run |
 | 3 | Subtracting branch taking 10 % of IREF at tt (RS 163.8 µm), MS W 6 µm | 0.389 at ss_low_rc; ss_cold 0.220, sf 0.202, tt 0.074 | 1582 at sf; tt 1164, ss_cold 999.5, fs 793 | 9.56 ns at ss_hot |
 
-Attempt 1 was the full signoff run of the working tree after the reference was added (all ten corners). Attempts 2 and 3 ran the supply bench at ss_low_rc, ss_cold, sf and tt, the temperature bench at sf, tt, fs and ss_cold, and attempt 3 the delay bench at ss_hot, ff_high_rc, ss_cold and tt, each once, through `tclsh` with the kit's corner models and the two netlists included, in the same way as the tests. Attempt 3 is the committed design, and its figures at all ten corners are those of the CI run of the commit that adds this record.
+Attempt 1 was the full signoff run of the working tree after the reference was added (all ten corners). Attempts 2 and 3 ran the supply bench at ss_low_rc, ss_cold, sf and tt, the temperature bench at sf, tt, fs and ss_cold, and attempt 3 the delay bench at ss_hot, ff_high_rc, ss_cold and tt, each once, through `tclsh` with the kit's corner models and the two netlists included, in the same way as the tests. Attempt 3 is the committed design. At all ten corners, `komdelay-sizer check margins --extracted` on the same netlists predicts sv of 0.074 (tt), 0.221 (ss_cold), 0.040 (ss_hot), 0.067 (ff_hot and ff_hot_lowv), 0.109 (ff_cold), 0.390 (ss_low_rc), 0.133 (ff_high_rc), 0.203 (sf) and 0.080 (fs), and st_ppm of 1158, 995, 995, 1095, 1095, 1076, 1068, 1169, 1577 and 789 in the same order, within 0.002 and 6 ppm/°C of the benches where both were run.
 
 Measured as a share of its limit, the smallest margin over B1 to B3 is -57 % in attempt 1 (B2 at ss_low_rc), -77 % in attempt 2 (B3 at sf) and -58 % in attempt 3 (B3 at sf). Attempts 1 and 3 are close, and attempt 3 is kept because it builds the plan's subtracting branch and leaves B2 above its limit at one corner instead of three. With the kit's coefficient applied, the engine predicts -948 ppm/°C at tt for attempt 3 against -1063 for attempt 1.
 
