@@ -17,20 +17,30 @@ proc ::komdelay::margins::key {corner vdd temperature} {
     return [format "%s_%s_%s_%.2f_%g" [dict get $corner process] [dict get $corner res] [dict get $corner cap] $vdd $temperature]
 }
 
-# Points that the benches need at every corner: its own, the supply sweep at its
-# temperature and the temperature sweep at its supply, each once
+# Keys of one corner's points: its own, the supply sweep at its temperature and
+# the temperature sweep at its supply
+proc ::komdelay::margins::corner_keys {corner} {
+    variable supplies
+    variable temperatures
+    set vdd [dict get $corner vdd]
+    set temperature [dict get $corner temp]
+    return [list [key $corner $vdd $temperature] [lmap supply $supplies {key $corner $supply $temperature}] \
+        [lmap point $temperatures {key $corner $vdd $point}]]
+}
+
+# Points that the benches need at every corner, each once
 proc ::komdelay::margins::points {corners} {
     variable supplies
     variable temperatures
     set result [dict create]
     dict for {name corner} $corners {
-        set vdd [dict get $corner vdd]
-        set temperature [dict get $corner temp]
-        foreach supply [concat $vdd $supplies] {
-            dict set result [key $corner $supply $temperature] [dict replace $corner vdd $supply temp $temperature]
+        lassign [corner_keys $corner] own swept heated
+        dict set result $own $corner
+        foreach key $swept supply $supplies {
+            dict set result $key [dict replace $corner vdd $supply]
         }
-        foreach point $temperatures {
-            dict set result [key $corner $vdd $point] [dict replace $corner vdd $vdd temp $point]
+        foreach key $heated point $temperatures {
+            dict set result $key [dict replace $corner temp $point]
         }
     }
     return $result
@@ -92,25 +102,21 @@ proc ::komdelay::margins::predict {corners element offset} {
     variable temperatures
     set result [dict create]
     dict for {name corner} $corners {
-        set vdd [dict get $corner vdd]
-        set temperature [dict get $corner temp]
-        foreach key [concat [list [key $corner $vdd $temperature]] \
-                [lmap supply $supplies {key $corner $supply $temperature}] \
-                [lmap point $temperatures {key $corner $vdd $point}]] {
+        lassign [corner_keys $corner] own swept heated
+        foreach key [concat [list $own] $swept $heated] {
             if {![dict exists $element $key]} {
                 fail "no delay at $key for $name"
             }
         }
-        set own [key $corner $vdd $temperature]
         set delays {}
         set sv 0.0
         set st 0.0
         foreach edge {rise fall} {
             lappend delays [expr {[dict get $element $own $edge] + $offset}]
-            set swept [lmap supply $supplies {expr {[dict get $element [key $corner $supply $temperature] $edge] + $offset}}]
-            set sv [expr {max($sv, [sensitivity $supplies $swept supply])}]
-            set swept [lmap point $temperatures {expr {[dict get $element [key $corner $vdd $point] $edge] + $offset}}]
-            set st [expr {max($st, [sensitivity $temperatures $swept temperature])}]
+            set delayed [lmap key $swept {expr {[dict get $element $key $edge] + $offset}}]
+            set sv [expr {max($sv, [sensitivity $supplies $delayed supply])}]
+            set delayed [lmap key $heated {expr {[dict get $element $key $edge] + $offset}}]
+            set st [expr {max($st, [sensitivity $temperatures $delayed temperature])}]
         }
         dict set result $name [dict create delays $delays sv $sv st $st shares [shares $name $delays $sv $st]]
     }
