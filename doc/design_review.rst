@@ -19,7 +19,7 @@ First review
      - The delay spread comes from ICTRL, not from the capacitors, because the kit's models move gate capacitance by only about 0.2 %. At ff_high_rc ICTRL is about 18 % low, and an element at 8.4 ns at tt reaches 9.7 to 10.3 ns, outside 6 to 10 ns.
      - serious
      - The sizing engine will aim at the largest smallest margin over the B1 rows at every locked corner rather than at 8.0 ns at tt, and the reference will use nfet_01v8. Until the reference exists the element is fed by an ideal current, so this spread is not seen yet.
-     - ``make check-prediction`` prints the predicted and simulated delay at all ten corners, with an ideal current. Signoff's B1 rows at all ten corners once the reference is built (reference issue).
+     - ``make check-prediction`` prints the predicted and simulated delay at all ten corners, with an ideal current. Signoff's B1 items at all ten corners on the extracted element with the reference's schematic (6.943 to 9.559 ns at commit 72afc2c); ``check margins`` prints each corner's predicted margin.
    * - R2
      - The shared source node CS sits at VSS between edges and takes 6 to 11 fC from the armed node when a clock switch closes. If it is refilled from VDD on one edge only, the mean rise-minus-fall skew exceeds 0.5 ns.
      - serious
@@ -34,7 +34,7 @@ First review
      - With NMOS gate capacitors alone, the charging node's window at 1.62 V lies below the NMOS threshold, and S_V reaches 0.38 to 0.48.
      - serious
      - The first drawing carried a pfet_01v8 gate to VDD and an nfet_01v8 gate to VSS on each node, and gave S_V of 0.07 to 0.16 in the schematic. Extraction then added about 12 fF of wiring to each node and doubled the logic delay in the edge path, and S_V on the extracted netlist rose to 0.29 to 0.40, set by the logic, whose delay falls with VDD. Each node now carries only nfet_01v8 gates to VSS (W 8, four fingers, L 1), whose capacitance in the discharging window grows with VDD and offsets the logic. At 19 µA the extracted element gives S_V of 0.11 at ff_cold to 0.31 at ss_low_rc and 0.32 at ss_cold and ss_hot, with an ideal reference current. B2 would not be met at those three slow corners yet.
-     - The schematic supply study in the closing note of this issue; signoff's B2 rows once the supply bench exists.
+     - The schematic supply study in the closing note of this issue; signoff's B2 row, 0.039 to 0.389 with the reference at commit 72afc2c (unmet at ss_low_rc).
    * - R5
      - The sizing flow is open loop. δt fitted on trial sizes misses the sized element, and 3 fF of wiring a node moves the delay by 0.5 ns.
      - serious
@@ -49,7 +49,7 @@ First review
      - A temperature null at tt leaves about +650 ppm/°C at sf and -640 ppm/°C at fs.
      - minor
      - The engine chooses MS's width, and with it the inversion level, for the smaller of the larger predicted S_T at tt with the resistor flat and with the kit's coefficient applied (``doc/bias.rst``). The choice over the ten corners waits for the temperature bench.
-     - The temperature rule's table that ``size`` prints; the temperature bench at every corner (co-sizing issue).
+     - The temperature rule's table that ``size`` prints; signoff's temperature bench at every corner (B3, unmet) and ``check margins --silicon``.
    * - R8
      - The reference gate's time constant grows as L², so L of 3.5 µm or more misses the 1 µs wake-up.
      - minor
@@ -64,7 +64,7 @@ First review
      - The supply budget missed the nfet capacitor at the end of the first window and the shared source node, which follows VDD and moves the mirror current by about 11 %/V. S_V was 0.35 at ss_cold.
      - serious
      - The node capacitor of R4 was chosen from S_V at 1.62, 1.80 and 1.98 V on the extracted netlist with the real mirror in place. The hand-sized mirror (W 6, L 2 at 19 µA) kept the source node in saturation at ss_cold and 1.62 V. The engine's mirror (W 4.98, L 1.5 at 21 µA) has not been through the supply study yet. A capacitor on the mirror gate, tried against the kick, moved S_V by less than 0.02 and was not kept.
-     - The schematic supply study; the supply bench on the extracted netlist (supply and temperature issue).
+     - The schematic supply study; signoff's supply bench on the extracted element with the reference (B2).
    * - R11
      - The mirror cannot stay saturated down to the lowest node voltage, so a rule that asks for it never closes.
      - serious

@@ -415,7 +415,7 @@ proc ::komdelay::bias::size {target args} {
     set slope [expr {-([komdelay::model::first_term $model $current] + 2.0 / 3.0 * [komdelay::model::second_term $model $current]) \
         / [komdelay::model::delay $model $current]}]
 
-    # solve the resistor for each width of MS
+    # solve the resistors for each width of MS
     set widths [dict get $budgets sense_widths]
     set finger [dict get $budgets sense_finger]
     set lengths [dict create]
