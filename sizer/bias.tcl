@@ -65,10 +65,9 @@ proc ::komdelay::bias::inputs {path} {
             fail "$path: device $device has a role but no nodes"
         }
     }
-    foreach role $sized_roles {
-        if {![dict exists $values role_size $role]} {
-            fail "$path: the sized role $role has no starting size"
-        }
+    set role_size [expr {[dict exists $values role_size] ? [dict get $values role_size] : {}}]
+    if {[catch {komdelay::sizes::starting $role_size $sized_roles $path} message]} {
+        fail $message
     }
     dict set values sizes $sizes
     dict set values path $path
@@ -396,7 +395,7 @@ proc ::komdelay::bias::size {target args} {
     }
     set element_sizes [komdelay::sizes::read [komdelay::extract::path [dict get $options -element]]]
     set current [expr {[dict get $element_sizes iref_ua] * 1e-6}]
-    set cell_path [save $folder element.spice [komdelay::fit::cell $element [dict get $state wiring]]]
+    set cell_path [komdelay::fit::write_cell [file join $folder element.spice] $element [dict get $state wiring]]
     set bench [komdelay::stimulus::bench [komdelay::extract::path [file join [dict get $options -benches] delay.sp]] \
         [format %.6gu [expr {$current * 1e6}]]]
     set runs {}

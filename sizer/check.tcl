@@ -317,10 +317,7 @@ proc ::komdelay::check::run {args} {
     }
     file delete -force $folder
     file mkdir $folder
-    set cell_path [file join $folder cell.spice]
-    set channel [open $cell_path w]
-    puts $channel [komdelay::fit::cell $netlist [dict get $state wiring]]
-    close $channel
+    set cell_path [komdelay::fit::write_cell [file join $folder cell.spice] $netlist [dict get $state wiring]]
 
     # extract each corner's figures
     set figures [dict create]

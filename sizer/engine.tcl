@@ -45,11 +45,8 @@ proc ::komdelay::engine::inputs {path} {
         }
     }
     komdelay::sizes::budgets [dict get $values budgets] $budget_keys "size: $path"
-    foreach role $sized_roles {
-        if {![dict exists $values role_size $role]} {
-            error "size: $path: the sized role $role has no starting size"
-        }
-    }
+    komdelay::sizes::starting [expr {[dict exists $values role_size] ? [dict get $values role_size] : {}}] \
+        $sized_roles "size: $path"
     dict set values sizes $sizes
     dict set values path $path
     return $values

@@ -33,6 +33,15 @@ proc ::komdelay::fit::cell {netlist wiring} {
     return $text
 }
 
+# Write the cell with the wiring into a file and return its path
+proc ::komdelay::fit::write_cell {path netlist wiring} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [cell $netlist $wiring]
+    close $channel
+    return $path
+}
+
 # Probes of the enable delay t'd and the discharged node's settling, both edges
 proc ::komdelay::fit::window_lines {vtn} {
     variable settled
@@ -67,10 +76,7 @@ proc ::komdelay::fit::run {netlist wiring current folder args} {
     set locked [komdelay::corners::read [file join $root [dict get $options -limits]]]
     file delete -force $folder
     file mkdir $folder
-    set cell_path [file join $folder cell.spice]
-    set channel [open $cell_path w]
-    puts $channel [cell $netlist $wiring]
-    close $channel
+    set cell_path [write_cell [file join $folder cell.spice] $netlist $wiring]
 
     set benches [file join $root [dict get $options -benches]]
     set delay [komdelay::stimulus::bench [file join $benches delay.sp] $current]

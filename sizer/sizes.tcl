@@ -222,3 +222,12 @@ proc ::komdelay::sizes::budgets {budgets keys label {signed {}}} {
         }
     }
 }
+
+# Check that every role the engine sizes has a starting size in an inputs file
+proc ::komdelay::sizes::starting {role_size roles label} {
+    foreach role $roles {
+        if {![dict exists $role_size $role]} {
+            error "$label: the sized role $role has no starting size"
+        }
+    }
+}

@@ -26,10 +26,8 @@ if {[catch {
     set folder [file join $project build studies bisection]
     file delete -force $folder
     file mkdir $folder
-    set cell_path [file join $folder cell.spice]
-    set channel [open $cell_path w]
-    puts $channel [komdelay::fit::cell [file join $project netlist komdelay_8n.spice] [dict get $state wiring]]
-    close $channel
+    set cell_path [komdelay::fit::write_cell [file join $folder cell.spice] \
+        [file join $project netlist komdelay_8n.spice] [dict get $state wiring]]
     set corners [komdelay::corners::read [file join $project signoff komdelay.limits.toml]]
     set header [komdelay::corners::header [dict get $corners tt]]
 

@@ -211,4 +211,9 @@ test sizes-budgets "a missing key, a zero and a garbled list fail, and a signed 
         [catch {komdelay::sizes::budgets {t {0 27 85}} {t} L t}]
 } -result {1 {L: budget b is missing} 1 {L: budget a is not a positive number: '0'} 1 {L: budgets is not a list of names and values} 0}
 
+test sizes-starting "a sized role without a starting size fails, and one with it passes" -body {
+    list [catch {komdelay::sizes::starting {m1 {W 1 L 1}} {m1 mirror} L} message] $message \
+        [catch {komdelay::sizes::starting {m1 {W 1 L 1} mirror {W 2 L 1}} {m1 mirror} L}]
+} -result {1 {L: the sized role mirror has no starting size} 0}
+
 cleanupTests
