@@ -340,7 +340,7 @@ Found while building the reference
    * - N7
      - Signoff fails every row whose bench instantiates a cell without a layout, so with the reference at schematic level the B1 and B4 rows, met before on an ideal current, fail although their ROW/schematic items pass.
      - minor
-     - The rows stand in ``signoff/pending`` with reasons that start with 'tool:' and give the schematic figures, because the requirements put the reference's layout in a later release. The ROW/schematic items are not listed, so a miss on them still fails CI.
+     - The rows stand in ``signoff/pending`` as plain pending rows that give the schematic figures. Signoff's help documents this handling of a cell without layout, so the rows are not 'tool:' rows, and they stay until the reference is laid out. The ROW/schematic items are not listed, so a miss on them still fails CI.
      - Signoff's ROW/schematic items in CI.
    * - N8
      - With the reference, IREF spreads from 16.5 µA (ff_high_rc) to 27.3 µA (ss_low_rc), and the longest corner delay is 9.61 ns at ss_hot, 0.39 ns inside B1 (finding R1).

@@ -43,6 +43,31 @@ test netlist-five-nodes "a device with five nodes fails" -body {
     read_case five_nodes
 } -returnCodes error -match glob -result {netlist: *: device XMN has 5 nodes, not 4}
 
+test netlist-passives "a kit resistor reads with three nodes and a kit capacitor with two" -body {
+    set devices [dict get [read_case passives] devices]
+    list [dict get $devices XR1 nodes] [dict get $devices XR1 l] [dict get $devices XC1 nodes] [dict get $devices XC1 w]
+} -result {{A Y VSS} 40.0 {Y VSS} 10.0}
+
+test netlist-resistor-two-nodes "a kit resistor with two nodes fails" -body {
+    read_case resistor_two_nodes
+} -returnCodes error -match glob -result {netlist: *: device XR1 has 2 nodes, not 3}
+
+test netlist-resistor-four-nodes "a kit resistor with four nodes fails" -body {
+    read_case resistor_four_nodes
+} -returnCodes error -match glob -result {netlist: *: device XR1 has 4 nodes, not 3}
+
+test netlist-capacitor-three-nodes "a kit capacitor with three nodes fails" -body {
+    read_case capacitor_three_nodes
+} -returnCodes error -match glob -result {netlist: *: device XC1 has 3 nodes, not 2}
+
+test netlist-capacitor-one-node "a kit capacitor with one node fails" -body {
+    read_case capacitor_one_node
+} -returnCodes error -match glob -result {netlist: *: device XC1 has 1 nodes, not 2}
+
+test netlist-capacitor-multiplied "a kit capacitor with MF=2 fails" -body {
+    read_case capacitor_multiplied
+} -returnCodes error -match glob -result {netlist: *: device XC1 has mf=2; draw it as separate devices}
+
 test netlist-multiplied "a device with m=2 fails" -body {
     read_case multiplied
 } -returnCodes error -match glob -result {netlist: *: device XMN has m=2; draw it as separate devices}

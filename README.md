@@ -27,7 +27,7 @@ The project needs `signoff`, the sign-off command installed on the machine. It r
 
 The configuration is `signoff/komdelay.toml`. It includes `signoff/komdelay.limits.toml`, the locked specification, which you must never edit.
 
-The benches `delay`, `idle`, `standby` and `wakeup` feed the element from its reference. Because the reference has no layout yet, signoff runs them on the extracted element with the reference's schematic netlist and reports each row twice: the row itself fails for want of the reference's layout, and its item ROW/schematic holds that netlist to the limit. The element-only benches in `benches/element/` feed the element from an ideal current that the sizing engine writes, and the engine and the tests use them.
+The benches `delay`, `idle`, `supply`, `temperature`, `standby` and `wakeup` feed the element from its reference. The reference has no layout yet. As signoff's help documents for a cell without layout, each row that instantiates it fails until the layout exists, and its item ROW/schematic holds the extracted element with the reference's schematic netlist to the limit. Those rows stand in `signoff/pending` as not met yet, each with its ROW/schematic figure, and the ROW/schematic items are not listed, so a miss there fails CI. The element-only benches in `benches/element/` feed the element from an ideal current that the sizing engine writes, and the engine and the tests use them.
 
 ## The element
 
