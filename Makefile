@@ -8,7 +8,7 @@ CELL := komdelay_8n
 
 SIZER := bin/komdelay-sizer
 
-.PHONY: all size netlist schematic-picture layout signoff check-twins check-repeat check-prediction test lock clean FORCE
+.PHONY: all size netlist schematic-picture layout signoff check-twins check-repeat check-prediction check-silicon test lock clean FORCE
 
 # Tools and kit that each goal needs
 goals := $(or $(MAKECMDGOALS),all)
@@ -16,13 +16,13 @@ need_tool = $(if $(filter $(1),$(goals)),$(if $(shell command -v $(2)),,$(error 
 need_kit = $(if $(filter $(1),$(goals)),$(if $(wildcard $(PDK_ROOT)/sky130A/.),,$(error no sky130A under PDK_ROOT ($(PDK_ROOT)))))
 $(call need_tool,all size netlist schematic-picture layout signoff,xschem)
 $(call need_tool,all size netlist,tclsh)
-$(call need_tool,all size check-prediction,ngspice)
+$(call need_tool,all size check-prediction check-silicon,ngspice)
 $(call need_tool,layout signoff check-repeat,magic)
 $(call need_tool,signoff,signoff)
-$(call need_tool,test check-twins check-prediction,tclsh)
+$(call need_tool,test check-twins check-prediction check-silicon,tclsh)
 $(call need_tool,test,ngspice)
 $(call need_tool,lock,rsync)
-$(call need_kit,all size netlist schematic-picture layout signoff check-repeat check-prediction test)
+$(call need_kit,all size netlist schematic-picture layout signoff check-repeat check-prediction check-silicon test)
 
 all: size
 
@@ -75,6 +75,10 @@ check-repeat:
 # model against ngspice over a decade of ICTRL at every locked corner, misses listed in signoff/pending
 check-prediction:
 	$(SIZER) check prediction
+
+# temperature bench with the kit's resistor coefficients on the sign-off netlist, after make signoff
+check-silicon:
+	$(SIZER) check silicon
 
 test:
 	tclsh tests/all.tcl

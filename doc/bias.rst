@@ -1,7 +1,7 @@
 The bias reference
 ==================
 
-``komdelay_bias`` is a self-biased threshold-referenced current source that feeds the element's mirror. The sensing nfet MS carries the voltage across the res_xhigh_po resistor RREF as its gate-source voltage. The PMOS MPR drives RREF, the drain of MS (node B) is pulled up by MPB and drives MN2, and MN2 closes the loop through the PMOS diode MPD, whose gate line G feeds every PMOS of the reference. MPO mirrors MPD into IREF at 21 fingers for every finger of MPR. A series MIM capacitor and res_xhigh_po (CC and RZ, 0.2 pF and 40 µm) from A to B keep the loop stable, because the capacitor alone leaves a zero that made the loop ring. A subtracting branch, the resistor RS and the diode MD, carries (VDD - Vgs)/RS, and MDO takes that current from IREF, so that IREF falls a little as VDD rises and the element's fixed delay, which falls with VDD, is offset. The reference's layout is a later release, so it is signed off at schematic level only.
+``komdelay_bias`` is a self-biased threshold-referenced current source that feeds the element's mirror. The sensing nfet MS carries the voltage across the res_xhigh_po resistor RREF as its gate-source voltage. The PMOS MPR drives RREF, the drain of MS (node B) is pulled up by MPB and drives MN2, and MN2 closes the loop through the PMOS diode MPD, whose gate line G feeds every PMOS of the reference. MPO mirrors MPD into IREF at 21 fingers for every finger of MPR. A series MIM capacitor and res_xhigh_po (CC and RZ, 0.2 pF and 40 µm) from A to B keep the loop stable, because the capacitor alone leaves a zero that made the loop ring. A subtracting branch, the resistor RS and the diode MD, carries (VDD - Vgs)/RS, and MDO takes that current from IREF, so that IREF falls a little as VDD rises and the element's fixed delay, which falls with VDD, is offset. The reference has no layout yet, so signoff holds it at schematic level only.
 
 .. list-table::
    :header-rows: 1
@@ -11,7 +11,7 @@ The bias reference
      - Function
    * - IREF
      - output
-     - Current into the element's mirror input, 21.0 µA at tt
+     - Current into the element's mirror input, 21.4 µA at tt
    * - PD
      - input
      - Power-down, asserted high. It opens both resistor branches at their VDD ends (MPRS and MPSS), pulls G to VDD and B, D and the start-up sense to VSS, and holds the start-up off
@@ -29,27 +29,41 @@ Sizing
 
 ``komdelay-sizer size`` sizes the reference after the element, for the current that the element needs. The inputs are in ``sizes/komdelay_bias.inputs.tcl``, which also holds every device's nodes, and the engine draws the schematic ``xschem/komdelay_bias.sch`` from them and the sizes, with a net label on every pin, and netlists it with xschem.
 
-- RREF's and RS's lengths are solved together at tt until IREF into the element's mirror lies within 0.2 % of the element's current and the subtracted current within 0.2 % of 10 % of it, on a 0.01 µm grid.
-- MS's width sets its inversion level, and with it IREF's temperature coefficient. ngspice holds res_xhigh_po flat over temperature, while in silicon its body falls by about 2470 ppm/°C. For each candidate width the engine takes IREF at 0, 27 and 85 °C both ways, the second with the body's length scaled by the kit's tc1 and tc2, and predicts the delay's coefficient from the element's own delays at those temperatures with its current held, and from equation (8)'s slope of the delay against ICTRL. It keeps the width whose larger magnitude of the two predicted coefficients is least (finding R7, at tt only for now).
+- RREF's and RS's lengths are solved together at tt until IREF into the element's mirror lies within 0.2 % of its target and the subtracted current within 0.2 % of 10 % of it, on a 0.01 µm grid.
+- MS's width sets its inversion level, and with it IREF's temperature coefficient. The share of the element's current that IREF takes at tt sets where the delays sit in the B1 window. Both are chosen by the corner rule below.
 - MS's time constant Cgg/gm at tt must stay under 60 ns, so that the wake-up is not set by the sensing gate (finding R8). A width that misses it stops the run.
 
-``make`` on the committed inputs prints the table below, with the element's delays at a held 21.009 µA of 6.821, 6.728 and 6.496 ns at 0, 27 and 85 °C and a slope of -0.709.
+The corner rule
+---------------
+
+ngspice holds res_xhigh_po flat over temperature, while in silicon its body falls by about 2470 ppm/°C. With ICTRL set through that resistor, the delay's temperature coefficient in silicon lies about 2000 ppm/°C below the one that ngspice gives, so B3 cannot hold both ways. The reference is sized for silicon. For every width of MS in the inputs and every share of the element's current in ``current_shares`` (0.96 to 1.08), the engine predicts the B1 delays, sv and st at all ten locked corners, once with the resistor flat and once with each body's length scaled by the kit's tc1 and tc2 at the point's temperature and the corner's sheet resistance. It keeps the candidate whose smallest margin is largest over these rows:
+
+- B1 and B2 both ways, because signoff judges them with the resistor flat and silicon runs with it scaled.
+- B3 with the kit's coefficients only. The flat figure is printed beside it and is not weighed.
+
+A row at a corner that no candidate meets is left out of the choice and printed, because it would otherwise rank every candidate by a row the rule cannot mend. Today that is B2 at ss_low_rc, which the subtracting branch sets (``doc/attempts.md``).
+
+The prediction takes IREF from an operating point of the reference at each of the 41 points that the supply and temperature benches need, and interpolates the element's delays at that current from the element's corner table, ``sizes/komdelay_8n_corners.tcl``. The table holds the extracted element's delays at every point, fed with 0.5, 1.0 and 1.6 times its current, and the delay is taken as a quadratic in the logarithms of current and delay through those three samples. ``size --extracted FILE`` measures the table on signoff's extraction and writes it, and a run without ``--extracted`` reads the committed one, so that ``make`` without a layout repeats the last choice. The element's own rows with the wiring and a fixed layout offset would not do here. The offset's temperature dependence is left out, and for MS of W 39 µm at the element's own current the rule on the schematic saw st at fs 132 ppm/°C lower and the longest flat delay (ss_hot) 0.58 ns shorter than on the extraction. After the layout changes, run ``komdelay-sizer size --delay 8n --extracted build/signoff/komdelay/netlists/komdelay_8n.spice --only reference``, which sizes the reference alone on the committed element and writes a new table.
+
+``size --delay 8n --extracted`` on the extraction of the seed 18 layout (sizes of commit 72afc2c, ``KOMDELAY_JOBS=7``, about 4 minutes) printed, for each width at its best share:
 
 .. code-block:: text
 
-   MS W  RREF L  RS L    IREF uA  nA/sq   tau ns  IREF ppm/C flat, kit  delay ppm/C flat, kit
-        3    172.8   163.8  21.000   89.78    0.5    -1973      868      881    -1158
-        6   163.11   163.8  21.003   44.89    1.0    -2270      553     1117     -948
-        9    157.6  163.79  21.005   29.93    1.4    -2462      350     1272     -811
-       12   153.75  163.79  21.007   22.45    1.8    -2607      197     1390     -706
-       15    150.8  163.79  21.009   17.96    2.2    -2725       72     1487     -620
-       18   148.42  163.79  21.008   14.97    2.5    -2824      -33     1570     -547
-       21   146.42  163.79  21.009   12.83    2.9    -2911     -124     1643     -483
-       27   143.18  163.79  21.011    9.98    3.6    -3057     -279     1768     -374
-       42   137.57  163.79  21.014    6.42    5.3    -3331     -568     2004     -166
-       57   133.74  163.79  21.018    4.73    6.9    -3534     -782     2184      -10
+   MS W share IREF uA  nA/sq  tau ns  B1 ns flat  B1 ns kit  st ppm/C kit      st ppm/C flat     smallest margin
+       3  1.08  22.675  90.19   0.5   6.60  8.97   6.43  8.93   1601 fs           1261 sf            -60 % B3 fs silicon
+       6  1.08  22.679  44.89   1.0   6.59  9.05   6.51  8.93   1393 fs           1555 sf            -39 % B3 fs silicon
+      12  1.08  22.681  22.44   1.8   6.59  9.18   6.56  8.94   1168 fs           1912 sf            -17 % B3 fs silicon
+      21  1.06  22.301  12.85   2.9   6.66  9.41   6.63  9.06    982 fs           2249 sf             +2 % B3 fs silicon
+      27  1.04  21.868  10.00   3.6   6.74  9.59   6.72  9.22    923 fs           2430 sf             +8 % B3 fs silicon
+      30  1.02  21.443   8.99   4.0   6.83  9.76   6.81  9.35    894 fs           2508 sf            +11 % B3 fs silicon
+      33  1.02  21.439   8.17   4.3   6.83  9.78   6.80  9.36    858 fs           2580 sf            +11 % B1 ss_hot flat
+      36  1.04  21.809   7.47   4.6   6.75  9.69   6.72  9.24    815 fs           2648 sf             +9 % B2 ss_cold flat
+      42  1.04  21.864   6.42   5.3   6.73  9.72   6.71  9.22    755 fs           2768 sf             +8 % B2 ss_cold flat
+      57  1.04  21.830   4.73   6.9   6.73  9.81   6.70  9.26    632 fs           3028 sf             +7 % B2 ss_cold flat
+   left out of the choice, met by no candidate: B2 at ss_low_rc flat, best margin -17 %
+   left out of the choice, met by no candidate: B2 at ss_low_rc silicon, best margin -18 %
 
-MS of W 6 µm was chosen, with W 3 µm close behind. The two ways pull the width apart. With the resistor flat, a higher current density makes IREF fall more slowly with temperature, and with the kit's coefficient it makes IREF rise. At 6 µm the predicted coefficients are +1117 ppm/°C flat and -948 ppm/°C with the kit's coefficient, so the reference alone cannot bring both under B3's 1000 ppm/°C at tt. The subtracting branch raises the flat figure, because its current rises with temperature; without it the same rule gave +946 and -1063 ppm/°C. The three settings of the branch that were tried are recorded in ``doc/attempts.md``. The weak-inversion density of the plan (about 4.4 nA a square, W 57 µm) would be best in silicon (-10 ppm/°C) but gives +2184 ppm/°C in ngspice and the lowest IREF at the hot corners. Setting only part of ICTRL through the resistor is the plan's way to narrow the gap, and it is left to the temperature co-sizing.
+MS of W 33 µm at a share of 1.02 (IREF 21.42 µA at tt) was chosen. Its smallest margins are B1 at ss_hot with the resistor flat (9.78 ns) and B3 at fs with the kit's coefficients (858 ppm/°C). A wider MS lowers the silicon coefficient at fs but lengthens the flat delay at ss_hot, because the flat resistor leaves IREF to fall with Vgs alone, and a larger share shortens that delay but raises sv at ss_cold. The flat st of the chosen design is 1500 to 2600 ppm/°C, so signoff's B3 row fails while the silicon figure meets it (see "Temperature in silicon" in ``doc/sizing.rst``). The earlier rule at tt alone, which weighed the flat and the silicon coefficient equally, chose W 6 µm and left the silicon figure at 1457 ppm/°C at fs.
 
 Figures
 -------

@@ -48,8 +48,8 @@ First review
    * - R7
      - A temperature null at tt leaves about +650 ppm/°C at sf and -640 ppm/°C at fs.
      - minor
-     - The engine chooses MS's width, and with it the inversion level, for the smaller of the larger predicted S_T at tt with the resistor flat and with the kit's coefficient applied (``doc/bias.rst``). The choice over the ten corners waits for the temperature bench.
-     - The temperature rule's table that ``size`` prints; signoff's temperature bench at every corner (B3, unmet) and ``check margins --silicon``.
+     - The engine's corner rule chooses MS's width, and with it the inversion level, together with IREF's share of the element's current, for the largest smallest margin at all ten corners over B1 and B2 both ways and B3 with the kit's coefficient (``doc/bias.rst``). With the coefficient applied, st now spans 251 ppm/°C (sf) to 861 ppm/°C (fs).
+     - The corner rule's table that ``size`` prints; ``make check-silicon`` at every corner; signoff's temperature bench at every corner (B3, flat, a 'tool:' row).
    * - R8
      - The reference gate's time constant grows as L², so L of 3.5 µm or more misses the 1 µs wake-up.
      - minor
@@ -184,8 +184,8 @@ The plan's reference section, the idle bench and the sizing target were changed 
    * - T1
      - ngspice holds res_xhigh_po flat over temperature, because it applies a model's tc1 and tc2 only to a fixed-value resistor. A reference nulled in simulation at moderate inversion (-240 ppm/°C) is about -1560 to -2020 ppm/°C in silicon, outside B3.
      - serious
-     - Temperature figures of the element with its reference will be taken with the kit as ngspice runs it and again with the coefficient applied by scaling the resistor's body length, and the reference will be sized for both.
-     - The temperature study (reference issue), pending as ``check:silicon_temperature``.
+     - Temperature figures of the element with its reference are taken with the kit as ngspice runs it (signoff) and again with the coefficient applied by scaling the resistor's body length (``check silicon``). Both cannot meet B3, so the reference is sized for the figure with the coefficient applied, which silicon gives, and B1 and B2 are held both ways. Signoff's B3 miss is a 'tool:' row that quotes both figures.
+     - ``make check-silicon`` in CI (251 to 861 ppm/°C with the coefficient, 1552 to 2605 ppm/°C flat); ``tests/silicon.test``, silicon-resistor-hand (a lone resistor against the kit's coefficients by hand) and silicon-against-margins-tt.
    * - T2
      - The first delay after an idle was 0.28 to 0.30 ns longer than the running delay, so a sizing that aims the running delay at 8.0 ns leaves the idle rows at their limit.
      - serious
@@ -350,8 +350,8 @@ Found while building the reference
    * - N9
      - The resistor is flat in ngspice and falls about 2470 ppm/°C in silicon, so no width of MS brings the predicted delay coefficient under 1000 ppm/°C both ways at tt. The best, W 6 µm, gives +946 ppm/°C flat and -1063 ppm/°C with the kit's coefficient.
      - serious
-     - None yet. Setting only part of ICTRL through the resistor, as the plan suggests, is left to the co-sizing.
-     - The table that ``size`` prints; B3 and ``check:silicon_temperature`` (pending).
+     - The reference is sized for the figure with the kit's coefficient by the corner rule (R7, T1). MS of W 33 µm meets B3 that way at every corner, and signoff's flat figure misses at every corner, which stands as a 'tool:' row.
+     - ``make check-silicon``; signoff's B3 row (pending, 'tool:').
    * - N10
      - After PD falls, IREF overshoots three to six times for about 50 ns, and the element makes no output edge for the first one to three clock edges, then short ones.
      - minor
@@ -372,3 +372,13 @@ Found while building the reference
      - serious
      - ``check margins --extracted`` and ``size --extracted`` predict on the extracted element, and agree with the benches within 0.002 in sv and 6 ppm/°C in st. ``size`` without ``--extracted`` prints a note that its sv does not follow signoff.
      - ``doc/sizing.rst``, predicted margins; ``tests/margins.test``.
+   * - N14
+     - The reference's operating point from zero overflows the kit's resistor expression during dynamic gmin stepping at some sizes (ss at 1.98 V and 0 °C, MS of W 21 and 24 µm), and ngspice prints an error although true gmin stepping then lands on the running point. The corner rule stopped on it.
+     - minor
+     - The operating-point deck sets the reference's nodes near their running values with ``.nodeset``. The start-up from zero is still tested by a transient without it.
+     - ``make`` on the committed inputs (1200 operating points); ``tests/bias.test``, bias-startup at every corner.
+   * - N15
+     - The corner rule's larger share of the current shortens the longest delay but weighs the element's fixed delay more, so sv at ss_low_rc rose from 0.389 to 0.413. No candidate meets B2 there, and weighing it would rank every candidate by that row.
+     - serious
+     - B2 at ss_low_rc is left out of the choice and printed, and B2 stays unmet with its figure in ``signoff/pending``. The subtracting branch and the node capacitor's make-up, which set it, are the co-sizing issue's.
+     - Signoff's B2 row (pending); the "left out" lines that ``size`` prints; ``doc/attempts.md``, attempt 4.

@@ -15,8 +15,8 @@ Commands
      - Measures Vtn of M2, \|Vtp\| and κ of M1, C1 and C2 as the charge over each window divided by its swing (at 1.62 V, 1.98 V and the corner's supply), the node capacitor's own share of C1, the source node's charge and step, and the mirror current at the source node's voltage. It writes ``build/sizer/figures_NAME.tcl``.
    * - ``fit``
      - Runs the delay bench at tt, ss_cold and ff_hot_lowv and the idle bench at tt on the committed netlist, with the last extraction's wiring on Q and QB, and prints δt, the middle of the four tt delays less the two model terms.
-   * - ``size --delay 8n [--extracted FILE]``
-     - Sizes in rounds, then writes the sizes, the ideal current that the element-only benches include (``benches/element/komdelay_8n_iref.sp``), the schematic and the netlist. ``--extracted`` takes signoff's extracted netlist of the committed sizes. It then sizes the bias reference for the element's current and writes ``sizes/komdelay_bias.tcl``, its schematic and its netlist (see ``doc/bias.rst``).
+   * - ``size --delay 8n [--extracted FILE] [--only reference]``
+     - Sizes in rounds, then writes the sizes, the ideal current that the element-only benches include (``benches/element/komdelay_8n_iref.sp``), the schematic and the netlist. ``--extracted`` takes signoff's extracted netlist of the committed sizes. It then sizes the bias reference for the element's current and writes ``sizes/komdelay_bias.tcl``, its schematic and its netlist (see ``doc/bias.rst``). With ``--extracted`` it also writes the element's corner table ``sizes/komdelay_8n_corners.tcl``, from which the reference's corner rule works. ``--only reference`` keeps the element's committed sizes and sizes the reference alone.
    * - ``schematic [--build]``
      - Fills ``xschem/komdelay_8n_template.sch`` with the committed sizes, draws the reference's schematic from its inputs and sizes, and netlists both with xschem. ``--build`` writes under ``build/sizer/schematic/`` only, which is what ``make netlist`` and signoff's rebuilt check use.
    * - ``predict --ictrl 21u``
@@ -25,6 +25,8 @@ Commands
      - Predicts B1 to B3 at every locked corner for the committed sizes and prints each row's margin (see below). ``size`` prints the same table before it puts its files in place.
    * - ``check prediction [--corners LIST] [--points 5]``
      - Compares the model with ngspice over a decade of ICTRL at every locked corner (see below). ``make check-prediction`` runs it.
+   * - ``check silicon [--corners LIST] [--element FILE] [--bias FILE] [--flat CSV|none]``
+     - Runs the temperature bench on signoff's extracted element with the reference's res_xhigh_po bodies scaled by the kit's coefficients, at every locked corner (see "Temperature in silicon"). ``make check-silicon`` runs it after the sign-off.
 
 ``make`` runs ``extract --corner tt`` and ``size --delay 8n``, which sizes the element and then the reference. Every command prints its progress on stderr and its table on stdout, and a failure is one line on stderr with exit status 1. A failed ``size`` leaves the committed files as they were, because every round works under ``build/sizer/``.
 
@@ -159,4 +161,76 @@ With ``--extracted`` on the extracted element of the seed 18 layout and the size
 
 On the schematic with Q and QB's wiring and the fixed layout offset, the same prediction gave sv of 0.172 at tt and 0.175 at ss_low_rc, against 0.074 and 0.390 on the extracted element, because the delay that the layout adds depends on the supply itself (case N13 of the design review). ``size`` says so when it runs without ``--extracted``.
 
-``--silicon`` scales the bodies of the reference's res_xhigh_po at each point's temperature by the kit's tc1 and tc2 for the corner's sheet resistance, which ngspice leaves out. On the same netlists it predicts st_ppm of 994 (tt), 1191 (ss_cold and ss_hot), 985 (ff_hot and ff_cold), 967 (ff_hot_lowv), 811 (ss_low_rc), 1254 (ff_high_rc), 612 (sf) and 1457 (fs), against 1158, 995, 1095, 1076, 1068, 1169, 1577 and 789 with the resistor flat. B3 is met neither way: the flat figure fails at seven corners and the silicon figure at four, and both fail at ff_high_rc. The delay falls with temperature in silicon and rises in ngspice, as the temperature rule predicted at tt.
+``--silicon`` scales the bodies of the reference's res_xhigh_po at each point's temperature by the kit's tc1 and tc2 for the corner's sheet resistance, which ngspice leaves out. On the same netlists, with the reference of commit 72afc2c (MS of W 6 µm, chosen by the earlier rule at tt), it predicted st_ppm of 994 (tt), 1191 (ss_cold and ss_hot), 985 (ff_hot and ff_cold), 967 (ff_hot_lowv), 811 (ss_low_rc), 1254 (ff_high_rc), 612 (sf) and 1457 (fs), against 1158, 995, 1095, 1076, 1068, 1169, 1577 and 789 with the resistor flat. B3 is met neither way: the flat figure fails at seven corners and the silicon figure at four, and both fail at ff_high_rc. The delay falls with temperature in silicon and rises in ngspice, as the temperature rule predicted at tt.
+
+Temperature in silicon
+----------------------
+
+ngspice holds res_xhigh_po flat over temperature, because the kit's body is an expression of its own voltage and ngspice applies a model's tc1 and tc2 only to a fixed value. Signoff's temperature bench therefore runs the reference with a resistor that does not move, while in silicon it falls by about 2470 ppm/°C. The reference is sized for silicon (see "The corner rule" in ``doc/bias.rst``), so signoff's st_ppm is not the figure that the design aims at.
+
+``bin/komdelay-sizer check silicon`` takes that figure by simulation. At every locked corner it runs the delay bench (``benches/delay.sp``) on signoff's extracted element and the reference at 0, 27 and 85 °C, each run with a copy of the reference's netlist whose res_xhigh_po bodies are lengthened or shortened by 1 + tc1·(T − 25) + tc2·(T − 25)², with tc1 and tc2 read from the kit at the corner's sheet resistance. The heads of the kit's resistor already follow temperature in ngspice and are left as they are. st_ppm follows the temperature bench's arithmetic, and the check prints it beside signoff's own figure from ``build/signoff/komdelay/spec/values.csv``. A corner above B3's limit fails the check unless ``signoff/pending`` lists it under ``check:silicon_temperature:CORNER``, and a listed corner that meets the limit fails it too. ``make check-silicon`` runs it in CI after the sign-off, 30 transients in 44 s with ``KOMDELAY_JOBS=2`` on two cores.
+
+``tests/silicon.test`` holds two second calculations. A lone res_xhigh_po of 100 µm at tt measures 315.45 kΩ flat at 0, 27 and 85 °C, and the scaled body gives ratios of 1.0634, 0.9951 and 0.8616 against 1.0634, 0.9951 and 0.8615 from the kit's coefficients by hand. At tt, the check's st_ppm and delays must agree with ``check margins --silicon`` within 30 ppm/°C and 0.02 ns. On the committed reference the test gave 380 against 383 ppm/°C and 7.940 / 7.984 ns against 7.937 / 7.980 ns.
+
+The check on the extraction of the seed 18 layout and the reference of the corner rule (MS of W 33 µm at a share of 1.02), run in the working tree of the commit that added it, gave the figures below, with signoff's flat figure from the sign-off run of the same tree. Delays are rising and falling at 27 °C, in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Delays at 27 °C
+     - Segments, rise, ppm/°C
+     - Segments, fall, ppm/°C
+     - st_ppm, kit's coefficients
+     - st_ppm, flat (signoff)
+   * - tt
+     - 7.940 / 7.984
+     - -363, -262
+     - -380, -278
+     - 380
+     - 2035
+   * - ss_cold, ss_hot
+     - 8.801 / 8.891
+     - -620, -503
+     - -665, -535
+     - 665
+     - 1767
+   * - ff_hot, ff_cold
+     - 7.205 / 7.224
+     - -306, -153
+     - -330, -181
+     - 330
+     - 2020
+   * - ff_hot_lowv
+     - 7.128 / 7.201
+     - -354, -157
+     - -387, -182
+     - 387
+     - 1939
+   * - ss_low_rc
+     - 6.801 / 6.858
+     - -251, -171
+     - -300, -196
+     - 300
+     - 1790
+   * - ff_high_rc
+     - 9.352 / 9.386
+     - -528, -393
+     - -548, -413
+     - 548
+     - 2194
+   * - sf
+     - 7.742 / 7.799
+     - +125, +251
+     - +84, +210
+     - 251
+     - 2605
+   * - fs
+     - 8.173 / 8.207
+     - -847, -705
+     - -861, -719
+     - 861
+     - 1552
+
+With the kit's coefficients B3 is met at every corner, with fs the closest at 861 ppm/°C, and with the resistor flat it is missed at every corner. B3's item on signoff's run therefore stands in ``signoff/pending`` with a reason that starts with 'tool:' and gives both figures, and the check stands in for it. The corner rule predicted 858 ppm/°C at fs. The element's delay falls with temperature in silicon wherever the process is not sf, because \|Vtp\| falls faster than ICTRL.
+

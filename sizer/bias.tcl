@@ -1,7 +1,8 @@
 # Bias reference
 
 namespace eval ::komdelay::bias {
-    variable budget_keys {sense_widths sense_finger iref_tolerance resistor_grid resistor_rounds wake_tau temperatures subtract_share}
+    variable budget_keys {sense_widths sense_finger iref_tolerance resistor_grid resistor_rounds wake_tau subtract_share
+        current_samples current_shares}
     variable sized_roles {sense reference subtract}
     variable kinds {nfet {sky130_fd_pr/nfet_01v8.sym 4} pfet {sky130_fd_pr/pfet_01v8.sym 4}
         res {sky130_fd_pr/res_xhigh_po.sym 3} cap {sky130_fd_pr/cap_mim_m3_1.sym 2}}
@@ -39,11 +40,11 @@ proc ::komdelay::bias::inputs {path} {
 
     # check the budgets
     set budgets [dict get $values budgets]
-    if {[catch {komdelay::sizes::budgets $budgets $budget_keys $path temperatures} message]} {
+    if {[catch {komdelay::sizes::budgets $budgets $budget_keys $path} message]} {
         fail $message
     }
-    if {[llength [dict get $budgets temperatures]] != 3} {
-        fail "$path: temperatures must hold three points, low, nominal and high"
+    if {[llength [dict get $budgets current_samples]] != 3} {
+        fail "$path: current_samples must hold three shares of the element's current"
     }
 
     # check every device's kind and nodes against its role
@@ -215,12 +216,18 @@ proc ::komdelay::bias::silicon {text temperature coefficients} {
 }
 
 # Operating-point deck of the reference feeding the element's mirror, at a corner and temperature
+#
+# The reference's nodes are set near their running values before the
+# first iteration. From zero, dynamic gmin stepping can overflow the kit's
+# resistor expression at some sizes (ss at 1.98 V and 0 C) and print an
+# error, although the later true gmin stepping lands on the same point.
 proc ::komdelay::bias::op_deck {corner temperature bias_path element_path} {
     set corner [dict replace $corner temp $temperature]
     return [join [list "* komdelay bias, operating point at $temperature C" [komdelay::corners::header $corner] \
         ".include $bias_path" ".include $element_path" "" \
         "Vdd vdd 0 {vdd}" "Vpd pd 0 0" "Vmeter iref iref_element 0" \
         "Xbias iref pd vdd 0 komdelay_bias" "Xdut 0 out outb iref_element pd vdd 0 komdelay_8n" "" \
+        ".nodeset v(xbias.a)=0.52 v(xbias.b)={vdd-0.94} v(xbias.cz)={vdd-0.94} v(xbias.g)={vdd-1.04} v(xbias.k)=0.67 v(xbias.s)=0 v(xbias.sn)={vdd} v(xbias.d)=0.75" \
         .control "set num_threads=1" op \
         "let iref_ua = i(vmeter) * 1e6" \
         "let supply_ua = -i(vdd) * 1e6" \
@@ -259,46 +266,119 @@ proc ::komdelay::bias::next_length {length current target grid} {
     return [komdelay::rules::plain [expr {$grid * round(($head_length + $body) / $grid)}]]
 }
 
-# Delay's temperature coefficient in ppm/C from the delays at the three temperatures
-proc ::komdelay::bias::coefficient {temperatures delays} {
-    lassign $temperatures low middle high
-    lassign $delays cold nominal hot
-    foreach value [list $cold $nominal $hot] {
-        if {![komdelay::sizes::finite $value] || $value <= 0} {
-            fail "a delay for the temperature coefficient is not a positive time: '$value'"
+# Delay at a current, interpolated from the element's delays at three sample currents
+#
+# The delay is taken as a quadratic in the logarithms of current and delay
+# through the three samples, each a pair of current and delay. A current
+# outside the samples fails, because the quadratic is not trusted there.
+proc ::komdelay::bias::interpolate {samples current} {
+    if {[llength $samples] != 3} {
+        fail "three samples are needed to interpolate a delay, not [llength $samples]"
+    }
+    set xs {}
+    set ys {}
+    foreach pair [lsort -real -index 0 $samples] {
+        lassign $pair sample delay
+        foreach value [list $sample $delay] {
+            if {![komdelay::sizes::finite $value] || $value <= 0} {
+                fail "a delay sample is not a positive number: '$value'"
+            }
         }
+        lappend xs [expr {log($sample)}]
+        lappend ys [expr {log($delay)}]
     }
-    if {$high <= $low} {
-        fail "the temperatures do not rise: $temperatures"
+    if {![komdelay::sizes::finite $current] || $current <= 0} {
+        fail "the current to interpolate at is not a positive current: '$current'"
     }
-    return [expr {($hot - $cold) / ($nominal * ($high - $low)) * 1e6}]
+    lassign $xs x0 x1 x2
+    if {$x1 - $x0 < 1e-9 || $x2 - $x1 < 1e-9} {
+        fail "the sample currents are not distinct: [lmap pair $samples {lindex $pair 0}]"
+    }
+    set x [expr {log($current)}]
+    if {$x < $x0 - 1e-9 || $x > $x2 + 1e-9} {
+        fail [format "the current %.4g A lies outside the samples from %.4g A to %.4g A" $current [expr {exp($x0)}] [expr {exp($x2)}]]
+    }
+    lassign $ys y0 y1 y2
+    set y [expr {$y0 * ($x - $x1) * ($x - $x2) / (($x0 - $x1) * ($x0 - $x2)) \
+        + $y1 * ($x - $x0) * ($x - $x2) / (($x1 - $x0) * ($x1 - $x2)) \
+        + $y2 * ($x - $x0) * ($x - $x1) / (($x2 - $x0) * ($x2 - $x1))}]
+    return [expr {exp($y)}]
 }
 
-# Delays at the three temperatures with the reference, from the element's delays at a fixed current
+# Margins of one candidate over the rows that the reference is sized for, keyed by row, corner and way
 #
-# The delay goes as ICTRL to the power slope, the model's logarithmic
-# slope at the operating current, so each delay is scaled by the ratio of
-# IREF at its temperature to IREF at the nominal one.
-proc ::komdelay::bias::with_reference {delays currents slope} {
-    set nominal [lindex $currents 1]
-    set result {}
-    foreach delay $delays current $currents {
-        lappend result [expr {$delay * pow($current / $nominal, $slope)}]
+# flat and silicon hold each corner's figures from margins::predict, with
+# the resistor flat and with the kit's coefficients applied. B1 and B2
+# count both ways, because signoff judges them on the flat resistor. B3
+# counts only with the coefficients applied, which is what silicon does;
+# the flat figure is printed beside it and left out, because no width
+# meets B3 both ways.
+proc ::komdelay::bias::weighed {flat silicon} {
+    set result [dict create]
+    foreach {way figures rows} [list flat $flat {B1 B2} silicon $silicon {B1 B2 B3}] {
+        dict for {name corner} $figures {
+            foreach row $rows {
+                if {![dict exists $corner shares $row]} {
+                    fail "no $row margin at $name $way"
+                }
+                dict set result [list $row $name $way] [dict get $corner shares $row]
+            }
+        }
+    }
+    if {[dict size $result] == 0} {
+        fail "no corner to take a margin from"
     }
     return $result
 }
 
-# Width whose larger magnitude of the two temperature coefficients is least
+# Smallest of one candidate's margins, with the row, corner and way where it lies
 #
-# candidates holds for each width its coefficient with the resistor flat,
-# as ngspice gives it, and with the kit's coefficients applied.
+# A key listed in left_out is not counted.
+proc ::komdelay::bias::smallest {margins {left_out {}}} {
+    set least ""
+    dict for {key share} $margins {
+        if {$key in $left_out} {
+            continue
+        }
+        if {$least eq "" || $share < [lindex $least 0]} {
+            set least [list $share {*}$key]
+        }
+    }
+    if {$least eq ""} {
+        fail "every margin is left out"
+    }
+    return $least
+}
+
+# Keys that no candidate meets, each with the best margin that any reaches
+#
+# The corner rule cannot mend such a row, so it is left out of the choice,
+# where it would otherwise decide every candidate alike.
+proc ::komdelay::bias::unreachable {candidates} {
+    set best [dict create]
+    foreach margins $candidates {
+        dict for {key share} $margins {
+            if {![dict exists $best $key] || $share > [dict get $best $key]} {
+                dict set best $key $share
+            }
+        }
+    }
+    return [dict filter $best script {key share} {expr {$share < 0}}]
+}
+
+# Candidate whose smallest margin is largest, the first of equals
+#
+# candidates holds for each candidate, a width or a width and a share of
+# the current, its smallest margin as a share of the limit.
 proc ::komdelay::bias::choose {candidates} {
     set best ""
-    foreach {width flat silicon} $candidates {
-        set worst [expr {max(abs($flat), abs($silicon))}]
-        if {$best eq "" || $worst < $best_worst} {
+    foreach {width margin} $candidates {
+        if {![komdelay::sizes::finite $margin]} {
+            fail "the margin of MS W [join $width { at a share of }] is not a number: '$margin'"
+        }
+        if {$best eq "" || $margin > $best_margin} {
             set best $width
-            set best_worst $worst
+            set best_margin $margin
         }
     }
     if {$best eq ""} {
@@ -338,15 +418,98 @@ proc ::komdelay::bias::save {folder name text} {
     return $path
 }
 
+# Text of the element's corner table, the delays that the corner rule interpolates
+proc ::komdelay::bias::table_text {samples currents source command} {
+    set lines [list "# Generated by '$command', do not edit" "" \
+        "# Delays in ns of the extracted element at every point of the locked corners' supply and" \
+        "# temperature sweeps, fed with each held current in uA" \
+        "set source {$source}" \
+        "set currents_ua {[lmap current $currents {format %.6g [expr {$current * 1e6}]}]}" "" "set delays \{"]
+    dict for {key edges} $samples {
+        set text {}
+        foreach edge {rise fall} {
+            lappend text $edge [lmap pair [dict get $edges $edge] {format %.4f [lindex $pair 1]}]
+        }
+        lappend lines "    $key {$text}"
+    }
+    lappend lines "\}"
+    return "[join $lines \n]\n"
+}
+
+# Read the element's corner table for the given points and currents
+#
+# A table measured at other currents or missing a point fails, because it
+# belongs to other sizes; run size with --extracted again.
+proc ::komdelay::bias::read_table {path points currents} {
+    if {[catch {open $path r} channel]} {
+        fail "cannot read the element's corner table $path"
+    }
+    set text [read $channel]
+    close $channel
+    set interp [interp create -safe]
+    set status [catch {$interp eval $text} message]
+    set values [dict create]
+    foreach name {source currents_ua delays} {
+        if {[$interp eval [list info exists $name]]} {
+            dict set values $name [$interp eval [list set $name]]
+        }
+    }
+    interp delete $interp
+    if {$status} {
+        fail "$path does not read: $message"
+    }
+    foreach name {source currents_ua delays} {
+        if {![dict exists $values $name]} {
+            fail "$path sets no '$name'"
+        }
+    }
+    set listed [dict get $values currents_ua]
+    if {[llength $listed] != [llength $currents]} {
+        fail "$path holds [llength $listed] currents, not [llength $currents]; run size with --extracted again"
+    }
+    foreach value $listed current $currents {
+        if {![komdelay::sizes::finite $value] || abs($value * 1e-6 / $current - 1.0) > 1e-4} {
+            fail "$path was measured at $listed uA, not at the element's currents; run size with --extracted again"
+        }
+    }
+    set result [dict create]
+    dict for {key point} $points {
+        if {![dict exists [dict get $values delays] $key]} {
+            fail "$path has no delays at $key; run size with --extracted again"
+        }
+        set edges [dict get $values delays $key]
+        foreach edge {rise fall} {
+            if {[catch {dict get $edges $edge} delays] || [llength $delays] != [llength $currents]} {
+                fail "$path has no $edge delays at $key"
+            }
+            set pairs {}
+            foreach delay $delays current $currents {
+                if {![komdelay::sizes::finite $delay] || $delay <= 0} {
+                    fail "$path has a delay that is not a positive time at $key: '$delay'"
+                }
+                lappend pairs [list $current $delay]
+            }
+            dict set result $key $edge $pairs
+        }
+    }
+    return [dict create samples $result source [dict get $values source]]
+}
+
 # Size the reference for the current that the element takes
 #
 # For each width of MS the resistor is solved at tt for the current, and
-# the width is then chosen by the temperature rule. Returns the role sizes,
+# the width is then chosen by the corner rule. Returns the role sizes,
 # IREF at tt and the tables that size prints.
+#
+# The corner rule interpolates the element's delays from a table. With
+# -extracted, signoff's extracted netlist of the element, the table is
+# measured on it and returned for writing; without, the committed table
+# (-table) is read, so that a run without the layout repeats the last one.
 proc ::komdelay::bias::size {target args} {
     set options [dict merge [dict create -inputs sizes/komdelay_bias.inputs.tcl -sizes sizes/komdelay_bias.tcl \
         -element sizes/komdelay_8n.tcl -netlist netlist/komdelay_8n.spice -folder build/sizer/bias -jobs 2 \
-        -limits signoff/komdelay.limits.toml -benches benches/element] $args]
+        -limits signoff/komdelay.limits.toml -benches benches/element -extracted "" \
+        -table sizes/komdelay_8n_corners.tcl] $args]
     if {![komdelay::sizes::finite $target] || $target <= 0} {
         fail "the target current is not a positive current: '$target'"
     }
@@ -356,10 +519,6 @@ proc ::komdelay::bias::size {target args} {
     set folder [komdelay::extract::path [dict get $options -folder]]
     set locked [komdelay::corners::read [komdelay::extract::path [dict get $options -limits]]]
     set tt [dict get $locked tt]
-    lassign [dict get $budgets temperatures] cold nominal hot
-    if {$nominal != [dict get $tt temp]} {
-        fail "the middle temperature $nominal C is not tt's [dict get $tt temp] C"
-    }
 
     # start from the committed sizes where they exist
     set role_size [dict get $inputs role_size]
@@ -386,61 +545,184 @@ proc ::komdelay::bias::size {target args} {
     close $channel
     set element [komdelay::extract::path [dict get $options -netlist]]
 
-    # element's delay at the three temperatures with its current held
-    set state [komdelay::engine::state [komdelay::extract::path [dict get $options -element]]]
-    foreach name {wiring figures dt_s} {
-        if {![dict exists $state $name]} {
-            fail "[dict get $options -element] holds no $name; size the element first"
-        }
-    }
+    # element's delays at every point of every corner's sweeps, at three held currents
     set element_sizes [komdelay::sizes::read [komdelay::extract::path [dict get $options -element]]]
     set current [expr {[dict get $element_sizes iref_ua] * 1e-6}]
-    set cell_path [komdelay::fit::write_cell [file join $folder element.spice] $element [dict get $state wiring]]
-    set bench [komdelay::stimulus::bench [komdelay::extract::path [file join [dict get $options -benches] delay.sp]] \
-        [format %.6gu [expr {$current * 1e6}]]]
-    set runs {}
-    foreach temperature [list $cold $nominal $hot] {
-        lappend runs [list element_$temperature [file join $folder element_$temperature] [join [list \
-            "* komdelay bias sizing, element at $temperature C" \
-            [komdelay::corners::header [dict replace $tt temp $temperature]] ".include $cell_path" $bench] \n]]
+    set points [komdelay::margins::points $locked]
+    set samples [lmap scale [dict get $budgets current_samples] {expr {$scale * $current}}]
+    set extracted [dict get $options -extracted]
+    if {$extracted eq ""} {
+        set table [read_table [komdelay::extract::path [dict get $options -table]] $points $samples]
+        set element_samples [dict get $table samples]
+        set source [dict get $table source]
+    } else {
+        set cell_path [komdelay::fit::write_cell [file join $folder element.spice] [komdelay::extract::path $extracted] {Q 0 QB 0}]
+        set bench_path [komdelay::extract::path [file join [dict get $options -benches] delay.sp]]
+        set runs {}
+        dict for {key point} $points {
+            foreach sample $samples {
+                set amps [format %.6gu [expr {$sample * 1e6}]]
+                lappend runs [list ${key}_$amps [file join $folder element_${key}_$amps] [join [list \
+                    "* komdelay bias sizing, element at $key on $amps" \
+                    [komdelay::corners::header $point] ".include $cell_path" [komdelay::stimulus::bench $bench_path $amps]] \n]]
+            }
+        }
+        komdelay::engine::say "running the extracted element at [dict size $points] points and [llength $samples] currents"
+        set figures [komdelay::jobs::run $runs -jobs $jobs -result figures -who bias]
+        set element_samples [dict create]
+        dict for {key point} $points {
+            foreach edge {rise fall} {
+                dict set element_samples $key $edge [lmap sample $samples {
+                    set picked [komdelay::ngspice::pick [dict get $figures ${key}_[format %.6gu [expr {$sample * 1e6}]]] \
+                        [list td_${edge}_ns]]
+                    list $sample [dict get $picked td_${edge}_ns]
+                }]
+            }
+        }
+        set source $extracted
     }
-    set figures [komdelay::jobs::run $runs -jobs $jobs -result figures -who bias]
-    set element_delays {}
-    foreach temperature [list $cold $nominal $hot] {
-        set picked [komdelay::ngspice::pick [dict get $figures element_$temperature] {td_rise_ns td_fall_ns}]
-        lappend element_delays [expr {0.5 * ([dict get $picked td_rise_ns] + [dict get $picked td_fall_ns])}]
-    }
-    set model [dict replace [dict get $state figures] dt [dict get $state dt_s]]
-    set slope [expr {-([komdelay::model::first_term $model $current] + 2.0 / 3.0 * [komdelay::model::second_term $model $current]) \
-        / [komdelay::model::delay $model $current]}]
 
-    # solve the resistors for each width of MS
+    # solve the resistors for each width of MS at the element's current
     set widths [dict get $budgets sense_widths]
     set finger [dict get $budgets sense_finger]
-    set lengths [dict create]
     set texts [dict create]
+    set starts [dict create]
     foreach width $widths {
         set fingers [expr {$width / double($finger)}]
         if {abs($fingers - round($fingers)) > 1e-9} {
             fail "the width $width of MS is not a whole number of $finger um fingers"
         }
         dict set texts $width [resize $start MS [dict create W $width nf [expr {int(round($fingers))}]]]
-        dict set lengths $width [dict get $role_size reference L]
-        dict set subtract_lengths $width [dict get $role_size subtract L]
+        dict set starts $width [list [dict get $role_size reference L] [dict get $role_size subtract L]]
     }
+    set solution [solve $texts $starts $target $budgets $tt $element [file join $folder solve] $jobs]
+
+    # IREF at every point both ways
+    set runs {}
+    foreach width $widths {
+        lassign [dict get $solution $width lengths] length subtract_length
+        set text [resize [dict get $texts $width] RREF [dict create L $length]]
+        set text [resize $text RS [dict create L $subtract_length]]
+        set scaled [dict create]
+        dict for {key point} $points {
+            foreach way {flat silicon} {
+                set name w${width}_${way}_$key
+                if {$way eq "flat"} {
+                    set run_text $text
+                } else {
+                    set spread [list [dict get $point res] [dict get $point temp]]
+                    if {![dict exists $scaled $spread]} {
+                        dict set scaled $spread [silicon $text [dict get $point temp] [coefficients $point]]
+                    }
+                    set run_text [dict get $scaled $spread]
+                }
+                set path [save [file join $folder $name] bias.spice $run_text]
+                lappend runs [list $name [file join $folder $name op] [op_deck $point [dict get $point temp] $path $element]]
+            }
+        }
+    }
+    komdelay::engine::say "running the reference at [llength $runs] operating points"
+    set logs [komdelay::jobs::run $runs -jobs $jobs -who bias]
+    set currents [dict create]
+    foreach width $widths {
+        foreach way {flat silicon} {
+            dict for {key point} $points {
+                set name w${width}_${way}_$key
+                dict set currents $width $way $key \
+                    [expr {[dict get [read_op [dict get $logs $name] [file join $folder $name op run.log]] iref_ua] * 1e-6}]
+            }
+        }
+    }
+
+    # Predict every width at every share of the current. IREF is taken to
+    # scale with the share, because a resistor a few per cent shorter moves
+    # Vgs of MS by well under a millivolt.
+    set rows {}
+    foreach width $widths {
+        foreach share [dict get $budgets current_shares] {
+            set row [dict create width $width share $share \
+                iref [expr {$share * [dict get $solution $width values iref_ua]}] tau [dict get $solution $width values sense_tau_ns] \
+                density [expr {[dict get $solution $width values sense_na] / ($width / [dict get $role_size sense L])}]]
+            foreach way {flat silicon} {
+                set delays [dict create]
+                dict for {key point} $points {
+                    set iref [expr {$share * [dict get $currents $width $way $key]}]
+                    foreach edge {rise fall} {
+                        dict set delays $key $edge [interpolate [dict get $element_samples $key $edge] $iref]
+                    }
+                }
+                dict set row $way [komdelay::margins::predict $locked $delays 0.0]
+            }
+            dict set row margins [weighed [dict get $row flat] [dict get $row silicon]]
+            lappend rows $row
+        }
+    }
+    set left_out [unreachable [lmap row $rows {dict get $row margins}]]
+    set candidates {}
+    set table [dict create]
+    foreach row $rows {
+        set least [smallest [dict get $row margins] [dict keys $left_out]]
+        dict set row smallest $least
+        lappend candidates [list [dict get $row width] [dict get $row share]] [lindex $least 0]
+        set width [dict get $row width]
+        if {![dict exists $table $width] || [lindex $least 0] > [lindex [dict get $table $width smallest] 0]} {
+            dict set table $width $row
+        }
+    }
+    set table [dict values $table]
+
+    # choose the width and share, and solve the resistors for that share
+    #
+    # The solve starts from the committed lengths where the committed width
+    # was chosen again, so that a run on unchanged inputs lands on them.
+    lassign [choose $candidates] width share
+    set starting [dict get $solution $width lengths]
+    if {[dict get $role_size sense W] == $width} {
+        set starting [list [dict get $role_size reference L] [dict get $role_size subtract L]]
+    }
+    komdelay::engine::say "solving the resistors of MS W $width for [format %.3f [expr {$share * $target * 1e6}]] uA"
+    set chosen [dict get [solve [dict create $width [dict get $texts $width]] [dict create $width $starting] \
+        [expr {$share * $target}] $budgets $tt $element [file join $folder share] $jobs] $width]
+    lassign [dict get $chosen lengths] length subtract_length
+    set fingers [expr {int(round($width / double($finger)))}]
+    dict set role_size sense [dict create W $width L [dict get $role_size sense L] nf $fingers]
+    dict set role_size reference [dict create W [dict get $role_size reference W] L $length]
+    dict set role_size subtract [dict create W [dict get $role_size subtract W] L $subtract_length]
+    set chosen [dict get $chosen values]
+    set bound [expr {[dict get $budgets wake_tau] * 1e9}]
+    if {[dict get $chosen sense_tau_ns] > $bound} {
+        fail [format "MS of W %s has a time constant of %.1f ns at tt, above the bound of %.1f ns" \
+            $width [dict get $chosen sense_tau_ns] $bound]
+    }
+    return [dict create role_size $role_size inputs $inputs iref [expr {[dict get $chosen iref_ua] * 1e-6}] \
+        target $target share $share width $width table $table chosen $chosen element_samples $element_samples \
+        samples $samples source $source left_out $left_out]
+}
+
+# Solve RREF and RS of each width at tt for a current and its subtracted share
+#
+# texts holds each width's netlist text and starts the lengths of RREF and
+# RS that the first run takes. Returns for each width the solved lengths and
+# the operating point's figures.
+proc ::komdelay::bias::solve {texts starts target budgets tt element folder jobs} {
     set subtract_target [expr {[dict get $budgets subtract_share] * $target}]
+    set tolerance [dict get $budgets iref_tolerance]
+    set grid [dict get $budgets resistor_grid]
+    set lengths $starts
     set solved [dict create]
+    set widths [dict keys $texts]
     for {set round 1} {$round <= [dict get $budgets resistor_rounds] && [dict size $solved] < [llength $widths]} {incr round} {
         set runs {}
         foreach width $widths {
             if {[dict exists $solved $width]} {
                 continue
             }
+            lassign [dict get $lengths $width] length subtract_length
             set name w${width}_r$round
-            set text [resize [dict get $texts $width] RREF [dict create L [dict get $lengths $width]]]
-            set text [resize $text RS [dict create L [dict get $subtract_lengths $width]]]
+            set text [resize [dict get $texts $width] RREF [dict create L $length]]
+            set text [resize $text RS [dict create L $subtract_length]]
             set path [save [file join $folder $name] bias.spice $text]
-            lappend runs [list $width [file join $folder $name op] [op_deck $tt $nominal $path $element]]
+            lappend runs [list $width [file join $folder $name op] [op_deck $tt [dict get $tt temp] $path $element]]
         }
         set logs [komdelay::jobs::run $runs -jobs $jobs -who bias]
         foreach run $runs {
@@ -448,17 +730,15 @@ proc ::komdelay::bias::size {target args} {
             set values [read_op [dict get $logs $width] [file join [lindex $run 1] run.log]]
             set iref [expr {[dict get $values iref_ua] * 1e-6}]
             set subtract [expr {[dict get $values subtract_ua] * 1e-6}]
-            set tolerance [dict get $budgets iref_tolerance]
             if {abs($iref / $target - 1.0) <= $tolerance && abs($subtract / $subtract_target - 1.0) <= $tolerance} {
-                dict set solved $width $values
+                dict set solved $width [dict create lengths [dict get $lengths $width] values $values]
                 continue
             }
 
             # The subtracted current goes as 1/RS, and IREF then moves by its change.
-            set grid [dict get $budgets resistor_grid]
-            dict set subtract_lengths $width [next_length [dict get $subtract_lengths $width] $subtract $subtract_target $grid]
-            dict set lengths $width [next_length [dict get $lengths $width] [expr {$iref + $subtract}] \
-                [expr {$target + $subtract_target}] $grid]
+            lassign [dict get $lengths $width] length subtract_length
+            dict set lengths $width [list [next_length $length [expr {$iref + $subtract}] [expr {$target + $subtract_target}] $grid] \
+                [next_length $subtract_length $subtract $subtract_target $grid]]
         }
     }
     foreach width $widths {
@@ -466,65 +746,7 @@ proc ::komdelay::bias::size {target args} {
             fail [format "the resistor for MS of W %s was not solved within %d runs" $width [dict get $budgets resistor_rounds]]
         }
     }
-
-    # IREF at the three temperatures both ways
-    set coefficients [coefficients $tt]
-    set runs {}
-    foreach width $widths {
-        set text [resize [dict get $texts $width] RREF [dict create L [dict get $lengths $width]]]
-        set text [resize $text RS [dict create L [dict get $subtract_lengths $width]]]
-        foreach temperature [list $cold $nominal $hot] {
-            foreach way {flat silicon} {
-                if {$way eq "flat" && $temperature == $nominal} {
-                    continue
-                }
-                set run_text [expr {$way eq "flat" ? $text : [silicon $text $temperature $coefficients]}]
-                set name w${width}_${way}_$temperature
-                set path [save [file join $folder $name] bias.spice $run_text]
-                lappend runs [list $name [file join $folder $name op] [op_deck $tt $temperature $path $element]]
-            }
-        }
-    }
-    set logs [komdelay::jobs::run $runs -jobs $jobs -who bias]
-    set candidates {}
-    set table {}
-    foreach width $widths {
-        set row [dict create width $width length [dict get $lengths $width] subtract_length [dict get $subtract_lengths $width] \
-            iref [dict get $solved $width iref_ua] tau [dict get $solved $width sense_tau_ns] \
-            density [expr {[dict get $solved $width sense_na] / ($width / [dict get $role_size sense L])}]]
-        foreach way {flat silicon} {
-            set currents {}
-            foreach temperature [list $cold $nominal $hot] {
-                if {$way eq "flat" && $temperature == $nominal} {
-                    lappend currents [dict get $solved $width iref_ua]
-                    continue
-                }
-                set name w${width}_${way}_$temperature
-                lappend currents [dict get [read_op [dict get $logs $name] [file join $folder $name op run.log]] iref_ua]
-            }
-            dict set row ${way}_currents $currents
-            dict set row ${way}_current_ppm [coefficient [list $cold $nominal $hot] $currents]
-            dict set row $way [coefficient [list $cold $nominal $hot] [with_reference $element_delays $currents $slope]]
-        }
-        lappend candidates $width [dict get $row flat] [dict get $row silicon]
-        lappend table $row
-    }
-
-    # choose the width and check its time constant
-    set width [choose $candidates]
-    set fingers [expr {int(round($width / double($finger)))}]
-    dict set role_size sense [dict create W $width L [dict get $role_size sense L] nf $fingers]
-    dict set role_size reference [dict create W [dict get $role_size reference W] L [dict get $lengths $width]]
-    dict set role_size subtract [dict create W [dict get $role_size subtract W] L [dict get $subtract_lengths $width]]
-    set chosen [dict get $solved $width]
-    set bound [expr {[dict get $budgets wake_tau] * 1e9}]
-    if {[dict get $chosen sense_tau_ns] > $bound} {
-        fail [format "MS of W %s has a time constant of %.1f ns at tt, above the bound of %.1f ns" \
-            $width [dict get $chosen sense_tau_ns] $bound]
-    }
-    return [dict create role_size $role_size inputs $inputs iref [expr {[dict get $chosen iref_ua] * 1e-6}] \
-        target $target width $width table $table element_delays $element_delays slope $slope \
-        coefficients $coefficients chosen $chosen]
+    return $solved
 }
 
 # Write the sizes file of the reference
@@ -532,9 +754,11 @@ proc ::komdelay::bias::write {result path command} {
     set inputs [dict get $result inputs]
     set chosen [dict get $result chosen]
     set lines [list "# Generated by '$command' from [file tail [dict get $inputs path]], do not edit" "" \
-        "# IREF at tt into the element's mirror, the element's current it was sized for, and MS at tt" \
+        "# IREF at tt into the element's mirror, the element's current it was sized for, the share of" \
+        "# that current that the corner rule chose, and MS at tt" \
         [format "set iref_ua %s" [komdelay::rules::plain [format %.4f [dict get $chosen iref_ua]]]] \
         [format "set target_ua %s" [komdelay::rules::plain [format %.4f [expr {[dict get $result target] * 1e6}]]]] \
+        [format "set current_share %s" [komdelay::rules::plain [dict get $result share]]] \
         [format "set sense_tau_ns %.2f" [dict get $chosen sense_tau_ns]] \
         [format "set sense_density_na %.3f" [expr {[dict get $chosen sense_na] / ([dict get $result width] / [dict get $result role_size sense L])}]] \
         "" "array set role_size \{"]

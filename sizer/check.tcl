@@ -166,9 +166,12 @@ proc ::komdelay::check::rows {corner figures dt points} {
     return $rows
 }
 
-# Listed misses: the pending rows under check:prediction, each a pattern and its reason
-proc ::komdelay::check::listed {path} {
+# Listed misses: the pending rows under a prefix, check:prediction by default, each a pattern and its reason
+proc ::komdelay::check::listed {path {under ""}} {
     variable prefix
+    if {$under eq ""} {
+        set under $prefix
+    }
     if {[catch {open $path r} channel]} {
         fail "cannot read the pending list $path"
     }
@@ -182,16 +185,19 @@ proc ::komdelay::check::listed {path} {
         if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
             fail "$path: a row has no reason: '$line'"
         }
-        if {[string match $prefix* $key]} {
+        if {[string match $under* $key]} {
             lappend result $key $reason
         }
     }
     return $result
 }
 
-# Key of a row's point in the pending list
+# Key of a row's point in the pending list, the row's own where it gives one
 proc ::komdelay::check::key {row} {
     variable prefix
+    if {[dict exists $row key]} {
+        return [dict get $row key]
+    }
     return "$prefix:[dict get $row corner]:[dict get $row label]"
 }
 

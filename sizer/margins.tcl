@@ -29,15 +29,19 @@ proc ::komdelay::margins::corner_keys {corner} {
 }
 
 # Points that the benches need at every corner, each once
-proc ::komdelay::margins::points {corners} {
+#
+# With supply 0 only each corner's own point and its temperature sweep are taken.
+proc ::komdelay::margins::points {corners {supply 1}} {
     variable supplies
     variable temperatures
     set result [dict create]
     dict for {name corner} $corners {
         lassign [corner_keys $corner] own swept heated
         dict set result $own $corner
-        foreach key $swept supply $supplies {
-            dict set result $key [dict replace $corner vdd $supply]
+        if {$supply} {
+            foreach key $swept point $supplies {
+                dict set result $key [dict replace $corner vdd $point]
+            }
         }
         foreach key $heated point $temperatures {
             dict set result $key [dict replace $corner temp $point]
@@ -73,6 +77,8 @@ proc ::komdelay::margins::sensitivity {points delays kind} {
 #
 # A B1 delay at tt counts against its 0.4 ns window, one at a corner against
 # its 2 ns half window; sv and st against their maxima.
+#
+# An empty sv leaves B2 out, for a prediction without the supply sweep.
 proc ::komdelay::margins::shares {name delays sv st} {
     set result [dict create]
     set worst ""
@@ -87,7 +93,9 @@ proc ::komdelay::margins::shares {name delays sv st} {
         }
     }
     dict set result B1 $worst
-    dict set result B2 [expr {(0.30 - $sv) / 0.30}]
+    if {$sv ne ""} {
+        dict set result B2 [expr {(0.30 - $sv) / 0.30}]
+    }
     dict set result B3 [expr {(1000.0 - $st) / 1000.0}]
     return $result
 }
@@ -96,25 +104,31 @@ proc ::komdelay::margins::shares {name delays sv st} {
 #
 # element holds each point's rising and falling delay of the element fed
 # with the reference's current at that point, keyed by point, and offset is
-# the delay that the layout adds.
-proc ::komdelay::margins::predict {corners element offset} {
+# the delay that the layout adds. With supply 0 the supply sweep is not
+# needed, and sv is left empty.
+proc ::komdelay::margins::predict {corners element offset {supply 1}} {
     variable supplies
     variable temperatures
     set result [dict create]
     dict for {name corner} $corners {
         lassign [corner_keys $corner] own swept heated
+        if {!$supply} {
+            set swept {}
+        }
         foreach key [concat [list $own] $swept $heated] {
             if {![dict exists $element $key]} {
                 fail "no delay at $key for $name"
             }
         }
         set delays {}
-        set sv 0.0
+        set sv [expr {$supply ? 0.0 : ""}]
         set st 0.0
         foreach edge {rise fall} {
             lappend delays [expr {[dict get $element $own $edge] + $offset}]
-            set delayed [lmap key $swept {expr {[dict get $element $key $edge] + $offset}}]
-            set sv [expr {max($sv, [sensitivity $supplies $delayed supply])}]
+            if {$supply} {
+                set delayed [lmap key $swept {expr {[dict get $element $key $edge] + $offset}}]
+                set sv [expr {max($sv, [sensitivity $supplies $delayed supply])}]
+            }
             set delayed [lmap key $heated {expr {[dict get $element $key $edge] + $offset}}]
             set st [expr {max($st, [sensitivity $temperatures $delayed temperature])}]
         }

@@ -24,22 +24,24 @@ set iref_ua 21.0
 
 # Budgets, SI units unless named
 #
-# sense_widths are the widths of MS that the temperature rule tries, each in
+# sense_widths are the widths of MS that the corner rule tries, each in
 # fingers of sense_finger um. The resistors' lengths are solved at tt until
 # IREF is within iref_tolerance of the element's current and the subtracted
 # current within the same share of subtract_share of it, on a grid of
 # resistor_grid um, in at most resistor_rounds runs. wake_tau bounds the
-# time constant Cgg/gm of MS at tt (finding R8). temperatures are the three
-# points of the temperature rule in C.
+# time constant Cgg/gm of MS at tt (finding R8). The corner rule runs the
+# element at current_samples times its current and interpolates between them,
+# and it tries IREF at each of current_shares times the element's current.
 set budgets {
-    sense_widths    {3 6 9 12 15 18 21 27 42 57}
+    sense_widths    {3 6 9 12 15 18 21 24 27 30 33 36 39 42 57}
     sense_finger    3
     iref_tolerance  0.002
     resistor_grid   0.01
     resistor_rounds 6
     wake_tau        60e-9
-    temperatures    {0 27 85}
     subtract_share  0.1
+    current_samples {0.5 1.0 1.6}
+    current_shares  {0.96 0.98 1.0 1.02 1.04 1.06 1.08}
 }
 
 # ports in the order of the subcircuit

@@ -76,3 +76,26 @@ proc phase_deck {name phases measures} {
     close $channel
     return $path
 }
+
+# Build the layout and extract it once
+proc extracted_netlist {} {
+    if {[info exists ::extracted]} {
+        return $::extracted
+    }
+    set make [komdelay::tools::find make]
+    puts "  building the layout and extracting it"
+    flush stdout
+    if {[catch {exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $make --no-print-directory -C $::project layout 2>@1} output]} {
+        error "make layout failed: [lindex [split [string trim $output] \n] end]"
+    }
+    komdelay::tools::require extracted signoff
+    if {[catch {exec signoff extract [file join $::project signoff komdelay.toml] 2>@1} output]} {
+        error "signoff extract failed: [lindex [split [string trim $output] \n] end]"
+    }
+    set path build/extracted/komdelay_8n.spice
+    if {![file readable [file join $::project $path]]} {
+        error "signoff extract wrote no $path"
+    }
+    set ::extracted $path
+    return $path
+}

@@ -60,7 +60,7 @@ test engine-kit-nokit "a kit that is not on this machine gives one line and exit
 
 test engine-check-study "check names one study, and another name gives one line and exit 1" -body {
     sizer check supply
-} -result {1 {komdelay-sizer: check: the study must be 'prediction' or 'margins', not 'supply'}}
+} -result {1 {komdelay-sizer: check: the study must be 'prediction', 'margins' or 'silicon', not 'supply'}}
 
 test engine-check-corner "a corner that the limits file does not have stops the prediction check with exit 1" -body {
     sizer check prediction --corners "tt nocorner"

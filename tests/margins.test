@@ -66,7 +66,7 @@ test margins-predict-missing "a corner without its temperature sweep fails" -bod
     margins_error komdelay::margins::predict [dict create tt [dict get $corners tt]] $table 1.2
 } -result {margins: no delay at tt_nominal_nominal_1.80_85 for tt}
 
-test margins-silicon-tt "with the kit's coefficients the reference's resistor is shorter at 85 C and IREF moves the other way" -body {
+test margins-silicon-tt "with the kit's coefficients the reference's resistor is shorter at 85 C, so IREF is higher there and lower at 0 C than with it flat" -body {
     set folder [file join $project build tests margins_silicon]
     set corner [dict create tt [dict get $corners tt]]
     set bias [file join $project netlist komdelay_bias.spice]
@@ -79,16 +79,16 @@ test margins-silicon-tt "with the kit's coefficients the reference's resistor is
         puts "  running the tt points with silicon $silicon"
         flush stdout
         set runs [komdelay::margins::run $corner $element $bench $bias $element $folder 2 $silicon]
-        set low [dict get $runs currents tt_nominal_nominal_1.80_0]
-        set high [dict get $runs currents tt_nominal_nominal_1.80_85]
-        lappend currents [expr {$high > $low}]
+        dict set currents $silicon [list [dict get $runs currents tt_nominal_nominal_1.80_0] [dict get $runs currents tt_nominal_nominal_1.80_85]]
     }
+    lassign [dict get $currents 0] flat_cold flat_hot
+    lassign [dict get $currents 1] silicon_cold silicon_hot
     set channel [open [file join $folder silicon_tt_nominal_nominal_1.80_85.spice] r]
     set text [read $channel]
     close $channel
     regexp -line {^XRREF .* L=(\S+)} $text -> scaled
     set committed [dict get [komdelay::sizes::read [file join $project sizes komdelay_bias.tcl]] devices RREF L]
-    list $currents [expr {$scaled < 0.9 * $committed}]
-} -result {{0 1} 1}
+    list [expr {$silicon_hot > $flat_hot}] [expr {$silicon_cold < $flat_cold}] [expr {$scaled < 0.9 * $committed}]
+} -result {1 1 1}
 
 cleanupTests

@@ -15,7 +15,7 @@ make test     # runs the project's own tests
 
 `make` runs `bin/komdelay-sizer extract --corner tt` and `bin/komdelay-sizer size --delay 8n`, which takes about a minute on a few cores. On unchanged inputs it leaves the committed files as they were. The engine, its rules and the record of the 8 ns element's sizing are described in `doc/sizing.rst`.
 
-To size for another target, edit the budgets in `sizes/komdelay_8n.inputs.tcl` if you need to and run `bin/komdelay-sizer size --delay 7.5n`. After the layout has been drawn and signed off with new sizes, run `bin/komdelay-sizer size --delay 8n --extracted build/signoff/komdelay/netlists/komdelay_8n.spice` once more, so that the engine takes the delay that the layout adds from the new extraction. `bin/komdelay-sizer predict --ictrl 21u` prints the model's delay at another current, and `bin/komdelay-sizer check margins --extracted build/signoff/komdelay/netlists/komdelay_8n.spice` predicts the delays, S_V and S_T of the element with its reference at every corner in about two minutes, without the sign-off (add `--silicon` for the figures with the kit's resistor coefficients applied). The tools need tcllib's cmdline package.
+To size for another target, edit the budgets in `sizes/komdelay_8n.inputs.tcl` if you need to and run `bin/komdelay-sizer size --delay 7.5n`. After the layout has been drawn and signed off with new sizes, run `bin/komdelay-sizer size --delay 8n --extracted build/signoff/komdelay/netlists/komdelay_8n.spice` once more, so that the engine takes the delay that the layout adds from the new extraction and the reference is sized on the extracted element. Add `--only reference` to size the reference alone and keep the element's committed sizes. `bin/komdelay-sizer predict --ictrl 21u` prints the model's delay at another current, and `bin/komdelay-sizer check margins --extracted build/signoff/komdelay/netlists/komdelay_8n.spice` predicts the delays, S_V and S_T of the element with its reference at every corner in about two minutes, without the sign-off (add `--silicon` for the figures with the kit's resistor coefficients applied). The tools need tcllib's cmdline package.
 
 If a tool or the PDK is missing, `make` stops at once with one line that names it, such as `Makefile:15: *** xschem is not on the path.  Stop.`
 
@@ -74,7 +74,7 @@ The schematic draws the core in the arrangement of the paper's Fig. 4. The left 
 
 `make test` runs `tests/all.tcl`, which runs every `tests/*.test` file, prints the reason of each failure, and ends with a line such as `229 passed, 0 failed`. Test cases that fail and stay in the suite are listed in `tests/misses.txt` with their reason, are printed as listed misses, and do not fail the run. The element tests simulate the schematic netlist in ngspice, one thread a run, each in its own folder under `build/tests/`. The tests in `tests/extracted.test` build the layout, extract it with `signoff extract` and simulate the extracted element.
 
-After the sign-off, CI runs three checks of the project's own. `make check-twins` holds the wiring of every twin pair of nets in the extracted netlist against a tolerance derived from the skew (see `doc/twin_nets.rst`), and `make check-repeat` builds the layout a second time and compares the two GDS files byte for byte. `make check-prediction` compares the sizing engine's model with ngspice over a decade of ICTRL at every locked corner and fails on a point outside 15 % that `signoff/pending` does not list (see `doc/sizing.rst`). It takes about two and a half minutes on two cores.
+After the sign-off, CI runs four checks of the project's own. `make check-twins` holds the wiring of every twin pair of nets in the extracted netlist against a tolerance derived from the skew (see `doc/twin_nets.rst`), and `make check-repeat` builds the layout a second time and compares the two GDS files byte for byte. `make check-prediction` compares the sizing engine's model with ngspice over a decade of ICTRL at every locked corner and fails on a point outside 15 % that `signoff/pending` does not list (see `doc/sizing.rst`). It takes about two and a half minutes on two cores. `make check-silicon` runs the temperature bench on signoff's extracted element with the reference at every locked corner, with every res_xhigh_po body scaled by the kit's temperature coefficients, which ngspice does not apply to it, and fails on an st_ppm above B3's limit that `signoff/pending` does not list (see "Temperature in silicon" in `doc/sizing.rst`).
 
 ## Tools
 
