@@ -11,7 +11,7 @@ The bias reference
      - Function
    * - IREF
      - output
-     - Current into the element's mirror input, 21.4 µA at tt
+     - Current into the element's mirror input, 20.6 µA at tt
    * - PD
      - input
      - Power-down, asserted high. It opens both resistor branches at their VDD ends (MPRS and MPSS), pulls G to VDD and B, D and the start-up sense to VSS, and holds the start-up off
@@ -29,41 +29,40 @@ Sizing
 
 ``komdelay-sizer size`` sizes the reference after the element, for the current that the element needs. The inputs are in ``sizes/komdelay_bias.inputs.tcl``, which also holds every device's nodes, and the engine draws the schematic ``xschem/komdelay_bias.sch`` from them and the sizes, with a net label on every pin, and netlists it with xschem.
 
-- RREF's and RS's lengths are solved together at tt until IREF into the element's mirror lies within 0.2 % of its target and the subtracted current within 0.2 % of 10 % of it, on a 0.01 µm grid.
-- MS's width sets its inversion level, and with it IREF's temperature coefficient. The share of the element's current that IREF takes at tt sets where the delays sit in the B1 window. Both are chosen by the corner rule below.
+- RREF's and RS's lengths are solved together at tt until IREF into the element's mirror lies within 0.2 % of its target and the subtracted current within 0.2 % of its share of it, on a 0.01 µm grid.
+- MS's width sets its inversion level, and with it IREF's temperature coefficient. The subtracting branch's share of IREF sets how IREF falls with VDD, and the share of the element's current that IREF takes at tt sets where the delays sit in the B1 window. All three are chosen by the corner rule below.
 - MS's time constant Cgg/gm at tt must stay under 60 ns, so that the wake-up is not set by the sensing gate (finding R8). A width that misses it stops the run.
 
 The corner rule
 ---------------
 
-ngspice holds res_xhigh_po flat over temperature, while in silicon its body falls by about 2470 ppm/°C. With ICTRL set through that resistor, the delay's temperature coefficient in silicon lies about 2000 ppm/°C below the one that ngspice gives, so B3 cannot hold both ways. The reference is sized for silicon. For every width of MS in the inputs and every share of the element's current in ``current_shares`` (0.96 to 1.08), the engine predicts the B1 delays, sv and st at all ten locked corners, once with the resistor flat and once with each body's length scaled by the kit's tc1 and tc2 at the point's temperature and the corner's sheet resistance. It keeps the candidate whose smallest margin is largest over these rows:
+ngspice holds res_xhigh_po flat over temperature, while in silicon its body falls by about 2470 ppm/°C. With ICTRL set through that resistor, the delay's temperature coefficient in silicon lies about 2000 ppm/°C below the one that ngspice gives, so B3 cannot hold both ways. The reference is sized for silicon. A candidate is a width of MS from ``sense_widths``, a share of IREF for the subtracting branch from ``subtract_shares`` (0.1 to 0.25) and a share of the element's current for IREF from ``current_shares`` (0.96 to 1.08). For every candidate the engine predicts the B1 delays, sv and st at all ten locked corners, once with the resistor flat and once with each body's length scaled by the kit's tc1 and tc2 at the point's temperature and the corner's sheet resistance. It keeps the candidate whose smallest margin is largest over these rows:
 
 - B1 and B2 both ways, because signoff judges them with the resistor flat and silicon runs with it scaled.
 - B3 with the kit's coefficients only. The flat figure is printed beside it and is not weighed.
 
-A row at a corner that no candidate meets is left out of the choice and printed, because it would otherwise rank every candidate by a row the rule cannot mend. Today that is B2 at ss_low_rc, which the subtracting branch sets (``doc/attempts.md``).
+A row at a corner that no candidate meets by 5 % of its limit (``reach_margin``) is left out of the choice and printed, because it would otherwise rank every candidate by a row that stays at its limit. On the committed design no row is left out.
 
-The prediction takes IREF from an operating point of the reference at each of the 41 points that the supply and temperature benches need, and interpolates the element's delays at that current from the element's corner table, ``sizes/komdelay_8n_corners.tcl``. The table holds the extracted element's delays at every point, fed with 0.5, 1.0 and 1.6 times its current, and the delay is taken as a quadratic in the logarithms of current and delay through those three samples. ``size --extracted FILE`` measures the table on signoff's extraction and writes it, and a run without ``--extracted`` reads the committed one, so that ``make`` without a layout repeats the last choice. The element's own rows with the wiring and a fixed layout offset would not do here. The offset's temperature dependence is left out, and for MS of W 39 µm at the element's own current the rule on the schematic saw st at fs 132 ppm/°C lower and the longest flat delay (ss_hot) 0.58 ns shorter than on the extraction. After the layout changes, run ``komdelay-sizer size --delay 8n --extracted build/signoff/komdelay/netlists/komdelay_8n.spice --only reference``, which sizes the reference alone on the committed element and writes a new table.
+The prediction takes IREF from an operating point of the reference at each of the 41 points that the supply and temperature benches need, and interpolates the element's delays at that current from the element's corner table, ``sizes/komdelay_8n_corners.tcl``. The table holds the extracted element's delays at every point, fed with 0.5, 1.0 and 1.6 times its current, and the delay is taken as a quadratic in the logarithms of current and delay through those three samples. The resistors are solved for every width at 20 % subtracted and the element's current, and the other shares are predicted from those operating points, with the mirrored and the subtracted current each scaled by its resistor's conductance. Only the chosen candidate's resistors are solved again. A candidate whose current at some point leaves the table is dropped with a note.
 
-``size --delay 8n --extracted`` on the extraction of the seed 18 layout (sizes of commit 72afc2c, ``KOMDELAY_JOBS=7``, about 4 minutes) printed, for each width at its best share:
+``size --extracted FILE`` measures the table on signoff's extraction and writes it, and a run without ``--extracted`` reads the committed one, so that ``make`` without a layout repeats the last choice. The element's own rows with the wiring and a fixed layout offset would not do here. The offset's temperature dependence is left out, and for MS of W 39 µm at the element's own current the rule on the schematic saw st at fs 132 ppm/°C lower and the longest flat delay (ss_hot) 0.58 ns shorter than on the extraction. After the layout changes, run ``komdelay-sizer size --delay 8n --extracted build/signoff/komdelay/netlists/komdelay_8n.spice --only reference``, which sizes the reference alone on the committed element and writes a new table.
+
+``make`` on the committed inputs, with the table measured on the extraction of the seed 18 layout, prints for each width its best candidate:
 
 .. code-block:: text
 
-   MS W share IREF uA  nA/sq  tau ns  B1 ns flat  B1 ns kit  st ppm/C kit      st ppm/C flat     smallest margin
-       3  1.08  22.675  90.19   0.5   6.60  8.97   6.43  8.93   1601 fs           1261 sf            -60 % B3 fs silicon
-       6  1.08  22.679  44.89   1.0   6.59  9.05   6.51  8.93   1393 fs           1555 sf            -39 % B3 fs silicon
-      12  1.08  22.681  22.44   1.8   6.59  9.18   6.56  8.94   1168 fs           1912 sf            -17 % B3 fs silicon
-      21  1.06  22.301  12.85   2.9   6.66  9.41   6.63  9.06    982 fs           2249 sf             +2 % B3 fs silicon
-      27  1.04  21.868  10.00   3.6   6.74  9.59   6.72  9.22    923 fs           2430 sf             +8 % B3 fs silicon
-      30  1.02  21.443   8.99   4.0   6.83  9.76   6.81  9.35    894 fs           2508 sf            +11 % B3 fs silicon
-      33  1.02  21.439   8.17   4.3   6.83  9.78   6.80  9.36    858 fs           2580 sf            +11 % B1 ss_hot flat
-      36  1.04  21.809   7.47   4.6   6.75  9.69   6.72  9.24    815 fs           2648 sf             +9 % B2 ss_cold flat
-      42  1.04  21.864   6.42   5.3   6.73  9.72   6.71  9.22    755 fs           2768 sf             +8 % B2 ss_cold flat
-      57  1.04  21.830   4.73   6.9   6.73  9.81   6.70  9.26    632 fs           3028 sf             +7 % B2 ss_cold flat
-   left out of the choice, met by no candidate: B2 at ss_low_rc flat, best margin -17 %
-   left out of the choice, met by no candidate: B2 at ss_low_rc silicon, best margin -18 %
+   MS W  sub. share IREF uA  nA/sq  tau ns  B1 ns flat  B1 ns kit  st ppm/C kit      st ppm/C flat     smallest margin
+       3  0.25  1.08  22.684  97.75   0.5   6.51  9.12   6.39  9.07   1494 fs           1522 sf            -49 % B3 fs silicon
+       6  0.25  1.08  22.688  48.88   0.9   6.51  9.12   6.48  9.08   1277 fs           1862 sf            -28 % B3 fs silicon
+      12 0.225  1.02  21.431  24.44   1.7   6.77  9.52   6.75  9.47   1094 fs           2209 sf             -9 % B3 fs silicon
+      15   0.2   1.0  21.013  19.55   2.0   6.88  9.66   6.85  9.58   1053 fs           2282 sf             -6 % B2 ss_low_rc silicon
+      21   0.2  0.98  20.594  13.97   2.7   6.97  9.88   6.94  9.75    937 fs           2518 sf             +0 % B2 ss_low_rc silicon
+      27   0.2  0.98  20.596  10.88   3.3   6.96  9.94   6.93  9.76    835 fs           2721 sf             +1 % B2 ss_low_rc silicon
+      33   0.2  0.98  20.598   8.92   4.0   6.96 10.01   6.93  9.77    757 fs           2884 sf             -1 % B2 ss_low_rc silicon
+      39   0.2  0.98  20.599   7.52   4.6   6.95 10.06   6.93  9.77    687 fs           3030 sf             -3 % B1 ss_hot flat
+      57 0.225   1.0  21.022   5.15   6.4   6.83 10.03   6.80  9.67    907 sf           3500 sf             -6 % B2 ff_high_rc flat
 
-MS of W 33 µm at a share of 1.02 (IREF 21.42 µA at tt) was chosen. Its smallest margins are B1 at ss_hot with the resistor flat (9.78 ns) and B3 at fs with the kit's coefficients (858 ppm/°C). A wider MS lowers the silicon coefficient at fs but lengthens the flat delay at ss_hot, because the flat resistor leaves IREF to fall with Vgs alone, and a larger share shortens that delay but raises sv at ss_cold. The flat st of the chosen design is 1500 to 2600 ppm/°C, so signoff's B3 row fails while the silicon figure meets it (see "Temperature in silicon" in ``doc/sizing.rst``). The earlier rule at tt alone, which weighed the flat and the silicon coefficient equally, chose W 6 µm and left the silicon figure at 1457 ppm/°C at fs.
+MS of W 27 µm with 20 % of IREF subtracted and IREF at 0.98 of the element's current (20.60 µA at tt) was chosen. Its smallest predicted margin is +1 %, where B2 at ss_low_rc, B1 at ss_hot with the resistor flat and B3 at fs with the kit's coefficients meet. A wider MS lowers the silicon coefficient at fs but lengthens the flat delay at ss_hot, because the flat resistor leaves IREF to fall with Vgs alone. More subtracted current lowers sv at ss_low_rc but raises it at ff_high_rc and lengthens the flat delay at ss_hot, and a larger share of the current shortens that delay but raises sv at the slow corners. The three rows leave the rule no more than about 1 %, which is less than the prediction's own error, and signoff's run gave sv of 0.3004 at ss_low_rc, just above its limit (``doc/attempts.md``, attempt 5). The flat st of the chosen design is 1672 to 2774 ppm/°C, so signoff's B3 row fails while the silicon figure meets it (see "Temperature in silicon" in ``doc/sizing.rst``). The earlier rule at tt alone, which weighed the flat and the silicon coefficient equally, chose W 6 µm and left the silicon figure at 1457 ppm/°C at fs.
 
 Figures
 -------

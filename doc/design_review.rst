@@ -48,7 +48,7 @@ First review
    * - R7
      - A temperature null at tt leaves about +650 ppm/°C at sf and -640 ppm/°C at fs.
      - minor
-     - The engine's corner rule chooses MS's width, and with it the inversion level, together with IREF's share of the element's current, for the largest smallest margin at all ten corners over B1 and B2 both ways and B3 with the kit's coefficient (``doc/bias.rst``). With the coefficient applied, st now spans 251 ppm/°C (sf) to 861 ppm/°C (fs).
+     - The engine's corner rule chooses MS's width, and with it the inversion level, together with IREF's share of the element's current, for the largest smallest margin at all ten corners over B1 and B2 both ways and B3 with the kit's coefficient (``doc/bias.rst``). It also chooses the subtracting branch's share. With the coefficient applied, st now spans 259 ppm/°C (ff_hot) to 833 ppm/°C (fs).
      - The corner rule's table that ``size`` prints; ``make check-silicon`` at every corner; signoff's temperature bench at every corner (B3, flat, a 'tool:' row).
    * - R8
      - The reference gate's time constant grows as L², so L of 3.5 µm or more misses the 1 µs wake-up.
@@ -185,7 +185,7 @@ The plan's reference section, the idle bench and the sizing target were changed 
      - ngspice holds res_xhigh_po flat over temperature, because it applies a model's tc1 and tc2 only to a fixed-value resistor. A reference nulled in simulation at moderate inversion (-240 ppm/°C) is about -1560 to -2020 ppm/°C in silicon, outside B3.
      - serious
      - Temperature figures of the element with its reference are taken with the kit as ngspice runs it (signoff) and again with the coefficient applied by scaling the resistor's body length (``check silicon``). Both cannot meet B3, so the reference is sized for the figure with the coefficient applied, which silicon gives, and B1 and B2 are held both ways. Signoff's B3 miss is a 'tool:' row that quotes both figures.
-     - ``make check-silicon`` in CI (251 to 861 ppm/°C with the coefficient, 1552 to 2605 ppm/°C flat); ``tests/silicon.test``, silicon-resistor-hand (a lone resistor against the kit's coefficients by hand) and silicon-against-margins-tt.
+     - ``make check-silicon`` in CI (259 to 833 ppm/°C with the coefficient, 1672 to 2774 ppm/°C flat); ``tests/silicon.test``, silicon-resistor-hand (a lone resistor against the kit's coefficients by hand) and silicon-against-margins-tt.
    * - T2
      - The first delay after an idle was 0.28 to 0.30 ns longer than the running delay, so a sizing that aims the running delay at 8.0 ns leaves the idle rows at their limit.
      - serious
@@ -350,7 +350,7 @@ Found while building the reference
    * - N9
      - The resistor is flat in ngspice and falls about 2470 ppm/°C in silicon, so no width of MS brings the predicted delay coefficient under 1000 ppm/°C both ways at tt. The best, W 6 µm, gives +946 ppm/°C flat and -1063 ppm/°C with the kit's coefficient.
      - serious
-     - The reference is sized for the figure with the kit's coefficient by the corner rule (R7, T1). MS of W 33 µm meets B3 that way at every corner, and signoff's flat figure misses at every corner, which stands as a 'tool:' row.
+     - The reference is sized for the figure with the kit's coefficient by the corner rule (R7, T1). MS of W 27 µm meets B3 that way at every corner, and signoff's flat figure misses at every corner, which stands as a 'tool:' row.
      - ``make check-silicon``; signoff's B3 row (pending, 'tool:').
    * - N10
      - After PD falls, IREF overshoots three to six times for about 50 ns, and the element makes no output edge for the first one to three clock edges, then short ones.
@@ -378,7 +378,7 @@ Found while building the reference
      - The operating-point deck sets the reference's nodes near their running values with ``.nodeset``. The start-up from zero is still tested by a transient without it.
      - ``make`` on the committed inputs (1200 operating points); ``tests/bias.test``, bias-startup at every corner.
    * - N15
-     - The corner rule's larger share of the current shortens the longest delay but weighs the element's fixed delay more, so sv at ss_low_rc rose from 0.389 to 0.413. No candidate meets B2 there, and weighing it would rank every candidate by that row.
+     - B1 at ss_hot with the resistor flat, B2 at ss_low_rc and B3 at fs with the kit's coefficient pull the reference three ways. A wider MS lowers B3 at fs and lengthens the flat delay at ss_hot, more subtracted current lowers sv at ss_low_rc and raises it at ff_high_rc, and a larger share of the current shortens the delays and raises sv at the slow corners. The best candidate has a predicted smallest margin of +1 %, less than the prediction's error, and signoff gave sv of 0.3004 at ss_low_rc.
      - serious
-     - B2 at ss_low_rc is left out of the choice and printed, and B2 stays unmet with its figure in ``signoff/pending``. The subtracting branch and the node capacitor's make-up, which set it, are the co-sizing issue's.
-     - Signoff's B2 row (pending); the "left out" lines that ``size`` prints; ``doc/attempts.md``, attempt 4.
+     - The corner rule chooses the width, the subtracting branch's share and IREF's share together, and leaves out a row that no candidate meets by 5 % of its limit. B2 stays unmet with its figure in ``signoff/pending``. A split of ICTRL between the resistor and another reference, and the node capacitor's make-up, which the plan names for B2 and B3, are not built.
+     - Signoff's B1, B2 and B3 rows; ``make check-silicon``; the table that ``size`` prints; ``doc/attempts.md``, attempts 4 and 5.

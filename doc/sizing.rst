@@ -170,9 +170,9 @@ ngspice holds res_xhigh_po flat over temperature, because the kit's body is an e
 
 ``bin/komdelay-sizer check silicon`` takes that figure by simulation. At every locked corner it runs the delay bench (``benches/delay.sp``) on signoff's extracted element and the reference at 0, 27 and 85 °C, each run with a copy of the reference's netlist whose res_xhigh_po bodies are lengthened or shortened by 1 + tc1·(T − 25) + tc2·(T − 25)², with tc1 and tc2 read from the kit at the corner's sheet resistance. The heads of the kit's resistor already follow temperature in ngspice and are left as they are. st_ppm follows the temperature bench's arithmetic, and the check prints it beside signoff's own figure from ``build/signoff/komdelay/spec/values.csv``. A corner above B3's limit fails the check unless ``signoff/pending`` lists it under ``check:silicon_temperature:CORNER``, and a listed corner that meets the limit fails it too. ``make check-silicon`` runs it in CI after the sign-off, 30 transients in 44 s with ``KOMDELAY_JOBS=2`` on two cores.
 
-``tests/silicon.test`` holds two second calculations. A lone res_xhigh_po of 100 µm at tt measures 315.45 kΩ flat at 0, 27 and 85 °C, and the scaled body gives ratios of 1.0634, 0.9951 and 0.8616 against 1.0634, 0.9951 and 0.8615 from the kit's coefficients by hand. At tt, the check's st_ppm and delays must agree with ``check margins --silicon`` within 30 ppm/°C and 0.02 ns. On the committed reference the test gave 380 against 383 ppm/°C and 7.940 / 7.984 ns against 7.937 / 7.980 ns.
+``tests/silicon.test`` holds two second calculations. A lone res_xhigh_po of 100 µm at tt measures 315.45 kΩ flat at 0, 27 and 85 °C, and the scaled body gives ratios of 1.0634, 0.9951 and 0.8616 against 1.0634, 0.9951 and 0.8615 from the kit's coefficients by hand. At tt, the check's st_ppm and delays must agree with ``check margins --silicon`` within 30 ppm/°C and 0.02 ns. On the committed reference the test gave 329 against 337 ppm/°C and 8.174 / 8.218 ns against 8.170 / 8.213 ns.
 
-The check on the extraction of the seed 18 layout and the reference of the corner rule (MS of W 33 µm at a share of 1.02), run in the working tree of the commit that added it, gave the figures below, with signoff's flat figure from the sign-off run of the same tree. Delays are rising and falling at 27 °C, in ns.
+The check on the extraction of the seed 18 layout and the reference of the corner rule (MS of W 27 µm, 20 % subtracted, IREF at 0.98 of the element's current), run in the working tree of the commit that gave the rule the subtracting branch's share, gave the figures below, with signoff's flat figure from the sign-off run of the same tree. Delays are rising and falling at 27 °C, in ns.
 
 .. list-table::
    :header-rows: 1
@@ -184,53 +184,53 @@ The check on the extraction of the seed 18 layout and the reference of the corne
      - st_ppm, kit's coefficients
      - st_ppm, flat (signoff)
    * - tt
-     - 7.940 / 7.984
-     - -363, -262
-     - -380, -278
-     - 380
-     - 2035
+     - 8.174 / 8.218
+     - -313, -215
+     - -329, -233
+     - 329
+     - 2180
    * - ss_cold, ss_hot
-     - 8.801 / 8.891
-     - -620, -503
-     - -665, -535
-     - 665
-     - 1767
+     - 8.911 / 9.001
+     - -590, -482
+     - -635, -515
+     - 635
+     - 1859
    * - ff_hot, ff_cold
-     - 7.205 / 7.224
-     - -306, -153
-     - -330, -181
-     - 330
-     - 2020
+     - 7.551 / 7.569
+     - -230, -74
+     - -259, -103
+     - 259
+     - 2223
    * - ff_hot_lowv
-     - 7.128 / 7.201
-     - -354, -157
-     - -387, -182
-     - 387
-     - 1939
+     - 7.261 / 7.334
+     - -314, -124
+     - -348, -149
+     - 348
+     - 2056
    * - ss_low_rc
-     - 6.801 / 6.858
-     - -251, -171
-     - -300, -196
-     - 300
-     - 1790
+     - 6.926 / 6.984
+     - -223, -151
+     - -273, -177
+     - 273
+     - 1882
    * - ff_high_rc
-     - 9.352 / 9.386
-     - -528, -393
-     - -548, -413
-     - 548
-     - 2194
+     - 9.751 / 9.784
+     - -447, -312
+     - -466, -333
+     - 466
+     - 2408
    * - sf
-     - 7.742 / 7.799
-     - +125, +251
-     - +84, +210
-     - 251
-     - 2605
+     - 7.951 / 8.007
+     - +197, +322
+     - +155, +282
+     - 322
+     - 2774
    * - fs
-     - 8.173 / 8.207
-     - -847, -705
-     - -861, -719
-     - 861
-     - 1552
+     - 8.435 / 8.469
+     - -820, -684
+     - -833, -699
+     - 833
+     - 1672
 
-With the kit's coefficients B3 is met at every corner, with fs the closest at 861 ppm/°C, and with the resistor flat it is missed at every corner. B3's item on signoff's run therefore stands in ``signoff/pending`` with a reason that starts with 'tool:' and gives both figures, and the check stands in for it. The corner rule predicted 858 ppm/°C at fs. The element's delay falls with temperature in silicon wherever the process is not sf, because \|Vtp\| falls faster than ICTRL.
+With the kit's coefficients B3 is met at every corner, with fs the closest at 833 ppm/°C, and with the resistor flat it is missed at every corner. B3's item on signoff's run therefore stands in ``signoff/pending`` with a reason that starts with 'tool:' and gives both figures, and the check stands in for it. The corner rule predicted 835 ppm/°C at fs. The element's delay falls with temperature in silicon wherever the process is not sf, because \|Vtp\| falls faster than ICTRL.
 

@@ -2,7 +2,7 @@
 
 namespace eval ::komdelay::bias {
     variable budget_keys {sense_widths sense_finger iref_tolerance resistor_grid resistor_rounds wake_tau subtract_share
-        current_samples current_shares}
+        subtract_shares current_samples current_shares reach_margin}
     variable sized_roles {sense reference subtract}
     variable kinds {nfet {sky130_fd_pr/nfet_01v8.sym 4} pfet {sky130_fd_pr/pfet_01v8.sym 4}
         res {sky130_fd_pr/res_xhigh_po.sym 3} cap {sky130_fd_pr/cap_mim_m3_1.sym 2}}
@@ -305,6 +305,25 @@ proc ::komdelay::bias::interpolate {samples current} {
     return [expr {exp($y)}]
 }
 
+# IREF of a candidate from the currents of the design that was solved
+#
+# iref and subtracted are the solved design's IREF and subtracted current at
+# a point, with base the subtracted share it was solved for. RREF is taken
+# to be solved again so that the mirrored current carries IREF and the new
+# subtracted share at tt, and RS so that it carries the new share, each
+# current scaling with its resistor's conductance; share then scales both.
+proc ::komdelay::bias::rescaled {iref subtracted base subtract share} {
+    foreach value [list $iref $subtracted $base $subtract $share] {
+        if {![komdelay::sizes::finite $value] || $value < 0} {
+            fail "cannot rescale IREF from '$value'"
+        }
+    }
+    if {$base <= 0} {
+        fail "the solved design subtracts nothing, so no share can be scaled from it"
+    }
+    return [expr {$share * (($iref + $subtracted) * (1.0 + $subtract) / (1.0 + $base) - $subtracted * $subtract / $base)}]
+}
+
 # Margins of one candidate over the rows that the reference is sized for, keyed by row, corner and way
 #
 # flat and silicon hold each corner's figures from margins::predict, with
@@ -350,11 +369,12 @@ proc ::komdelay::bias::smallest {margins {left_out {}}} {
     return $least
 }
 
-# Keys that no candidate meets, each with the best margin that any reaches
+# Keys that no candidate meets by at least reach, each with the best margin that any reaches
 #
-# The corner rule cannot mend such a row, so it is left out of the choice,
-# where it would otherwise decide every candidate alike.
-proc ::komdelay::bias::unreachable {candidates} {
+# The corner rule cannot mend such a row, or can meet it only at the edge
+# of the prediction's own error, so it is left out of the choice, where it
+# would otherwise decide every candidate by a row that stays at its limit.
+proc ::komdelay::bias::unreachable {candidates {reach 0.0}} {
     set best [dict create]
     foreach margins $candidates {
         dict for {key share} $margins {
@@ -363,7 +383,7 @@ proc ::komdelay::bias::unreachable {candidates} {
             }
         }
     }
-    return [dict filter $best script {key share} {expr {$share < 0}}]
+    return [dict filter $best script {key share} {expr {$share < $reach}}]
 }
 
 # Candidate whose smallest margin is largest, the first of equals
@@ -374,7 +394,7 @@ proc ::komdelay::bias::choose {candidates} {
     set best ""
     foreach {width margin} $candidates {
         if {![komdelay::sizes::finite $margin]} {
-            fail "the margin of MS W [join $width { at a share of }] is not a number: '$margin'"
+            fail "the margin of candidate {$width} is not a number: '$margin'"
         }
         if {$best eq "" || $margin > $best_margin} {
             set best $width
@@ -595,7 +615,8 @@ proc ::komdelay::bias::size {target args} {
         dict set texts $width [resize $start MS [dict create W $width nf [expr {int(round($fingers))}]]]
         dict set starts $width [list [dict get $role_size reference L] [dict get $role_size subtract L]]
     }
-    set solution [solve $texts $starts $target $budgets $tt $element [file join $folder solve] $jobs]
+    set base [dict get $budgets subtract_share]
+    set solution [solve $texts $starts $target $base $budgets $tt $element [file join $folder solve] $jobs]
 
     # IREF at every point both ways
     set runs {}
@@ -628,42 +649,61 @@ proc ::komdelay::bias::size {target args} {
         foreach way {flat silicon} {
             dict for {key point} $points {
                 set name w${width}_${way}_$key
-                dict set currents $width $way $key \
-                    [expr {[dict get [read_op [dict get $logs $name] [file join $folder $name op run.log]] iref_ua] * 1e-6}]
+                set values [read_op [dict get $logs $name] [file join $folder $name op run.log]]
+                dict set currents $width $way $key [list [expr {[dict get $values iref_ua] * 1e-6}] \
+                    [expr {[dict get $values subtract_ua] * 1e-6}]]
             }
         }
     }
 
-    # Predict every width at every share of the current. IREF is taken to
-    # scale with the share, because a resistor a few per cent shorter moves
-    # Vgs of MS by well under a millivolt.
+    # Predict every width at every subtracted share and every share of the
+    # current. The mirrored current and the subtracted one are each taken to
+    # scale with their resistor's conductance, because a resistor a few per
+    # cent shorter moves Vgs of MS or of MD by a few millivolts at most.
+    #
+    # A candidate whose current at some point lies outside the element's
+    # table cannot be predicted, and is dropped with a note.
     set rows {}
+    set dropped {}
     foreach width $widths {
-        foreach share [dict get $budgets current_shares] {
-            set row [dict create width $width share $share \
-                iref [expr {$share * [dict get $solution $width values iref_ua]}] tau [dict get $solution $width values sense_tau_ns] \
-                density [expr {[dict get $solution $width values sense_na] / ($width / [dict get $role_size sense L])}]]
-            foreach way {flat silicon} {
-                set delays [dict create]
-                dict for {key point} $points {
-                    set iref [expr {$share * [dict get $currents $width $way $key]}]
-                    foreach edge {rise fall} {
-                        dict set delays $key $edge [interpolate [dict get $element_samples $key $edge] $iref]
+        foreach subtract [dict get $budgets subtract_shares] {
+            foreach share [dict get $budgets current_shares] {
+                set row [dict create width $width subtract $subtract share $share \
+                    iref [expr {$share * [dict get $solution $width values iref_ua]}] tau [dict get $solution $width values sense_tau_ns] \
+                    density [expr {[dict get $solution $width values sense_na] / ($width / [dict get $role_size sense L])}]]
+                if {[catch {
+                    foreach way {flat silicon} {
+                        set delays [dict create]
+                        dict for {key point} $points {
+                            set iref [rescaled {*}[dict get $currents $width $way $key] $base $subtract $share]
+                            foreach edge {rise fall} {
+                                dict set delays $key $edge [interpolate [dict get $element_samples $key $edge] $iref]
+                            }
+                        }
+                        dict set row $way [komdelay::margins::predict $locked $delays 0.0]
                     }
+                } message options]} {
+                    if {[dict get $options -errorcode] ne {KOMDELAY BIAS} || ![string match "*lies outside the samples*" $message]} {
+                        return -options $options $message
+                    }
+                    lappend dropped [list $width $subtract $share $message]
+                    continue
                 }
-                dict set row $way [komdelay::margins::predict $locked $delays 0.0]
+                dict set row margins [weighed [dict get $row flat] [dict get $row silicon]]
+                lappend rows $row
             }
-            dict set row margins [weighed [dict get $row flat] [dict get $row silicon]]
-            lappend rows $row
         }
     }
-    set left_out [unreachable [lmap row $rows {dict get $row margins}]]
+    if {[llength $rows] == 0} {
+        fail "no candidate's currents lie inside the element's table"
+    }
+    set left_out [unreachable [lmap row $rows {dict get $row margins}] [dict get $budgets reach_margin]]
     set candidates {}
     set table [dict create]
     foreach row $rows {
         set least [smallest [dict get $row margins] [dict keys $left_out]]
         dict set row smallest $least
-        lappend candidates [list [dict get $row width] [dict get $row share]] [lindex $least 0]
+        lappend candidates [list [dict get $row width] [dict get $row subtract] [dict get $row share]] [lindex $least 0]
         set width [dict get $row width]
         if {![dict exists $table $width] || [lindex $least 0] > [lindex [dict get $table $width smallest] 0]} {
             dict set table $width $row
@@ -675,14 +715,15 @@ proc ::komdelay::bias::size {target args} {
     #
     # The solve starts from the committed lengths where the committed width
     # was chosen again, so that a run on unchanged inputs lands on them.
-    lassign [choose $candidates] width share
+    lassign [choose $candidates] width subtract share
     set starting [dict get $solution $width lengths]
     if {[dict get $role_size sense W] == $width} {
         set starting [list [dict get $role_size reference L] [dict get $role_size subtract L]]
     }
-    komdelay::engine::say "solving the resistors of MS W $width for [format %.3f [expr {$share * $target * 1e6}]] uA"
+    komdelay::engine::say [format "solving the resistors of MS W %s for %.3f uA with %s of it subtracted" $width \
+        [expr {$share * $target * 1e6}] $subtract]
     set chosen [dict get [solve [dict create $width [dict get $texts $width]] [dict create $width $starting] \
-        [expr {$share * $target}] $budgets $tt $element [file join $folder share] $jobs] $width]
+        [expr {$share * $target}] $subtract $budgets $tt $element [file join $folder share] $jobs] $width]
     lassign [dict get $chosen lengths] length subtract_length
     set fingers [expr {int(round($width / double($finger)))}]
     dict set role_size sense [dict create W $width L [dict get $role_size sense L] nf $fingers]
@@ -695,17 +736,18 @@ proc ::komdelay::bias::size {target args} {
             $width [dict get $chosen sense_tau_ns] $bound]
     }
     return [dict create role_size $role_size inputs $inputs iref [expr {[dict get $chosen iref_ua] * 1e-6}] \
-        target $target share $share width $width table $table chosen $chosen element_samples $element_samples \
-        samples $samples source $source left_out $left_out]
+        target $target share $share subtract $subtract width $width table $table chosen $chosen element_samples $element_samples \
+        samples $samples source $source left_out $left_out dropped $dropped]
 }
 
 # Solve RREF and RS of each width at tt for a current and its subtracted share
 #
 # texts holds each width's netlist text and starts the lengths of RREF and
-# RS that the first run takes. Returns for each width the solved lengths and
-# the operating point's figures.
-proc ::komdelay::bias::solve {texts starts target budgets tt element folder jobs} {
-    set subtract_target [expr {[dict get $budgets subtract_share] * $target}]
+# RS that the first run takes. subtract is the share of the current that
+# RS carries. Returns for each width the solved lengths and the operating
+# point's figures.
+proc ::komdelay::bias::solve {texts starts target subtract budgets tt element folder jobs} {
+    set subtract_target [expr {$subtract * $target}]
     set tolerance [dict get $budgets iref_tolerance]
     set grid [dict get $budgets resistor_grid]
     set lengths $starts
@@ -754,11 +796,12 @@ proc ::komdelay::bias::write {result path command} {
     set inputs [dict get $result inputs]
     set chosen [dict get $result chosen]
     set lines [list "# Generated by '$command' from [file tail [dict get $inputs path]], do not edit" "" \
-        "# IREF at tt into the element's mirror, the element's current it was sized for, the share of" \
-        "# that current that the corner rule chose, and MS at tt" \
+        "# IREF at tt into the element's mirror, the element's current it was sized for, the shares of" \
+        "# that current that the corner rule chose for IREF and for the subtracting branch, and MS at tt" \
         [format "set iref_ua %s" [komdelay::rules::plain [format %.4f [dict get $chosen iref_ua]]]] \
         [format "set target_ua %s" [komdelay::rules::plain [format %.4f [expr {[dict get $result target] * 1e6}]]]] \
         [format "set current_share %s" [komdelay::rules::plain [dict get $result share]]] \
+        [format "set subtract_share %s" [komdelay::rules::plain [dict get $result subtract]]] \
         [format "set sense_tau_ns %.2f" [dict get $chosen sense_tau_ns]] \
         [format "set sense_density_na %.3f" [expr {[dict get $chosen sense_na] / ([dict get $result width] / [dict get $result role_size sense L])}]] \
         "" "array set role_size \{"]

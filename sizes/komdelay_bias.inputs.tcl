@@ -31,7 +31,9 @@ set iref_ua 21.0
 # resistor_grid um, in at most resistor_rounds runs. wake_tau bounds the
 # time constant Cgg/gm of MS at tt (finding R8). The corner rule runs the
 # element at current_samples times its current and interpolates between them,
-# and it tries IREF at each of current_shares times the element's current.
+# and it tries the subtracting branch at each of subtract_shares and IREF at
+# each of current_shares times the element's current. A row that no
+# candidate meets by reach_margin of its limit is left out of the choice.
 set budgets {
     sense_widths    {3 6 9 12 15 18 21 24 27 30 33 36 39 42 57}
     sense_finger    3
@@ -39,9 +41,11 @@ set budgets {
     resistor_grid   0.01
     resistor_rounds 6
     wake_tau        60e-9
-    subtract_share  0.1
+    subtract_share  0.2
+    subtract_shares {0.1 0.125 0.15 0.175 0.2 0.225 0.25}
     current_samples {0.5 1.0 1.6}
     current_shares  {0.96 0.98 1.0 1.02 1.04 1.06 1.08}
+    reach_margin    0.05
 }
 
 # ports in the order of the subcircuit

@@ -13,7 +13,7 @@ make          # sizes the 8 ns element and its reference at tt and writes their 
 make test     # runs the project's own tests
 ```
 
-`make` runs `bin/komdelay-sizer extract --corner tt` and `bin/komdelay-sizer size --delay 8n`, which takes about a minute on a few cores. On unchanged inputs it leaves the committed files as they were. The engine, its rules and the record of the 8 ns element's sizing are described in `doc/sizing.rst`.
+`make` runs `bin/komdelay-sizer extract --corner tt` and `bin/komdelay-sizer size --delay 8n`, which takes about four minutes on two cores, most of it in the 1200 operating points of the reference's corner rule. On unchanged inputs it leaves the committed files as they were. The engine, its rules and the record of the 8 ns element's sizing are described in `doc/sizing.rst`.
 
 To size for another target, edit the budgets in `sizes/komdelay_8n.inputs.tcl` if you need to and run `bin/komdelay-sizer size --delay 7.5n`. After the layout has been drawn and signed off with new sizes, run `bin/komdelay-sizer size --delay 8n --extracted build/signoff/komdelay/netlists/komdelay_8n.spice` once more, so that the engine takes the delay that the layout adds from the new extraction and the reference is sized on the extracted element. Add `--only reference` to size the reference alone and keep the element's committed sizes. `bin/komdelay-sizer predict --ictrl 21u` prints the model's delay at another current, and `bin/komdelay-sizer check margins --extracted build/signoff/komdelay/netlists/komdelay_8n.spice` predicts the delays, S_V and S_T of the element with its reference at every corner in about two minutes, without the sign-off (add `--silicon` for the figures with the kit's resistor coefficients applied). The tools need tcllib's cmdline package.
 

@@ -11,12 +11,13 @@ The reference moves both rows at once. Its supply-subtracting branch lowers S_V 
 | 1 | Reference without the subtracting branch, MS W 6 µm chosen by the temperature rule at tt | 0.470 at ss_low_rc; also ss_cold 0.312, sf 0.305 | 1374 at sf; tt 977 | 9.61 ns at ss_hot |
 | 2 | Subtracting branch taking 20 % of IREF at tt (RS 76.01 µm), MS W 6 µm | 0.311 at ss_low_rc; tt 0.207, sf 0.185, ss_cold 0.172 | 1772 at sf; tt 1335, ss_cold 1114, fs 941 | not run |
 | 3 | Subtracting branch taking 10 % of IREF at tt (RS 163.8 µm), MS W 6 µm | 0.389 at ss_low_rc; ss_cold 0.220, sf 0.202, tt 0.074 | 1582 at sf; tt 1164, ss_cold 999.5, fs 793 | 9.56 ns at ss_hot |
-| 4 | Corner rule: MS W 33 µm and IREF at 1.02 times the element's current (21.42 µA), chosen for the largest smallest margin over B1 and B2 both ways and B3 with the kit's coefficients, subtracting branch at 10 % | 0.413 at ss_low_rc; ss_cold 0.255, sf 0.209, tt 0.081 | flat 2605 at sf and above 1000 at every corner; with the kit's coefficients 861 at fs, met at every corner | 9.81 ns at ss_hot |
+| 4 | Corner rule over MS's width and IREF's share of the element's current: MS W 33 µm at 1.02 (21.42 µA), subtracting branch held at 10 % | 0.413 at ss_low_rc; ss_cold 0.255, sf 0.209, tt 0.081 | flat 2605 at sf and above 1000 at every corner; with the kit's coefficients 861 at fs, met at every corner | 9.81 ns at ss_hot |
+| 5 | Corner rule over the width, IREF's share and the subtracting branch's share: MS W 27 µm, 20 % subtracted, IREF at 0.98 (20.60 µA) | 0.3004 at ss_low_rc; ff_high_rc 0.283, ff_hot 0.244, tt 0.206 | flat 2774 at sf and above 1000 at every corner; with the kit's coefficients 833 at fs, met at every corner | 9.98 ns at ss_hot |
 
-Attempt 1 was the full signoff run of the working tree after the reference was added (all ten corners). Attempts 2 and 3 ran the supply bench at ss_low_rc, ss_cold, sf and tt, the temperature bench at sf, tt, fs and ss_cold, and attempt 3 the delay bench at ss_hot, ff_high_rc, ss_cold and tt, each once, through `tclsh` with the kit's corner models and the two netlists included, in the same way as the tests. Attempt 3 is the committed design. At all ten corners, `komdelay-sizer check margins --extracted` on the same netlists predicts sv of 0.074 (tt), 0.221 (ss_cold), 0.040 (ss_hot), 0.067 (ff_hot and ff_hot_lowv), 0.109 (ff_cold), 0.390 (ss_low_rc), 0.133 (ff_high_rc), 0.203 (sf) and 0.080 (fs), and st_ppm of 1158, 995, 995, 1095, 1095, 1076, 1068, 1169, 1577 and 789 in the same order, within 0.002 and 6 ppm/°C of the benches where both were run.
+Attempt 1 was the full signoff run of the working tree after the reference was added (all ten corners). Attempts 2 and 3 ran the supply bench at ss_low_rc, ss_cold, sf and tt, the temperature bench at sf, tt, fs and ss_cold, and attempt 3 the delay bench at ss_hot, ff_high_rc, ss_cold and tt, each once, through `tclsh` with the kit's corner models and the two netlists included, in the same way as the tests. Attempt 3 was the committed design until attempt 4. At all ten corners, `komdelay-sizer check margins --extracted` on the same netlists predicts sv of 0.074 (tt), 0.221 (ss_cold), 0.040 (ss_hot), 0.067 (ff_hot and ff_hot_lowv), 0.109 (ff_cold), 0.390 (ss_low_rc), 0.133 (ff_high_rc), 0.203 (sf) and 0.080 (fs), and st_ppm of 1158, 995, 995, 1095, 1095, 1076, 1068, 1169, 1577 and 789 in the same order, within 0.002 and 6 ppm/°C of the benches where both were run.
 
-Measured as a share of its limit, the smallest margin over B1 to B3 is -57 % in attempt 1 (B2 at ss_low_rc), -77 % in attempt 2 (B3 at sf) and -58 % in attempt 3 (B3 at sf). Attempts 1 and 3 are close, and attempt 3 is kept because it builds the plan's subtracting branch and leaves B2 above its limit at one corner instead of three. With the kit's coefficient applied, the engine predicts -948 ppm/°C at tt for attempt 3 against -1063 for attempt 1.
+Measured as a share of its limit, the smallest margin over B1 to B3 is -57 % in attempt 1 (B2 at ss_low_rc), -77 % in attempt 2 (B3 at sf) and -58 % in attempt 3 (B3 at sf). Attempts 1 and 3 are close, and attempt 3 was kept because it builds the plan's subtracting branch and leaves B2 above its limit at one corner instead of three. With the kit's coefficient applied, the engine predicts -948 ppm/°C at tt for attempt 3 against -1063 for attempt 1.
 
-Attempt 4 is the committed design, from the sign-off run and `make check-silicon` of the working tree of the commit that built the corner rule (`doc/bias.rst`, `doc/sizing.rst`). It sizes for silicon, as the kit's coefficients give it, and meets B3 that way at every corner, so B3's flat miss in signoff is a 'tool:' row. B2 at ss_low_rc is met by no width and share that the rule tries (the best candidate was predicted at 0.351, 17 % over the limit), so the rule leaves it out, and it rose from 0.389 to 0.413 because the larger share weighs the element's fixed delay more.
+Attempts 4 and 5 come from the sign-off runs and `make check-silicon` of the working trees of the commits that built the corner rule and gave it the subtracting branch's share (`doc/bias.rst`, `doc/sizing.rst`). Both size for silicon, as the kit's coefficients give it, and meet B3 that way at every corner, so B3's flat miss in signoff is a 'tool:' row. In attempt 4 the rule could not reach B2 at ss_low_rc and left it out, and sv there rose from 0.389 to 0.413 because the larger share of the current weighs the element's fixed delay more. With the subtracting branch's share as a third knob, attempt 5 reaches it: the rule predicted a smallest margin of +1 %, where B2 at ss_low_rc, B1 at ss_hot on the flat resistor (9.94 ns predicted) and B3 at fs with the kit's coefficients meet. Signoff gave 0.3004 at ss_low_rc and 9.98 ns at ss_hot, so the prediction erred by about 1 % of each limit, which is the whole margin. Attempt 5 is the committed design. It misses B2 by 0.0004 at one corner and meets B1, with 0.02 ns to spare at ss_hot, and B3 in silicon.
 
-Before attempt 4, neither row was met by the reference alone. For B2 the plan's remaining steps, setting only part of ICTRL through the resistor and the co-sizing of the node capacitor's make-up and of the subtracting branch over all corners, are not built, so the attempts above are not yet the analysis that would put B2 out of reach.
+Before attempt 4, neither row was met by the reference alone. The three rows B1 (flat), B2 and B3 (silicon) leave this reference about 1 % of joint margin. For B2 the plan's remaining steps, setting only part of ICTRL through the resistor and co-sizing the node capacitor's make-up, are not built, so the attempts above are not yet the analysis that would put B2 out of reach.
