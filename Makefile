@@ -7,8 +7,11 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 CELL := komdelay_8n
 
 SIZER := bin/komdelay-sizer
+PYTHON_EXE ?= /opt/eda/bin/python
+THYRISTOR_NMOS := XM2L XM2R XM4L XM4R XM7L XM7R
+THYRISTOR_PMOS := XM1L XM1R XM3L XM3R XM8L XM8R XM9L XM9R
 
-.PHONY: all size netlist schematic-picture layout signoff check-twins check-repeat check-prediction check-silicon test lock clean FORCE
+.PHONY: all size netlist schematic-picture layout signoff check-twins check-repeat check-prediction check-silicon check-guard test lock clean FORCE
 
 # Tools and kit that each goal needs
 goals := $(or $(MAKECMDGOALS),all)
@@ -22,6 +25,7 @@ $(call need_tool,signoff,signoff)
 $(call need_tool,test check-twins check-prediction check-silicon,tclsh)
 $(call need_tool,test,ngspice)
 $(call need_tool,lock,rsync)
+$(call need_tool,check-guard,$(PYTHON_EXE))
 $(call need_kit,all size netlist schematic-picture layout signoff check-repeat check-prediction check-silicon test)
 
 all: size
@@ -75,6 +79,11 @@ check-repeat:
 # model against ngspice over a decade of ICTRL at every locked corner, misses listed in signoff/pending
 check-prediction:
 	$(SIZER) check prediction
+
+# guard ring around the thyristor pair in the built layout, after make layout
+check-guard:
+	@test -s build/gds/$(CELL).gds || { echo "check-guard: no build/gds/$(CELL).gds, run make layout first"; exit 1; }
+	$(PYTHON_EXE) checks/guard_ring.py build/gds/$(CELL).gds --cell $(CELL) --nmos "$(THYRISTOR_NMOS)" --pmos "$(THYRISTOR_PMOS)"
 
 # temperature bench with the kit's resistor coefficients on the sign-off netlist, after make signoff
 check-silicon:

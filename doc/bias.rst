@@ -11,7 +11,7 @@ The bias reference
      - Function
    * - IREF
      - output
-     - Current into the element's mirror input, 20.6 µA at tt
+     - Current into the element's mirror input, 21.2 µA at tt
    * - PD
      - input
      - Power-down, asserted high. It opens both resistor branches at their VDD ends (MPRS and MPSS), pulls G to VDD and B, D and the start-up sense to VSS, and holds the start-up off
@@ -36,33 +36,33 @@ Sizing
 The corner rule
 ---------------
 
-ngspice holds res_xhigh_po flat over temperature, while in silicon its body falls by about 2470 ppm/°C. With ICTRL set through that resistor, the delay's temperature coefficient in silicon lies about 2000 ppm/°C below the one that ngspice gives, so B3 cannot hold both ways. The reference is sized for silicon. A candidate is a width of MS from ``sense_widths``, a share of IREF for the subtracting branch from ``subtract_shares`` (0.1 to 0.25) and a share of the element's current for IREF from ``current_shares`` (0.96 to 1.08). For every candidate the engine predicts the B1 delays, sv and st at all ten locked corners, once with the resistor flat and once with each body's length scaled by the kit's tc1 and tc2 at the point's temperature and the corner's sheet resistance. It keeps the candidate whose smallest margin is largest over these rows:
+ngspice holds res_xhigh_po flat over temperature, while in silicon its body falls by about 2470 ppm/°C. With ICTRL set through that resistor, the delay's temperature coefficient in silicon lies about 2000 ppm/°C below the one that ngspice gives, so B3 cannot hold both ways. The reference is sized for silicon. A candidate is a width of MS from ``sense_widths``, a share of IREF for the subtracting branch from ``subtract_shares`` (0.1 to 0.3) and a share of the element's current for IREF from ``current_shares`` (0.96 to 1.08). For every candidate the engine predicts the B1 delays, sv and st at all ten locked corners, once with the resistor flat and once with each body's length scaled by the kit's tc1 and tc2 at the point's temperature and the corner's sheet resistance. Each row's margin is its smallest over the corners and ways that count for it:
 
 - B1 and B2 both ways, because signoff judges them with the resistor flat and silicon runs with it scaled.
 - B3 with the kit's coefficients only. The flat figure is printed beside it and is not weighed.
 
-A row at a corner that no candidate meets by 5 % of its limit (``reach_margin``) is left out of the choice and printed, because it would otherwise rank every candidate by a row that stays at its limit. On the committed design no row is left out.
+Where every row can be met, the candidate with the largest smallest margin is kept. A row that no candidate meets is left out of that smallest margin. Among the candidates that keep every other row at least 5 % inside its limit (``margin_floor``), those whose left-out row misses least are kept, counting misses within 2 % of the limit (``margin_tie``, about the prediction's own error) as equal, and the largest smallest margin decides between them. A row nobody meets is thus not given up for margin that no row needs, and a difference below the prediction's error does not decide the design.
 
-The prediction takes IREF from an operating point of the reference at each of the 41 points that the supply and temperature benches need, and interpolates the element's delays at that current from the element's corner table, ``sizes/komdelay_8n_corners.tcl``. The table holds the extracted element's delays at every point, fed with 0.5, 1.0 and 1.6 times its current, and the delay is taken as a quadratic in the logarithms of current and delay through those three samples. The resistors are solved for every width at 20 % subtracted and the element's current, and the other shares are predicted from those operating points, with the mirrored and the subtracted current each scaled by its resistor's conductance. Only the chosen candidate's resistors are solved again. A candidate whose current at some point leaves the table is dropped with a note.
+The prediction takes IREF from an operating point of the reference at each of the 41 points that the supply and temperature benches need, and interpolates the element's delays at that current from the element's corner table, ``sizes/komdelay_8n_corners.tcl``. The table holds the extracted element's delays at every point, fed with 0.5, 1.0 and 1.6 times its current, and the delay is taken as a quadratic in the logarithms of current and delay through those three samples. The resistors are solved for every width, from the inputs' lengths, at 20 % subtracted and the element's current, and the other shares are predicted from those operating points, with the mirrored and the subtracted current each scaled by its resistor's conductance. Only the chosen candidate's resistors are solved again. A candidate whose current at some point leaves the table is dropped with a note.
 
-``size --extracted FILE`` measures the table on signoff's extraction and writes it, and a run without ``--extracted`` reads the committed one, so that ``make`` without a layout repeats the last choice. The element's own rows with the wiring and a fixed layout offset would not do here. The offset's temperature dependence is left out, and for MS of W 39 µm at the element's own current the rule on the schematic saw st at fs 132 ppm/°C lower and the longest flat delay (ss_hot) 0.58 ns shorter than on the extraction. After the layout changes, run ``komdelay-sizer size --delay 8n --extracted build/signoff/komdelay/netlists/komdelay_8n.spice --only reference``, which sizes the reference alone on the committed element and writes a new table.
+``size --extracted FILE`` measures the table on signoff's extraction and writes it, and a run without ``--extracted`` reads the committed one, so that ``make`` without a layout repeats the last choice. The element's own rows with the wiring and a fixed layout offset would not do here. The offset's temperature dependence is left out, and for MS of W 39 µm at the element's own current the rule on the schematic saw st at fs 132 ppm/°C lower and the longest flat delay (ss_hot) 0.58 ns shorter than on the extraction. After the layout changes, run ``komdelay-sizer size --delay 8n --extracted build/signoff/komdelay/netlists/komdelay_8n.spice``, or add ``--only reference`` to keep the element's sizes.
 
-``make`` on the committed inputs, with the table measured on the extraction of the seed 18 layout, prints for each width its best candidate:
+``make`` on the committed inputs, with the table measured on the guarded layout, prints for each width its kept candidate (the left-out column is the B2 row's worst margin):
 
 .. code-block:: text
 
-   MS W  sub. share IREF uA  nA/sq  tau ns  B1 ns flat  B1 ns kit  st ppm/C kit      st ppm/C flat     smallest margin
-       3  0.25  1.08  22.684  97.75   0.5   6.51  9.12   6.39  9.07   1494 fs           1522 sf            -49 % B3 fs silicon
-       6  0.25  1.08  22.688  48.88   0.9   6.51  9.12   6.48  9.08   1277 fs           1862 sf            -28 % B3 fs silicon
-      12 0.225  1.02  21.431  24.44   1.7   6.77  9.52   6.75  9.47   1094 fs           2209 sf             -9 % B3 fs silicon
-      15   0.2   1.0  21.013  19.55   2.0   6.88  9.66   6.85  9.58   1053 fs           2282 sf             -6 % B2 ss_low_rc silicon
-      21   0.2  0.98  20.594  13.97   2.7   6.97  9.88   6.94  9.75    937 fs           2518 sf             +0 % B2 ss_low_rc silicon
-      27   0.2  0.98  20.596  10.88   3.3   6.96  9.94   6.93  9.76    835 fs           2721 sf             +1 % B2 ss_low_rc silicon
-      33   0.2  0.98  20.598   8.92   4.0   6.96 10.01   6.93  9.77    757 fs           2884 sf             -1 % B2 ss_low_rc silicon
-      39   0.2  0.98  20.599   7.52   4.6   6.95 10.06   6.93  9.77    687 fs           3030 sf             -3 % B1 ss_hot flat
-      57 0.225   1.0  21.022   5.15   6.4   6.83 10.03   6.80  9.67    907 sf           3500 sf             -6 % B2 ff_high_rc flat
+   MS W  sub. share IREF uA  nA/sq  tau ns  B1 ns flat  B1 ns kit  st ppm/C kit      st ppm/C flat     smallest margin                left out
+       3   0.3  1.08  23.436 100.89   0.5   6.47  9.08   6.37  9.04   1413 fs           1555 sf            -41 % B3 fs silicon             -39 %
+       9   0.3  1.06  22.951  33.56   1.3   6.56  9.24   6.53  9.20   1064 fs           2150 sf             -6 % B3 fs silicon             -35 %
+      15 0.275   1.0  21.626  20.12   2.0   6.83  9.65   6.80  9.60    943 fs           2432 sf             +6 % B3 fs silicon             -20 %
+      18 0.275  0.98  21.185  16.76   2.3   6.92  9.81   6.89  9.77    873 fs           2570 sf             +9 % B1 ff_high_rc flat        -16 %
+      21 0.275  0.98  21.233  14.39   2.6   6.91  9.84   6.88  9.75    822 fs           2685 sf             +8 % B1 ss_hot flat            -16 %
+      27 0.275   1.0  21.669  11.20   3.3   6.81  9.77   6.78  9.61    706 fs           2881 sf            +11 % B1 ss_hot flat            -21 %
+      42 0.275  1.02  22.105   7.20   4.8   6.71  9.77   6.69  9.48    751 sf           3297 sf            +11 % B1 ss_hot flat            -30 %
+      57  0.25  1.02  22.109   5.31   6.2   6.71  9.87   6.69  9.47    922 sf           3499 sf             +6 % B1 ss_hot flat            -37 %
+   left out of the floor, met by no candidate: B2, best margin -11 %
 
-MS of W 27 µm with 20 % of IREF subtracted and IREF at 0.98 of the element's current (20.60 µA at tt) was chosen. Its smallest predicted margin is +1 %, where B2 at ss_low_rc, B1 at ss_hot with the resistor flat and B3 at fs with the kit's coefficients meet. A wider MS lowers the silicon coefficient at fs but lengthens the flat delay at ss_hot, because the flat resistor leaves IREF to fall with Vgs alone. More subtracted current lowers sv at ss_low_rc but raises it at ff_high_rc and lengthens the flat delay at ss_hot, and a larger share of the current shortens that delay but raises sv at the slow corners. The three rows leave the rule no more than about 1 %, which is less than the prediction's own error, and signoff's run gave sv of 0.3004 at ss_low_rc, just above its limit (``doc/attempts.md``, attempt 5). The flat st of the chosen design is 1672 to 2774 ppm/°C, so signoff's B3 row fails while the silicon figure meets it (see "Temperature in silicon" in ``doc/sizing.rst``). The earlier rule at tt alone, which weighed the flat and the silicon coefficient equally, chose W 6 µm and left the silicon figure at 1457 ppm/°C at fs.
+MS of W 18 µm with 27.5 % of IREF subtracted and IREF at 0.98 of the element's current (21.23 µA at tt) was chosen. B1 and B3 keep at least 9 % of their limits, and B2 misses by 16 % (sv of 0.348 predicted at ff_high_rc and 0.340 at ss_low_rc). A wider MS lowers the silicon coefficient at fs but lengthens the flat delay at ss_hot, because the flat resistor leaves IREF to fall with Vgs alone. More subtracted current lowers sv at the slow, low-resistance corners and raises it at the fast and high-resistance ones, and a larger share of the current shortens the delays and raises sv. The flat st of the chosen design is above 1000 ppm/°C at every corner, so signoff's B3 row fails while the silicon figure meets it (see "Temperature in silicon" in ``doc/sizing.rst``). The earlier rule at tt alone, which weighed the flat and the silicon coefficient equally, chose W 6 µm and left the silicon figure at 1457 ppm/°C at fs. The attempts on B2 are recorded in ``doc/attempts.md``.
 
 Figures
 -------

@@ -28,8 +28,8 @@ First review
    * - R3
      - Removing the Q_CHARGE device may move the falling delay by only 0.25 to 0.31 ns, inside the ±0.4 ns window, so the fault may go uncaught.
      - serious
-     - With R2's timing the restore device supplies CS's charge on the falling edge. The shift will be measured at the chosen t'd, and if it stays inside the window the fault is listed as a miss. The design is not weakened to catch it.
-     - The Q_CHARGE fault entry (matched layout and faults issue).
+     - With R2's timing the restore device supplies CS's charge on the falling edge. ``studies/qcharge_window.tcl`` on the extracted guarded element at tt, with the stand-in current, removes the device at the chosen t'd and at both ends of the t'd window: the falling delay moves from 8.212 ns by -3.195 ns at the chosen t'd (5.698 ns), by -3.173 ns at the window's upper end (6.789 ns, 34.6 fF added on ENABLE_2), and by -4.126 ns at 4.642 ns, the shortest t'd that the enable chain gives with every inverter at L 0.15 µm, above the window's lower end of 4.053 ns. The fault leaves the B1 window at every t'd tried.
+     - The fault entry qcharge_removed, caught by signoff's faults check on B1_fall_tt/schematic; ``tests/qcharge.test``.
    * - R4
      - With NMOS gate capacitors alone, the charging node's window at 1.62 V lies below the NMOS threshold, and S_V reaches 0.38 to 0.48.
      - serious
@@ -68,13 +68,13 @@ First review
    * - R11
      - The mirror cannot stay saturated down to the lowest node voltage, so a rule that asks for it never closes.
      - serious
-     - The engine measures mirror candidates at L of 0.5 to 4 µm at ss_cold, with QB held at the end of the first window and where the delay bench found it when Q reached Vtn, and takes the shortest that meets the ratio, copies ICTRL within 3 % and keeps its drain charge under 1 ns. With none it exits non-zero and names the shortfall. At the second instant the source node sits at 0.06 to 0.09 V, in the mirror's triode region for every size, so the ratio is 0.44 to 0.69 and depends more on M1 than on the mirror. The bound was lowered from 0.6 to 0.45 after M1 shrank, and the length is in practice set by the copy accuracy.
+     - The engine measures mirror candidates at L of 0.5 to 4 µm at ss_cold, with QB held at the end of the first window and where the delay bench found it when Q reached Vtn, and takes the shortest that meets the ratio, copies ICTRL within 3 % and keeps its drain charge under 1 ns. With none it exits non-zero and names the shortfall. At the second instant the source node sits in the mirror's triode region for every size, so the ratio depends more on M1 and the wiring than on the mirror. The bound was lowered from 0.6 to 0.45 after M1 shrank. On the guarded layout the source node sits at 0.050 V and the ratio is 0.388 to 0.424 for every length, so 0.45 stopped the engine without choosing a length, and the bound is now 0.40. S_V, which the ratio stood for, is predicted at every corner by the reference's corner rule and held by B2, and the length is set by the copy accuracy (L = 1.5 µm).
      - ``tests/rules.test``, the mirror cases, among them a ratio that no candidate meets.
    * - R12
      - The Q_CHARGE fault is caught only for a short t'd.
      - serious
-     - As for R3. The fault will be run at the chosen t'd and at both ends of its window, and the shifts will be entered here.
-     - The Q_CHARGE fault entry (matched layout and faults issue).
+     - As for R3: the shifts at the chosen t'd and at both reachable ends of its window are -3.195, -3.173 and -4.126 ns, each well outside the ±0.4 ns window.
+     - The fault entry qcharge_removed; ``studies/qcharge_window.tcl``.
    * - R13
      - Printing skew as a magnitude hides a B4 failure. A zero-mean skew with σ = 0.17 ns passes as a magnitude and fails signed.
      - serious
@@ -378,7 +378,58 @@ Found while building the reference
      - The operating-point deck sets the reference's nodes near their running values with ``.nodeset``. The start-up from zero is still tested by a transient without it.
      - ``make`` on the committed inputs (1200 operating points); ``tests/bias.test``, bias-startup at every corner.
    * - N15
-     - B1 at ss_hot with the resistor flat, B2 at ss_low_rc and B3 at fs with the kit's coefficient pull the reference three ways. A wider MS lowers B3 at fs and lengthens the flat delay at ss_hot, more subtracted current lowers sv at ss_low_rc and raises it at ff_high_rc, and a larger share of the current shortens the delays and raises sv at the slow corners. The best candidate has a predicted smallest margin of +1 %, less than the prediction's error, and signoff gave sv of 0.3004 at ss_low_rc.
+     - B1 at its longest corner with the resistor flat, B2 and B3 at fs with the kit's coefficient pull the reference three ways. A wider MS lowers B3 at fs and lengthens the flat delay at ss_hot, more subtracted current lowers sv at the slow, low-resistance corners and raises it at the fast and high-resistance ones, and a larger share of the current shortens the delays and raises sv. On the layout without the guard ring the best candidate kept +1 %, and signoff gave sv of 0.3004 at ss_low_rc. On the guarded layout no candidate meets B2 (best -11 %).
      - serious
-     - The corner rule chooses the width, the subtracting branch's share and IREF's share together, and leaves out a row that no candidate meets by 5 % of its limit. B2 stays unmet with its figure in ``signoff/pending``. A split of ICTRL between the resistor and another reference, and the node capacitor's make-up, which the plan names for B2 and B3, are not built.
-     - Signoff's B1, B2 and B3 rows; ``make check-silicon``; the table that ``size`` prints; ``doc/attempts.md``, attempts 4 and 5.
+     - The corner rule chooses the width, the subtracting branch's share and IREF's share together, takes each row's margin over its corners and ways, and leaves out a row that no candidate meets. It then keeps B1 and B3 at least 5 % inside their limits and takes the candidate whose B2 misses least, counting misses within 2 % of the limit as equal. B2 stays unmet with its figure in ``signoff/pending``. A split of ICTRL between the resistor and another reference, and the node capacitor's make-up, which the plan names for B2 and B3, are not built.
+     - Signoff's B1, B2 and B3 rows; ``make check-silicon``; the table that ``size`` prints; ``doc/attempts.md``, attempts 4 to 6; ``tests/bias.test``, the choose cases.
+
+Found while drawing the matched layout
+--------------------------------------
+
+The guard ring and the common-centroid mirror were built from the plan's section "Layout". One reviewer who had no part in them read the change after it was built, with the project's own logs and hand calculation, and found G5 to G7. The other cases were found while building.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - Magic saves a device cell in lambda, without a ``magscale`` line, when its shapes need no finer grid, and the layout library read every cell as if in half lambda. The first mirror units (W 2.49 µm) came out at half their size, overlapped their neighbours and broke 100 of Magic's rules.
+     - serious
+     - The reader takes the scale from the file, and a scale off the internal grid fails.
+     - ``tests/layout.test``, layout-mag-scale and layout-mag-odd-scale; Magic's full DRC in every build.
+   * - G2
+     - Dummies with their gates on VSS need their gate pins routed to a VSS track, which runs out to the VSS spine across one half of the routing channel. On every one of the 60 placement seeds tried, Q/QB and LEFT_D/RIGHT_D were outside the twin check. On the seeds read in full, Q carried 0.17 to 0.22 fF more than QB and RIGHT_D 0.31 to 0.37 fF more than LEFT_D.
+     - serious
+     - The dummy XMMIRD is a schematic device of the mirror's size with its gate on IREF and its drain, source and body on VSS, drawn as two units at the ends of the block. Its gate shares the mirror's IREF track, and seed 18 meets the twin check again. It adds about 64 fF to IREF, about 2.4 ns of the wake-up at 21 µA.
+     - ``make check-twins``; signoff's lvs (98 devices) and B6 rows.
+   * - G3
+     - The block's right half placed after its left half lands on the slot grid off the mirror line by up to 66 internal units, so its units are not mirror images.
+     - minor
+     - The block's two halves are twins, placed as mirror images innermost beside the centre, with the pull-down XMPD alone in the centre.
+     - ``tests/layout.test``, layout-block cases; the placement log's mirror line.
+   * - G4
+     - The ring's strips in the channel add 0.59 µm of height between the lower rows and lengthen every column that crosses them. Q and QB gained 1.7 fF and the rest of the layout 0.22 ns of delay that falls with VDD, and after the element was re-sized on the new extraction B2 rose from 0.3004 to 0.349.
+     - serious
+     - The strips' gap to the rows was cut from 0.3 to 0.17 µm, the local-interconnect spacing. The rest stands, because the ring must separate the NMOS row from the n-well along the channel. B2 stays unmet (N15, ``doc/attempts.md``).
+     - Signoff's B2 row.
+   * - G5
+     - The corner rule's floor and left-out test worked per row, corner and way. A candidate whose B2 was 0.354 at its worst, with B1 and B3 better too, lost to one whose B2 was 0.371, because B2 at ff_high_rc and ff_hot, corners of a row that already failed, fell just under the floor.
+     - serious
+     - Each row's margin is its smallest over its corners and ways, a row that no candidate meets is left out whole, and left-out misses within 2 % of the limit count as equal.
+     - ``tests/bias.test``, bias-weighed-rows, bias-unreachable, bias-choose-left-out and bias-choose-tie.
+   * - G6
+     - The mirror ratio of R11 fell to 0.388 to 0.424 on the guarded layout, and the bound was lowered without a record of why.
+     - minor
+     - Recorded under R11, with the source node's voltage and the ratios.
+     - R11.
+   * - G7
+     - Each channel strip of the ring is 60.8 µm of local interconnect about 0.33 µm wide, joined to its supply only at its two ends through the side strips, so its middle is about 0.7 kΩ from the rail. 1 mA of substrate current there would lift the tap by about 0.7 V. The guard-ring check proves the contacts to local interconnect, not the path to the supply.
+     - minor
+     - None yet. Metal1 columns and metal2 tracks cross the strips, so a strap needs a route of its own. The element's substrate currents are of the order of its switching currents, tens of µA, which lift the middle of a strip by tens of mV.
+     - Not covered by a test or check.
+

@@ -45,7 +45,7 @@ How a round sizes the element
    * - Node capacitor
      - The width that brings C1 with QB's wiring to 88 fF, from the node capacitor's own windowed capacitance.
    * - Mirror
-     - Candidates at L of 0.5 to 4 µm at 6.33 µA a square are measured at ss_cold. The shortest wins whose current ratio (QB at the end of the first window against QB when Q reaches Vtn, the instants of finding R11) is at least 0.45, whose output copies ICTRL within 3 %, and whose drain charge is worth less than 1 ns at ICTRL. Where none is left, the run stops and names the rule and the shortfall.
+     - Candidates at L of 0.5 to 4 µm at 6.33 µA a square are measured at ss_cold. The shortest wins whose current ratio (QB at the end of the first window against QB when Q reaches Vtn, the instants of finding R11) is at least 0.40, whose output copies ICTRL within 3 %, and whose drain charge is worth less than 1 ns at ICTRL. Where none is left, the run stops and names the rule and the shortfall.
    * - t'd
      - Checked, not sized. On both edges at tt, ss_cold and ff_hot_lowv the enable edge must come after the discharged node has settled below 50 mV and before 75 % of the 20 ns half period. A t'd outside the window stops the run.
 
@@ -79,6 +79,21 @@ The layout drawn from these sizes and signed off at 9ee0d05 gave 7.894 ns rising
    0       21.009   2.96   5.36   4.98/1.5    87.53   66.38   1.512         -     7.924
 
 Seed 4 of the layout then missed the twin check, and seed 18 is kept (case N4 of the design review). The same sizes drawn with seed 18 and signed off at the commit that made that change give 8.086 ns rising and 8.129 ns falling at tt (8.087 and 8.130 ns after an idle), 7.454 to 8.916 ns over the ten corners and B4 from -0.182 to +0.071 ns, with an area of 1818 µm². The layout seed alone moves the tt delay by about 0.19 ns. The middle of the four tt delays, 8.108 ns, is 0.108 ns above the target, just outside the engine's 0.1 ns, while the sizes file still holds the offset of the seed 4 layout. ``size --extracted`` on the seed 18 extraction has not been run, because it would re-size the mirror and start another seed search.
+
+Sizing the guarded layout
+-------------------------
+
+The guard ring and the common-centroid mirror (``README.md``, "The element") made the routing channel between the lower rows 0.59 µm taller and the dummy added gate capacitance to IREF. On the first guarded layout, drawn from the sizes above, the element with its stand-in current gave 8.33 and 8.40 ns at tt, Q and QB carried 18.9 fF of wiring against 17.2 fF, and the delay that the rest of the layout adds rose from 1.195 ns to about 1.42 ns (1.411 ns on the committed layout). ``size --delay 8n --extracted`` on that extraction re-sized the element in four rounds to ICTRL 21.565 µA, M1 2.86 µm, node capacitor 5.12 µm and mirror 5.1/1.5, and a second run on the layout drawn from those sizes moved it once more, to the committed sizes:
+
+.. code-block:: text
+
+   round  ICTRL uA  M1 W   cap W  mirror W/L  C1 fF   C2 fF   dt ns  pred. ns  sim. ns
+   0       21.565   2.86   5.12    5.1/1.5    87.42   66.95   1.732         -     8.024
+   1       21.658   2.76    5.2   5.12/1.5    87.92   66.84   1.733     8.000     8.057
+
+A third run on the layout drawn from these sizes kept every size (8.062 ns in round 0), so the sizes and the layout agree.
+
+On the guarded layout the mirror ratio of finding R11 fell below 0.45 for every length on the grid, from 0.388 at L = 0.5 µm to 0.424 at L = 4 µm in the schematic flow of ``make``, because the source node now sits at 0.050 V at the second instant. The ratio had already ruled out no length before (case N2 of the design review), and S_V, which it stood for, is now predicted at every corner by the reference's corner rule and held by B2, so the bound was lowered to 0.40. The mirror length is still set by the copy accuracy, at L = 1.5 µm, and the bound still stops a run where a change drops every candidate further.
 
 The first run took 88 ngspice runs in 85 s, and the R5 round 21 runs in 21 s, three runs at a time on a machine of eight cores.
 
@@ -170,9 +185,9 @@ ngspice holds res_xhigh_po flat over temperature, because the kit's body is an e
 
 ``bin/komdelay-sizer check silicon`` takes that figure by simulation. At every locked corner it runs the delay bench (``benches/delay.sp``) on signoff's extracted element and the reference at 0, 27 and 85 °C, each run with a copy of the reference's netlist whose res_xhigh_po bodies are lengthened or shortened by 1 + tc1·(T − 25) + tc2·(T − 25)², with tc1 and tc2 read from the kit at the corner's sheet resistance. The heads of the kit's resistor already follow temperature in ngspice and are left as they are. st_ppm follows the temperature bench's arithmetic, and the check prints it beside signoff's own figure from ``build/signoff/komdelay/spec/values.csv``. A corner above B3's limit fails the check unless ``signoff/pending`` lists it under ``check:silicon_temperature:CORNER``, and a listed corner that meets the limit fails it too. ``make check-silicon`` runs it in CI after the sign-off, 30 transients in 44 s with ``KOMDELAY_JOBS=2`` on two cores.
 
-``tests/silicon.test`` holds two second calculations. A lone res_xhigh_po of 100 µm at tt measures 315.45 kΩ flat at 0, 27 and 85 °C, and the scaled body gives ratios of 1.0634, 0.9951 and 0.8616 against 1.0634, 0.9951 and 0.8615 from the kit's coefficients by hand. At tt, the check's st_ppm and delays must agree with ``check margins --silicon`` within 30 ppm/°C and 0.02 ns. On the committed reference the test gave 329 against 337 ppm/°C and 8.174 / 8.218 ns against 8.170 / 8.213 ns.
+``tests/silicon.test`` holds two second calculations. A lone res_xhigh_po of 100 µm at tt measures 315.45 kΩ flat at 0, 27 and 85 °C, and the scaled body gives ratios of 1.0634, 0.9951 and 0.8616 against 1.0634, 0.9951 and 0.8615 from the kit's coefficients by hand. At tt, the check's st_ppm and delays must agree with ``check margins --silicon`` within 30 ppm/°C and 0.02 ns. On the committed design the test gave 438 against 442 ppm/°C and 8.121 / 8.189 ns against 8.110 / 8.177 ns.
 
-The check on the extraction of the seed 18 layout and the reference of the corner rule (MS of W 27 µm, 20 % subtracted, IREF at 0.98 of the element's current), run in the working tree of the commit that gave the rule the subtracting branch's share, gave the figures below, with signoff's flat figure from the sign-off run of the same tree. Delays are rising and falling at 27 °C, in ns.
+The check on the guarded layout (seed 18) and the reference of the corner rule (MS of W 18 µm, 27.5 % subtracted, IREF at 0.98 of the element's current), run in the working tree of the commit that drew the guard ring and the common-centroid mirror, gave the figures below, with signoff's flat figure from the sign-off run of the same tree. Delays are rising and falling at 27 °C, in ns.
 
 .. list-table::
    :header-rows: 1
@@ -184,53 +199,53 @@ The check on the extraction of the seed 18 layout and the reference of the corne
      - st_ppm, kit's coefficients
      - st_ppm, flat (signoff)
    * - tt
-     - 8.174 / 8.218
-     - -313, -215
-     - -329, -233
-     - 329
-     - 2180
+     - 8.121 / 8.189
+     - -418, -365
+     - -438, -374
+     - 438
+     - 2032
    * - ss_cold, ss_hot
-     - 8.911 / 9.001
-     - -590, -482
-     - -635, -515
-     - 635
-     - 1859
+     - 8.850 / 8.958
+     - -728, -647
+     - -753, -670
+     - 753
+     - 1634
    * - ff_hot, ff_cold
-     - 7.551 / 7.569
-     - -230, -74
-     - -259, -103
-     - 259
-     - 2223
+     - 7.556 / 7.601
+     - -345, -226
+     - -342, -241
+     - 345
+     - 2109
    * - ff_hot_lowv
-     - 7.261 / 7.334
-     - -314, -124
-     - -348, -149
-     - 348
-     - 2056
+     - 7.204 / 7.295
+     - -457, -310
+     - -483, -326
+     - 483
+     - 1831
    * - ss_low_rc
-     - 6.926 / 6.984
-     - -223, -151
-     - -273, -177
-     - 273
-     - 1882
+     - 6.880 / 6.958
+     - -361, -292
+     - -378, -311
+     - 378
+     - 1709
    * - ff_high_rc
-     - 9.751 / 9.784
-     - -447, -312
-     - -466, -333
-     - 466
-     - 2408
+     - 9.728 / 9.785
+     - -556, -477
+     - -560, -481
+     - 560
+     - 2271
    * - sf
-     - 7.951 / 8.007
-     - +197, +322
-     - +155, +282
-     - 322
-     - 2774
+     - 7.904 / 7.982
+     - +47, +126
+     - +35, +103
+     - 126
+     - 2562
    * - fs
-     - 8.435 / 8.469
-     - -820, -684
-     - -833, -699
-     - 833
-     - 1672
+     - 8.380 / 8.435
+     - -910, -816
+     - -921, -812
+     - 921
+     - 1553
 
-With the kit's coefficients B3 is met at every corner, with fs the closest at 833 ppm/°C, and with the resistor flat it is missed at every corner. B3's item on signoff's run therefore stands in ``signoff/pending`` with a reason that starts with 'tool:' and gives both figures, and the check stands in for it. The corner rule predicted 835 ppm/°C at fs. The element's delay falls with temperature in silicon wherever the process is not sf, because \|Vtp\| falls faster than ICTRL.
+With the kit's coefficients B3 is met at every corner, with fs the closest at 921 ppm/°C, and with the resistor flat it is missed at every corner. B3's item on signoff's run therefore stands in ``signoff/pending`` with a reason that starts with 'tool:' and gives both figures, and the check stands in for it. The corner rule predicted 873 ppm/°C at fs, 48 ppm/°C less than the bench. The element's delay falls with temperature in silicon wherever the process is not sf, because \|Vtp\| falls faster than ICTRL.
 

@@ -31,7 +31,7 @@ if {[catch {
         -gds [komlayout::from_env LAYOUT_GDS build/gds/komdelay_8n.gds] \
         -magdir [komlayout::from_env LAYOUT_MAGDIR build/layout/komdelay_8n] \
         -rows {
-            {nmos XMMIRIN XMMIROUT XMPD XM2L XM2R XM4L XM4R XM5L XM5R XM6L XM6R
+            {nmos XMMIRIN XMMIROUT XMMIRD XMPD XM2L XM2R XM4L XM4R XM5L XM5R XM6L XM6R
                   XMKNL XMKNR XM7L XM7R XMCQN XMCQBN XMHOLDQ XMHOLDQB XMSETN XMRESETN XMHOLDQIN XMHOLDQBIN}
             {pmos XM1L XM1R XM3L XM3R XM8L XM8R XM9L XM9R XMKPL XMKPR XMPREQ XMPREQB XMSETP XMRESETP XMHOLDQIP XMHOLDQBIP}
             {pmos -south XMCKINP XMTGP XMCKBP XMCKNP XMCKIP XMRELB1P XMRELB2P XMREL1P XMREL2P
@@ -56,6 +56,8 @@ if {[catch {
             XMLQPA XMLQBPA XMLQPB XMLQBPB
         } \
         -images {XMTGN XMCKNN XMTGP XMCKNP} \
+        -block {XMMIRD/1/2 XMMIRIN/1/2 XMMIROUT/1/2 XMPD XMMIROUT/2/2 XMMIRIN/2/2 XMMIRD/2/2} \
+        -ring {0 1} \
         -clusters {Q QB} \
         -weights {
             Q 10 QB 10 CS 4 CLK_I 6 CLKB_I 6

@@ -2,7 +2,7 @@
 
 namespace eval ::komdelay::bias {
     variable budget_keys {sense_widths sense_finger iref_tolerance resistor_grid resistor_rounds wake_tau subtract_share
-        subtract_shares current_samples current_shares reach_margin}
+        subtract_shares current_samples current_shares margin_floor margin_tie}
     variable sized_roles {sense reference subtract}
     variable kinds {nfet {sky130_fd_pr/nfet_01v8.sym 4} pfet {sky130_fd_pr/pfet_01v8.sym 4}
         res {sky130_fd_pr/res_xhigh_po.sym 3} cap {sky130_fd_pr/cap_mim_m3_1.sym 2}}
@@ -218,8 +218,9 @@ proc ::komdelay::bias::silicon {text temperature coefficients} {
 # Operating-point deck of the reference feeding the element's mirror, at a corner and temperature
 #
 # The reference's nodes are set near their running values before the
-# first iteration. From zero, dynamic gmin stepping can overflow the kit's
-# resistor expression at some sizes (ss at 1.98 V and 0 C) and print an
+# first iteration, and Newton gets 500 iterations instead of 100 before
+# ngspice steps gmin. Dynamic gmin stepping can overflow the kit's resistor
+# expression at some sizes (ss at 1.98 V and 0 C, sf at 1.98 V) and print an
 # error, although the later true gmin stepping lands on the same point.
 proc ::komdelay::bias::op_deck {corner temperature bias_path element_path} {
     set corner [dict replace $corner temp $temperature]
@@ -228,7 +229,7 @@ proc ::komdelay::bias::op_deck {corner temperature bias_path element_path} {
         "Vdd vdd 0 {vdd}" "Vpd pd 0 0" "Vmeter iref iref_element 0" \
         "Xbias iref pd vdd 0 komdelay_bias" "Xdut 0 out outb iref_element pd vdd 0 komdelay_8n" "" \
         ".nodeset v(xbias.a)=0.52 v(xbias.b)={vdd-0.94} v(xbias.cz)={vdd-0.94} v(xbias.g)={vdd-1.04} v(xbias.k)=0.67 v(xbias.s)=0 v(xbias.sn)={vdd} v(xbias.d)=0.75" \
-        .control "set num_threads=1" op \
+        .control "set num_threads=1" "option itl1=500" op \
         "let iref_ua = i(vmeter) * 1e6" \
         "let supply_ua = -i(vdd) * 1e6" \
         "let sense_v = v(xbias.a)" \
@@ -324,14 +325,15 @@ proc ::komdelay::bias::rescaled {iref subtracted base subtract share} {
     return [expr {$share * (($iref + $subtracted) * (1.0 + $subtract) / (1.0 + $base) - $subtracted * $subtract / $base)}]
 }
 
-# Margins of one candidate over the rows that the reference is sized for, keyed by row, corner and way
+# Margins of one candidate over the rows that the reference is sized for
 #
 # flat and silicon hold each corner's figures from margins::predict, with
 # the resistor flat and with the kit's coefficients applied. B1 and B2
 # count both ways, because signoff judges them on the flat resistor. B3
 # counts only with the coefficients applied, which is what silicon does;
 # the flat figure is printed beside it and left out, because no width
-# meets B3 both ways.
+# meets B3 both ways. Each row gives its smallest margin over the corners
+# and ways, with the corner and way where it lies.
 proc ::komdelay::bias::weighed {flat silicon} {
     set result [dict create]
     foreach {way figures rows} [list flat $flat {B1 B2} silicon $silicon {B1 B2 B3}] {
@@ -340,7 +342,10 @@ proc ::komdelay::bias::weighed {flat silicon} {
                 if {![dict exists $corner shares $row]} {
                     fail "no $row margin at $name $way"
                 }
-                dict set result [list $row $name $way] [dict get $corner shares $row]
+                set share [dict get $corner shares $row]
+                if {![dict exists $result $row] || $share < [lindex [dict get $result $row] 0]} {
+                    dict set result $row [list $share $name $way]
+                }
             }
         }
     }
@@ -350,17 +355,17 @@ proc ::komdelay::bias::weighed {flat silicon} {
     return $result
 }
 
-# Smallest of one candidate's margins, with the row, corner and way where it lies
+# Smallest of one candidate's row margins, with the row, corner and way where it lies
 #
-# A key listed in left_out is not counted.
+# A row listed in left_out is not counted.
 proc ::komdelay::bias::smallest {margins {left_out {}}} {
     set least ""
-    dict for {key share} $margins {
-        if {$key in $left_out} {
+    dict for {row entry} $margins {
+        if {$row in $left_out} {
             continue
         }
-        if {$least eq "" || $share < [lindex $least 0]} {
-            set least [list $share {*}$key]
+        if {$least eq "" || [lindex $entry 0] < [lindex $least 0]} {
+            set least [list [lindex $entry 0] $row {*}[lrange $entry 1 end]]
         }
     }
     if {$least eq ""} {
@@ -369,42 +374,67 @@ proc ::komdelay::bias::smallest {margins {left_out {}}} {
     return $least
 }
 
-# Keys that no candidate meets by at least reach, each with the best margin that any reaches
+# Rows that no candidate meets, each with the best margin that any reaches
 #
-# The corner rule cannot mend such a row, or can meet it only at the edge
-# of the prediction's own error, so it is left out of the choice, where it
-# would otherwise decide every candidate by a row that stays at its limit.
-proc ::komdelay::bias::unreachable {candidates {reach 0.0}} {
+# The corner rule cannot mend such a row, so it is left out of the floor
+# and of the smallest margin, where it would otherwise rank every candidate
+# by a row that stays outside its limit.
+proc ::komdelay::bias::unreachable {candidates} {
     set best [dict create]
     foreach margins $candidates {
-        dict for {key share} $margins {
-            if {![dict exists $best $key] || $share > [dict get $best $key]} {
-                dict set best $key $share
+        dict for {row entry} $margins {
+            set share [lindex $entry 0]
+            if {![dict exists $best $row] || $share > [dict get $best $row]} {
+                dict set best $row $share
             }
         }
     }
-    return [dict filter $best script {key share} {expr {$share < $reach}}]
+    return [dict filter $best script {row share} {expr {$share < 0}}]
 }
 
-# Candidate whose smallest margin is largest, the first of equals
+# Candidate to keep: the largest smallest margin, or the best left-out row above a floor
 #
-# candidates holds for each candidate, a width or a width and a share of
-# the current, its smallest margin as a share of the limit.
-proc ::komdelay::bias::choose {candidates} {
-    set best ""
-    foreach {width margin} $candidates {
-        if {![komdelay::sizes::finite $margin]} {
-            fail "the margin of candidate {$width} is not a number: '$margin'"
+# candidates holds for each candidate, a width or a list of a width and
+# shares, its smallest margin over the rows that some candidate meets and
+# its worst margin over the rows that none meets (empty where there are
+# none). Where some candidates keep those rows at least floor inside their
+# limits, the ones among them whose left-out rows miss least, within tie of
+# the best, are kept, so that a row nobody meets is not given up for margin
+# that no row needs. Among what is kept the largest smallest margin wins,
+# and then the first.
+proc ::komdelay::bias::choose {candidates {floor 0.0} {tie 0.0}} {
+    set entries {}
+    foreach {key margin worst} $candidates {
+        foreach value [concat [list $margin] $worst] {
+            if {![komdelay::sizes::finite $value]} {
+                fail "the margin of candidate {$key} is not a number: '$value'"
+            }
         }
-        if {$best eq "" || $margin > $best_margin} {
-            set best $width
-            set best_margin $margin
-        }
+        lappend entries [list $key $margin $worst]
     }
-    if {$best eq ""} {
+    if {[llength $entries] == 0} {
         fail "no width of MS to choose from"
     }
-    return $best
+
+    # keep the candidates above the floor whose left-out rows miss least
+    set pool [lmap entry $entries {expr {[lindex $entry 1] >= $floor ? $entry : [continue]}}]
+    set worsts [lmap entry $pool {expr {[lindex $entry 2] eq "" ? [continue] : [lindex $entry 2]}}]
+    if {[llength $pool] > 0 && [llength $worsts] > 0} {
+        set limit [expr {[tcl::mathfunc::max {*}$worsts] - $tie}]
+        set pool [lmap entry $pool {expr {[lindex $entry 2] >= $limit ? $entry : [continue]}}]
+    }
+    if {[llength $pool] == 0} {
+        set pool $entries
+    }
+
+    # take the largest smallest margin, the first of equals
+    set best [lindex $pool 0]
+    foreach entry [lrange $pool 1 end] {
+        if {[lindex $entry 1] > [lindex $best 1]} {
+            set best $entry
+        }
+    }
+    return [lindex $best 0]
 }
 
 # Netlist text with one device's size replaced
@@ -595,14 +625,17 @@ proc ::komdelay::bias::size {target args} {
                 dict set element_samples $key $edge [lmap sample $samples {
                     set picked [komdelay::ngspice::pick [dict get $figures ${key}_[format %.6gu [expr {$sample * 1e6}]]] \
                         [list td_${edge}_ns]]
-                    list $sample [dict get $picked td_${edge}_ns]
+                    list $sample [format %.4f [dict get $picked td_${edge}_ns]]
                 }]
             }
         }
         set source $extracted
     }
 
-    # solve the resistors for each width of MS at the element's current
+    # Solve the resistors for each width of MS at the element's current.
+    # Every width starts from the inputs' lengths, and the table's delays are
+    # taken as the table file rounds them, so that a run on the committed
+    # table and a run that measures it weigh the same numbers.
     set widths [dict get $budgets sense_widths]
     set finger [dict get $budgets sense_finger]
     set texts [dict create]
@@ -613,7 +646,7 @@ proc ::komdelay::bias::size {target args} {
             fail "the width $width of MS is not a whole number of $finger um fingers"
         }
         dict set texts $width [resize $start MS [dict create W $width nf [expr {int(round($fingers))}]]]
-        dict set starts $width [list [dict get $role_size reference L] [dict get $role_size subtract L]]
+        dict set starts $width [list [dict get $inputs role_size reference L] [dict get $inputs role_size subtract L]]
     }
     set base [dict get $budgets subtract_share]
     set solution [solve $texts $starts $target $base $budgets $tt $element [file join $folder solve] $jobs]
@@ -697,25 +730,36 @@ proc ::komdelay::bias::size {target args} {
     if {[llength $rows] == 0} {
         fail "no candidate's currents lie inside the element's table"
     }
-    set left_out [unreachable [lmap row $rows {dict get $row margins}] [dict get $budgets reach_margin]]
+    set left_out [unreachable [lmap row $rows {dict get $row margins}]]
     set candidates {}
     set table [dict create]
     foreach row $rows {
         set least [smallest [dict get $row margins] [dict keys $left_out]]
         dict set row smallest $least
-        lappend candidates [list [dict get $row width] [dict get $row subtract] [dict get $row share]] [lindex $least 0]
-        set width [dict get $row width]
-        if {![dict exists $table $width] || [lindex $least 0] > [lindex [dict get $table $width smallest] 0]} {
-            dict set table $width $row
+        set worst ""
+        foreach key [dict keys $left_out] {
+            set margin [lindex [dict get $row margins $key] 0]
+            if {$worst eq "" || $margin < $worst} {
+                set worst $margin
+            }
         }
+        dict set row left_out_worst $worst
+        lappend candidates [list [dict get $row width] [dict get $row subtract] [dict get $row share]] [lindex $least 0] $worst
+        dict lappend table [dict get $row width] $row
     }
-    set table [dict values $table]
+    set floor [dict get $budgets margin_floor]
+    set tie [dict get $budgets margin_tie]
+    set table [lmap {width list} $table {
+        lindex $list [choose [concat {*}[lmap row $list index [lsearch -all $list *] {
+            list $index [lindex [dict get $row smallest] 0] [dict get $row left_out_worst]
+        }]] $floor $tie]
+    }]
 
     # choose the width and share, and solve the resistors for that share
     #
     # The solve starts from the committed lengths where the committed width
     # was chosen again, so that a run on unchanged inputs lands on them.
-    lassign [choose $candidates] width subtract share
+    lassign [choose $candidates $floor $tie] width subtract share
     set starting [dict get $solution $width lengths]
     if {[dict get $role_size sense W] == $width} {
         set starting [list [dict get $role_size reference L] [dict get $role_size subtract L]]

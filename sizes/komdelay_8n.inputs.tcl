@@ -32,7 +32,7 @@ set budgets {
     avt_p                 5.9e-3
     m1_mismatch           0.08e-9
     regeneration          0.3
-    mirror_ratio          0.45
+    mirror_ratio          0.40
     mirror_accuracy       0.03
     mirror_square_current 6.333e-6
     mirror_lengths        {0.5 1 1.5 2 3 4}
@@ -97,7 +97,7 @@ array set device_role {
     M7L gate_n  M8L gate_p  M9L gate_p
     M1R m1  M3R m3  M4R m4  M2R m2  M5R switch  M6R switch  MKPR keeper_p  MKNR keeper_n
     M7R gate_n  M8R gate_p  M9R gate_p
-    MMIRIN mirror  MMIROUT mirror  MPD pulldown
+    MMIRIN mirror  MMIROUT mirror  MMIRD mirror  MPD pulldown
     MQBCHPA nand_p  MQBCHPB nand_p  MQBCHPC nand_p  MQBCHNA nand3_n  MQBCHNB nand3_n 
     MQBCHNC nand3_n  MQCHPA nand_p  MQCHPB nand_p  MQCHPC nand_p  MQCHNA nand3_n 
     MQCHNB nand3_n  MQCHNC nand3_n  MPREQB precharge  MPREQ precharge

@@ -32,8 +32,10 @@ set iref_ua 21.0
 # time constant Cgg/gm of MS at tt (finding R8). The corner rule runs the
 # element at current_samples times its current and interpolates between them,
 # and it tries the subtracting branch at each of subtract_shares and IREF at
-# each of current_shares times the element's current. A row that no
-# candidate meets by reach_margin of its limit is left out of the choice.
+# each of current_shares times the element's current. Where a row is met by
+# no candidate, the rule keeps the candidates that miss it least, within
+# margin_tie of the best, among those that keep every other row margin_floor
+# inside its limit, and takes the largest smallest margin among them.
 set budgets {
     sense_widths    {3 6 9 12 15 18 21 24 27 30 33 36 39 42 57}
     sense_finger    3
@@ -42,10 +44,11 @@ set budgets {
     resistor_rounds 6
     wake_tau        60e-9
     subtract_share  0.2
-    subtract_shares {0.1 0.125 0.15 0.175 0.2 0.225 0.25}
+    subtract_shares {0.1 0.125 0.15 0.175 0.2 0.225 0.25 0.275 0.3}
     current_samples {0.5 1.0 1.6}
     current_shares  {0.96 0.98 1.0 1.02 1.04 1.06 1.08}
-    reach_margin    0.05
+    margin_floor    0.05
+    margin_tie      0.02
 }
 
 # ports in the order of the subcircuit

@@ -2,12 +2,12 @@
 
 # IREF at tt into the element's mirror, the element's current it was sized for, the shares of
 # that current that the corner rule chose for IREF and for the subtracting branch, and MS at tt
-set iref_ua 20.597
-set target_ua 21.009
+set iref_ua 21.23
+set target_ua 21.658
 set current_share 0.98
-set subtract_share 0.2
-set sense_tau_ns 3.41
-set sense_density_na 10.665
+set subtract_share 0.275
+set sense_tau_ns 2.22
+set sense_density_na 17.460
 
 array set role_size {
     clamp_n      {W 0.42   L 0.15   nf 1}
@@ -26,10 +26,10 @@ array set role_size {
     pull_n       {W 0.42   L 0.15   nf 1}
     pull_p       {W 0.42   L 0.15   nf 1}
     pullup_p     {W 0.42   L 20     nf 1}
-    reference    {W 0.69   L 135.14}
+    reference    {W 0.69   L 129.45}
     resistor_p   {W 1      L 0.5    nf 2}
-    sense        {W 27     L 0.5    nf 9}
-    subtract     {W 0.69   L 77.72}
+    sense        {W 18     L 0.5    nf 6}
+    subtract     {W 0.69   L 52.2}
     subtract_n   {W 1      L 1      nf 1}
     switch_p     {W 0.84   L 0.15   nf 1}
     zero         {W 0.69   L 40}

@@ -138,4 +138,45 @@ test layout-images-twin "a device that is already a twin cannot be an image" -bo
     komlayout::image_map {XTGN XCKNN} $netlist $rows [dict create XTGN XLOADN XLOADN XTGN] VDD VSS
 } -returnCodes error -result {image list names XTGN, which is already a twin or an image}
 
+# Common-centroid block: devices split into units in the rows of their devices
+proc block_case {block} {
+    set devices [dict create]
+    foreach {name d g w l} {XMIN IREF IREF 5.1 1.5 XMOUT CS IREF 5.1 1.5 XMD VSS IREF 5.1 1.5 XMPD IREF PD 0.42 0.15 XMODD CS PD 0.43 0.15} {
+        dict set devices $name [dict create model sky130_fd_pr__nfet_01v8 kind nmos d $d g $g s VSS b VSS w $w l $l nf 1]
+    }
+    set netlist [dict create ports {IREF CS PD VSS} devices $devices]
+    komlayout::expand_block $netlist {{nmos XMIN XMOUT XMD XMPD XMODD}} $block
+}
+
+test layout-block-split "each split device becomes its units in its row, at its width over the count" -body {
+    lassign [block_case {XMD/1/2 XMIN/1/2 XMOUT/1/2 XMPD XMOUT/2/2 XMIN/2/2 XMD/2/2}] netlist spec names
+    list $names $spec [dict get $netlist devices XMIN_U2 w] [dict get $netlist devices XMOUT_U1 d] \
+        [dict exists $netlist devices XMIN] [dict get $netlist devices XMPD w]
+} -result {{XMD_U1 XMIN_U1 XMOUT_U1 XMPD XMOUT_U2 XMIN_U2 XMD_U2} {{nmos XMIN_U1 XMIN_U2 XMOUT_U1 XMOUT_U2 XMD_U1 XMD_U2 XMPD XMODD}} 2.55 CS 0 0.42}
+
+foreach {name block message} {
+    missing-unit {XMIN/1/2 XMOUT/1/2 XMOUT/2/2} {block draws 1 of the 2 units of XMIN}
+    repeated-unit {XMIN/1/2 XMIN/1/2} {block entry XMIN/1/2 repeats or lies outside the units of XMIN}
+    outside-unit {XMIN/3/2} {block entry XMIN/3/2 repeats or lies outside the units of XMIN}
+    other-count {XMIN/1/2 XMIN/2/3} {block entry XMIN/2/3 divides XMIN into another number of units}
+    unknown {XMNONE/1/2} {block entry XMNONE/1/2 names no device of the netlist}
+    off-grid {XMODD/1/3} {block entry XMODD/1/3 gives a unit width of 0.1433 um, off the 0.005 um grid}
+    twice {XMPD XMIN/1/2 XMIN/2/2 XMPD} {block names XMPD twice}
+} {
+    test layout-block-$name "a block that splits wrongly fails ($name)" -body {
+        block_case $block
+    } -returnCodes error -result $message
+}
+
+# Magic writes a cell in lambda unless it needs the finer grid
+source [file join $::project layout lib devices.tcl]
+test layout-mag-scale "a cell in lambda reads twice as large as one in half lambda, in internal units" -body {
+    list [dict get [komlayout::read_mag [file join $::cases lambda.mag]] ndiff] \
+        [dict get [komlayout::read_mag [file join $::cases half_lambda.mag]] ndiff]
+} -result {{{-20 -40 20 40}} {{-10 -20 10 20}}}
+
+test layout-mag-odd-scale "a scale off the internal grid fails" -body {
+    komlayout::read_mag [file join $::cases odd_scale.mag]
+} -returnCodes error -match glob -result {*odd_scale.mag has a scale of 1/3 lambda, off the internal grid}
+
 cleanupTests

@@ -29,7 +29,7 @@ test netlist-element "the element reads with every device on four nodes" -body {
     set netlist [komdelay::netlist::read [file join $::project netlist komdelay_8n.spice] komdelay_8n]
     set counts [lsort -unique [lmap {name device} [dict get $netlist devices] {llength [dict get $device nodes]}]]
     list [dict get $netlist ports] [dict size [dict get $netlist devices]] $counts
-} -result {{CLK OUT OUTB IREF PD VDD VSS} 97 4}
+} -result {{CLK OUT OUTB IREF PD VDD VSS} 98 4}
 
 test netlist-continuation-first "a continuation line before any statement fails" -body {
     read_case continuation_first

@@ -316,7 +316,7 @@ test engine-inputs "the committed inputs read with every budget and a size for e
     }
     list [dict get $inputs cell] [dict get $inputs template] $missing \
         [dict size [dict get $inputs device_role]] [dict size [dict get $inputs sizes devices]]
-} -result {komdelay_8n xschem/komdelay_8n_template.sch {} 97 97}
+} -result {komdelay_8n xschem/komdelay_8n_template.sch {} 98 98}
 
 test engine-inputs-budget-missing "inputs with a budget missing fail" -body {
     set path [changed_copy sizes/komdelay_8n.inputs.tcl {\n\s*avt_p\s+[^\n]*} "" budget_missing.tcl]

@@ -73,7 +73,7 @@ test sizes-project "the project's sizes file reads with every device" -body {
     set sizes [komdelay::sizes::read [file join $::project sizes komdelay_8n.tcl]]
     set m1 [dict get $sizes devices M1L]
     list [dict size [dict get $sizes devices]] [dict get $m1 L] [dict get $m1 nf] [string is double -strict [dict get $m1 W]]
-} -result {97 0.5 1 1}
+} -result {98 0.5 1 1}
 
 test sizes-role-missing "a device whose role has no size fails with one line" -body {
     read_case role_missing

@@ -313,7 +313,9 @@ proc komlayout::pair_score {upper lower upper_rail lower_rail supply ground} {
 }
 
 # Stack facing devices into shared columns, twins with twins
-proc komlayout::pair_columns {rows groups netlist twins sides supply ground} {
+#
+# Devices listed in solo keep a column each.
+proc komlayout::pair_columns {rows groups netlist twins sides supply ground {solo {}}} {
     set devices [dict get $netlist devices]
     set columns [dict create]
     set id 0
@@ -337,7 +339,7 @@ proc komlayout::pair_columns {rows groups netlist twins sides supply ground} {
             foreach upper [dict get $upper_row devices] {
                 set score [komlayout::pair_score [dict get $devices $upper] [dict get $devices $lower] \
                     [dict get $upper_row net] [dict get $lower_row net] $supply $ground]
-                if {$score > 0 && [dict exists $twins $lower] == [dict exists $twins $upper]
+                if {$score > 0 && $lower ni $solo && $upper ni $solo && [dict exists $twins $lower] == [dict exists $twins $upper]
                         && [komlayout::side_of $sides $lower] * [komlayout::side_of $sides $upper] >= 0} {
                     lappend candidates [list $score $lower_rank $upper_rank $lower $upper]
                 }
@@ -502,10 +504,15 @@ proc komlayout::crossing_weights {entries} {
 proc komlayout::group_sequence {group columns} {
     set free [dict get $group free]
     set cut [dict get $group cut]
-    set half [dict get $group half]
+    set half [komlayout::inner_half $group]
     set right [lmap id $half {dict get $columns $id twin}]
     return [concat [lrange $free 0 [expr {$cut - 1}]] [lreverse $half] [dict get $group centre] \
         $right [lrange $free $cut end]]
+}
+
+# List a group's left half from the centre out, the fixed block first
+proc komlayout::inner_half {group} {
+    return [concat [dict get $group block] [dict get $group half]]
 }
 
 # Weigh an arrangement by the spans of its nets
@@ -735,7 +742,8 @@ proc komlayout::arrange {rows netlist shapes options} {
             error "device $instance is on cluster net [lindex [dict get $options -clusters] [expr {$side > 0 ? 0 : 1}]] but has no twin"
         }
     }
-    set columns [komlayout::pair_columns $rows $groups $netlist $twins $sides $supply $ground]
+    set block_names [dict get $options -block]
+    set columns [komlayout::pair_columns $rows $groups $netlist $twins $sides $supply $ground $block_names]
     set weights [dict create]
     foreach {net weight} [dict get $options -weights] {
         if {$net ni [komlayout::net_names $netlist]} {
@@ -751,7 +759,7 @@ proc komlayout::arrange {rows netlist shapes options} {
     # Start from the row order, twins in a block in the middle, left clusters on the left
     set state [dict create]
     dict for {channel members} $groups {
-        dict set state $channel [dict create free {} cut 0 half {} centre {} pinned 0]
+        dict set state $channel [dict create free {} cut 0 half {} centre {} pinned 0 block {}]
     }
     dict for {id column} $columns {
         set channel [dict get $column channel]
@@ -777,6 +785,30 @@ proc komlayout::arrange {rows netlist shapes options} {
         } else {
             dict set state $channel cut [expr {[llength [dict get $group free]] / 2}]
         }
+    }
+    # Take the block's left half out of the moves, innermost next to the centre
+    if {[llength $block_names]} {
+        set owner [dict create]
+        dict for {id column} $columns {
+            foreach instance [dict get $column members] {
+                if {$instance ne ""} {
+                    dict set owner $instance $id
+                }
+            }
+        }
+        set ids [lmap instance $block_names {dict get $owner $instance}]
+        set channel [dict get $columns [lindex $ids 0] channel]
+        foreach id $ids {
+            if {[dict get $columns $id channel] != $channel || ![dict exists $columns $id twin]} {
+                error "the block's devices must share one channel and each have a twin"
+            }
+        }
+        if {![dict get $state $channel pinned]} {
+            error "the block's channel is not centred"
+        }
+        set taken [concat $ids [lmap id $ids {dict get $columns $id twin}]]
+        dict set state $channel half [lmap id [dict get $state $channel half] {expr {$id in $taken ? [continue] : $id}}]
+        dict set state $channel block [lreverse $ids]
     }
     set paired 0
     dict for {id column} $columns {
@@ -825,17 +857,17 @@ proc komlayout::arrange {rows netlist shapes options} {
     set mirrors [dict create]
     dict for {channel group} $best {
         dict set arrangement $channel [komlayout::group_sequence $group $columns]
-        foreach id [dict get $group half] {
+        foreach id [komlayout::inner_half $group] {
             foreach instance [dict get $columns [dict get $columns $id twin] members] {
                 if {$instance ne ""} {
                     dict set flipped $instance 1
                 }
             }
         }
-        if {[llength [dict get $group half]]} {
+        if {[llength [komlayout::inner_half $group]]} {
             set cut [dict get $group cut]
             dict set mirrors $channel [dict create left [lrange [dict get $group free] 0 [expr {$cut - 1}]] \
-                half [lreverse [dict get $group half]] centre [dict get $group centre] \
+                half [lreverse [komlayout::inner_half $group]] centre [dict get $group centre] \
                 right [lrange [dict get $group free] $cut end]]
         }
     }

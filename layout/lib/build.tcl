@@ -24,7 +24,8 @@ proc komlayout::build {cell args} {
     variable cell_name $cell
     set options [dict create -supply VDD -ground VSS -sizes sizes \
         -gds build/gds/$cell.gds -magdir build/layout/$cell -drc 1 \
-        -weights {} -twins {} -images {} -clusters {} -quiet {} -shared {} -seed 1 -passes 40 -restarts 1 -centre 0 -split 1]
+        -weights {} -twins {} -images {} -clusters {} -quiet {} -shared {} -seed 1 -passes 40 -restarts 1 -centre 0 -split 1 \
+        -block {} -ring {}]
     foreach {key value} $args {
         if {![dict exists $options $key] && $key ni {-netlist -rows -ports}} {
             error "unknown option $key"
@@ -47,7 +48,36 @@ proc komlayout::build {cell args} {
     if {[lsort $ports] ne [lsort [dict get $netlist ports]]} {
         error "port list {$ports} differs from the netlist's {[dict get $netlist ports]}"
     }
-    set rows [komlayout::row_plan [dict get $options -rows] $netlist $supply $ground]
+    set spec [dict get $options -rows]
+    # Split the block's devices and pair its halves as twins about the mirror line
+    if {[llength [dict get $options -block]]} {
+        lassign [komlayout::expand_block $netlist $spec [dict get $options -block]] netlist spec names
+        set count [llength $names]
+        set left {}
+        for {set index 0} {$index < $count / 2} {incr index} {
+            set first [lindex $names $index]
+            set second [lindex $names end-$index]
+            dict lappend options -twins $first $second
+            lappend left $first
+        }
+        dict set options -block $left
+        komlayout::say "common-centroid block: [join $names { }]"
+    }
+    set rows [komlayout::row_plan $spec $netlist $supply $ground]
+    set ring [dict get $options -ring]
+    variable reserves [dict create]
+    variable side_room 0
+    if {[llength $ring]} {
+        lassign $ring lower upper
+        if {[llength $ring] != 2 || $upper != $lower + 1 || [dict get [lindex $rows $lower] kind] ne "nmos"
+                || [dict get [lindex $rows $upper] kind] ne "pmos" || [dict get [lindex $rows $lower] rail] ne "south"
+                || [dict get [lindex $rows $upper] rail] ne "north"} {
+            error "option -ring must name an NMOS row and the PMOS row above it that face one channel"
+        }
+        dict set reserves $upper [list [komlayout::ring_reserve below] [komlayout::ring_reserve above]]
+        variable ring_side
+        set side_room $ring_side
+    }
     set netlist [komlayout::turn_images $netlist $rows [dict get $options -images] $supply $ground]
     komlayout::say "[dict size [dict get $netlist devices]] devices in [llength $rows] rows, sizes agree"
 
@@ -113,6 +143,9 @@ proc komlayout::build {cell args} {
     load $cell -silent
     komlayout::draw_devices $plan $shapes
     komlayout::draw_rails_and_routes $plan $shapes $supply $ground $ports
+    if {[llength $ring]} {
+        komlayout::draw_ring $plan {*}$ring
+    }
     select top cell
     set width [komlayout::microns_text [dict get $plan width]]
     set height [komlayout::microns_text [dict get $plan height]]

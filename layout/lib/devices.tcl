@@ -60,16 +60,29 @@ proc komlayout::device_cell {instance device side magdir} {
 }
 
 # Read the rectangles of a .mag file by layer
+#
+# Magic saves a cell in lambda, twice the internal unit, unless its shapes
+# need the finer grid, when it writes 'magscale 1 2'; both come back in
+# internal units.
 proc komlayout::read_mag {path} {
     set handle [open $path r]
     set layers [dict create]
     set layer ""
+    set scale 2
     while {[gets $handle line] >= 0} {
+        if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
+            if {(2 * $numerator) % $denominator} {
+                close $handle
+                error "$path has a scale of $numerator/$denominator lambda, off the internal grid"
+            }
+            set scale [expr {2 * $numerator / $denominator}]
+            continue
+        }
         if {[regexp {^<< (\S+) >>$} $line -> layer]} {
             continue
         }
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
-            dict lappend layers $layer [list $x1 $y1 $x2 $y2]
+            dict lappend layers $layer [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $scale}}]
         }
     }
     close $handle

@@ -2,6 +2,10 @@
 
 namespace eval komlayout {
     variable spine_width 112
+    variable ring_gap 34
+    variable ring_tap 82
+    variable ring_well 40
+    variable ring_side 80
     variable tap_layers {
         nmos {psd psc}
         pmos {nsd nsc}
@@ -343,4 +347,68 @@ proc komlayout::draw_labels {ports spines tracks supply ground} {
         }
         incr index
     }
+}
+
+# Draw the guard ring around a facing NMOS and PMOS row pair
+#
+# The NMOS row's rail tap, two side strips and a strip along the bottom of
+# the channel close a substrate-tap ring; the PMOS row's rail tap, two side
+# strips and a strip along the top of the channel, in well drawn down to
+# it, close an n-well-tap ring. Every strip carries contacts and local
+# interconnect along its whole length, joined to its rail tap, and the
+# channel's tracks pass over the strips on metal2.
+proc komlayout::draw_ring {plan lower upper} {
+    variable ring_gap
+    variable ring_tap
+    variable ring_well
+    variable tap_layers
+    set width [dict get $plan width]
+    set rows [dict get $plan rows]
+    set channel $upper
+    set bottom [expr {[lindex [dict get $plan bases] $channel] - [komlayout::ring_reserve below]}]
+    set top [expr {[lindex [dict get $plan bases] $channel] + [lindex [dict get $plan heights] $channel] \
+        + [komlayout::ring_reserve above]}]
+    set outer_left 40
+    set outer_right [expr {$width - 40}]
+    set inner_left [expr {$outer_left + $ring_tap}]
+    set inner_right [expr {$outer_right - $ring_tap}]
+
+    foreach index [list $lower $upper] {
+        set row [lindex $rows $index]
+        lassign [dict get $tap_layers [dict get $row kind]] diffusion contact
+        lassign [komlayout::row_span $row 7 89] rail_low rail_high
+        if {$index == $lower} {
+            set strip_low [expr {$bottom + $ring_gap}]
+            set strip_high [expr {$strip_low + $ring_tap}]
+            set side_low $rail_low
+            set side_high $strip_high
+        } else {
+            set strip_high [expr {$top - $ring_gap}]
+            set strip_low [expr {$strip_high - $ring_tap}]
+            set side_low $strip_low
+            set side_high $rail_high
+            komlayout::fill nwell 0 [expr {$strip_low - $ring_well}] $width $top
+        }
+
+        # Lay the channel strip and the two side strips
+        foreach rect [list \
+                [list $outer_left $strip_low $outer_right $strip_high] \
+                [list $outer_left $side_low $inner_left $side_high] \
+                [list $inner_right $side_low $outer_right $side_high]] {
+            lassign $rect x1 y1 x2 y2
+            komlayout::fill $diffusion $x1 $y1 $x2 $y2
+            komlayout::fill locali [expr {$x1 + 8}] [expr {$y1 + 8}] [expr {$x2 - 8}] [expr {$y2 - 8}]
+            komlayout::fill $contact [expr {$x1 + 24}] [expr {$y1 + 24}] [expr {$x2 - 24}] [expr {$y2 - 24}]
+        }
+    }
+}
+
+# Room that the ring takes in its channel, below the tracks or above them
+#
+# The well that encloses the upper strip reaches down among the tracks,
+# which are on metal2 and do not mind it.
+proc komlayout::ring_reserve {side} {
+    variable ring_gap
+    variable ring_tap
+    return [expr {$ring_gap + $ring_tap}]
 }

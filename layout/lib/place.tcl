@@ -5,6 +5,7 @@ namespace eval komlayout {
     variable pitch 130
     variable first_slot 210
     variable first_device 160
+    variable side_room 0
     variable rail_height 96
     variable bar_height 64
     variable bar_gap 28
@@ -125,12 +126,13 @@ proc komlayout::place_columns {rows arranged shapes netlist padding} {
 # Place each group once
 proc komlayout::place_groups {rows arranged shapes netlist padding shifts floors} {
     variable first_device
+    variable side_room
     set placed [dict create]
     set axes [dict create]
     set ends [lrepeat [llength $rows] 0]
     dict for {channel sequence} [dict get $arranged arrangement] {
         set indices [dict get $arranged groups $channel]
-        set cursor [expr {$first_device + ([dict exists $shifts $channel] ? [dict get $shifts $channel] : 0)}]
+        set cursor [expr {$first_device + $side_room + ([dict exists $shifts $channel] ? [dict get $shifts $channel] : 0)}]
         set edges [dict create]
         if {![dict exists $arranged mirrors $channel]} {
             foreach id $sequence {

@@ -17,6 +17,7 @@ namespace eval komlayout {
     variable shrink_tries 200
     variable far_away 1000000000
     variable quiet_reach 2
+    variable reserves [dict create]
 }
 
 # Put each segment on its track, or return nothing if one does not fit
@@ -613,6 +614,7 @@ proc komlayout::stack {rows counts} {
     variable track_width
     variable inner_channel
     variable outer_channel
+    variable reserves
     set count [llength $rows]
     set y 0
     set bases {}
@@ -632,9 +634,14 @@ proc komlayout::stack {rows counts} {
                 set height [expr {-$rail_height}]
             }
         }
-        lappend bases $y
+        set below 0
+        set above 0
+        if {[dict exists $reserves $channel]} {
+            lassign [dict get $reserves $channel] below above
+        }
+        lappend bases [expr {$y + $below}]
         lappend heights $height
-        incr y $height
+        incr y [expr {$below + $height + $above}]
         if {$channel < $count} {
             set row [lindex $rows $channel]
             dict set row base $y
@@ -930,6 +937,7 @@ proc komlayout::plan {rows netlist shapes arranged options} {
 
 # Place and route once
 proc komlayout::route_once {rows netlist shapes arranged options padding} {
+    variable side_room
     variable pitch
     variable pad_half
     variable rail_height
@@ -1105,7 +1113,7 @@ proc komlayout::route_once {rows netlist shapes arranged options padding} {
         foreach item $result {
             set end [expr {max($end, [komlayout::slot_x [dict get $item slot]] + $stack_half)}]
         }
-        set width [expr {$end + 40 + $spine_width}]
+        set width [expr {$end + 40 + $spine_width + $side_room}]
 
         # Centre the cell on the mirror line, so the rails, taps and spines are symmetric too
         foreach axis [lsort -unique [dict values $axes]] {

@@ -50,7 +50,7 @@ CLK must obey these rules:
 | CLK high time and low time | at least 12 ns | The next edge must find the other thyristor armed, which takes the delay plus t'd |
 | CLK still before PD is asserted | from 20 ns before PD rises until PD falls | An edge still in progress when the mirror turns off leaves both nodes floating, and OUT would change at an undefined time |
 
-At 12 ns the next delay is within 2 % of the running delay in the schematic. On the extracted element at ss_cold it is 1.0 % short after a 12 ns low phase and 4.3 % short after a 12 ns high phase, which misses the 2 % (listed in `tests/misses.txt`), while 13 ns gives 0.2 % long. A phase shorter than 12 ns still gives one output pulse, but the edge after it may come up to about 1 ns early or late. If PD is asserted while an edge is in progress, OUT keeps its old level through the power-down and takes the new one about one delay after PD falls (9.1 ns at tt in the schematic test pd-during-edge-tt), so the edge comes out long after the clock edge that caused it.
+At 12 ns the next delay is within 2 % of the running delay in the schematic. On the extracted guarded element at ss_cold it is 4.4 % short after a 12 ns low phase and 2.2 % short after a 12 ns high phase, which both miss the 2 % (listed in `tests/misses.txt`). Before the guard ring they were 1.0 % and 4.3 % short, and 13 ns gave 0.2 % long; 13 ns has not been run on the guarded element. A phase shorter than 12 ns still gives one output pulse, but the edge after it may come up to about 1 ns early or late. If PD is asserted while an edge is in progress, OUT keeps its old level through the power-down and takes the new one about one delay after PD falls (9.1 ns at tt in the schematic test pd-during-edge-tt), so the edge comes out long after the clock edge that caused it.
 
 The benches load OUT and OUTB with 50 fF each. The delays in the specification hold at that load.
 
@@ -62,9 +62,11 @@ The element contains:
 - An input inverter, then a matched clock pair (a pass gate and an inverter for CLK_I, two inverters for CLKB_I). Each precharge device releases two inverter delays after its own clock switch has closed, on both edges, so the shared source node is refilled from VDD and not from the node.
 - Restore NANDs with a third input from the sense latch, so that a clock phase shorter than the delay plus t'd cannot precharge a node that has just regenerated. The hold on each node is driven by the inverse of the other node's restore signal.
 - Keepers that tie the inner nodes of the disarmed thyristor to their rails, so that they do not float above VDD or below VSS.
-- A node capacitor of nfet_01v8 gates to VSS on each node (W 5.36 µm in four fingers, L 1 µm). Its capacitance in the discharging window grows a little with VDD, and that growth offsets the logic in the delay path, whose delay falls with VDD.
+- A node capacitor of nfet_01v8 gates to VSS on each node (W 5.2 µm in four fingers, L 1 µm). Its capacitance in the discharging window grows a little with VDD, and that growth offsets the logic in the delay path, whose delay falls with VDD.
 - A NAND sense latch driven through inverters, so it switches only after regeneration, followed by an enable delay and an output pair. Both outputs come from one latch node through a matched pair (a pass gate and an inverter to OUT, two inverters to OUTB), because the two latch nodes switch one NAND delay apart and OUTB taken from the other node would overlap OUT by about 0.2 ns.
-- A 1:1 mirror, W = 4.98 µm and L = 1.5 µm, with an NMOS pull-down on its gate for power-down. The element needs 21.0 µA into IREF for 8 ns at tt.
+- A 1:1 mirror, W = 5.12 µm and L = 1.5 µm, with an NMOS pull-down on its gate for power-down and a dummy device of the same size whose gate is on IREF and whose drain and source are on VSS. The element is sized for 21.7 µA into IREF for 8 ns at tt, and its reference gives it 0.98 of that (see `doc/bias.rst`).
+
+The layout places the mirror as a common-centroid block on the cell's mirror line: the dummy, the input and the output are each drawn as two units, in the order dummy, input, output, pull-down, output, input, dummy, so that both devices share one centroid and the end units see the same neighbours. The dummy's gate is on IREF, because a dummy with its gate on VSS needs a VSS track across one half of the routing channel, which loaded Q 0.2 fF more than QB. A guard ring surrounds the two rows that hold the thyristor pair: a closed ring of substrate tap around the NMOS row and a closed ring of n-well tap around the PMOS row, contacted and covered with local interconnect along their whole length and joined to the rails' taps. `make check-guard` proves both rings closed around the thyristor devices and contacted (see the test suite's `tests/guard_ring.test`).
 
 The schematic draws the core in the arrangement of the paper's Fig. 4. The left thyristor and the discharge path of QB are on the left, the right half is their mirror image, and Q and QB cross at the centre above the shared current source. The clock pair, release delays, restore NANDs, hold inverters, sense latch, enable delay and output pair are titled groups around it and meet the core through net labels. The picture below is drawn from the schematic by `make schematic-picture`, which you run again whenever you change the schematic.
 
@@ -74,7 +76,7 @@ The schematic draws the core in the arrangement of the paper's Fig. 4. The left 
 
 `make test` runs `tests/all.tcl`, which runs every `tests/*.test` file, prints the reason of each failure, and ends with a line such as `229 passed, 0 failed`. Test cases that fail and stay in the suite are listed in `tests/misses.txt` with their reason, are printed as listed misses, and do not fail the run. The element tests simulate the schematic netlist in ngspice, one thread a run, each in its own folder under `build/tests/`. The tests in `tests/extracted.test` build the layout, extract it with `signoff extract` and simulate the extracted element.
 
-After the sign-off, CI runs four checks of the project's own. `make check-twins` holds the wiring of every twin pair of nets in the extracted netlist against a tolerance derived from the skew (see `doc/twin_nets.rst`), and `make check-repeat` builds the layout a second time and compares the two GDS files byte for byte. `make check-prediction` compares the sizing engine's model with ngspice over a decade of ICTRL at every locked corner and fails on a point outside 15 % that `signoff/pending` does not list (see `doc/sizing.rst`). It takes about two and a half minutes on two cores. `make check-silicon` runs the temperature bench on signoff's extracted element with the reference at every locked corner, with every res_xhigh_po body scaled by the kit's temperature coefficients, which ngspice does not apply to it, and fails on an st_ppm above B3's limit that `signoff/pending` does not list (see "Temperature in silicon" in `doc/sizing.rst`).
+After the sign-off, CI runs five checks of the project's own. `make check-guard` reads the built GDS with KLayout and fails unless a closed, contacted substrate-tap ring encloses every NMOS device of the thyristor pair and a closed, contacted n-well-tap ring every PMOS device of it. `make check-twins` holds the wiring of every twin pair of nets in the extracted netlist against a tolerance derived from the skew (see `doc/twin_nets.rst`), and `make check-repeat` builds the layout a second time and compares the two GDS files byte for byte. `make check-prediction` compares the sizing engine's model with ngspice over a decade of ICTRL at every locked corner and fails on a point outside 15 % that `signoff/pending` does not list (see `doc/sizing.rst`). It takes about two and a half minutes on two cores. `make check-silicon` runs the temperature bench on signoff's extracted element with the reference at every locked corner, with every res_xhigh_po body scaled by the kit's temperature coefficients, which ngspice does not apply to it, and fails on an st_ppm above B3's limit that `signoff/pending` does not list (see "Temperature in silicon" in `doc/sizing.rst`).
 
 ## Tools
 
@@ -83,7 +85,7 @@ After the sign-off, CI runs four checks of the project's own. `make check-twins`
 | xschem 3.4 | schematic and netlist |
 | ngspice 45 | benches and tests, with the kit's combined models |
 | Magic 8.3 | layout generation and extraction |
-| netgen, KLayout | LVS and DRC inside `signoff` |
+| netgen, KLayout | LVS and DRC inside `signoff`; KLayout's Python module, under `$PYTHON_EXE`, for the guard-ring check |
 | tclsh 8.6 with tcltest | tests, layout library and the sizer package |
 | signoff | the sign-off command |
 
