@@ -20,9 +20,14 @@
 # The release delays' nets are weighted so that their inverters stay close,
 # because wiring on CLK_DLY and CLKB_DLY slows the precharge release with a
 # delay that falls with VDD (S_V 0.35 at ss_cold with 11 fF on each). Seed 18
-# is kept because it is the only one of seeds 1 to 19 whose extraction meets
-# the twin check at the sizes that the engine wrote at commit 9ee0d05. The others
-# miss CLK_PASS/CLK_N (most often by 0.2 fF), CLK_I/CLKB_I or LEFT_N/RIGHT_N.
+# is kept because it was the only one of seeds 1 to 19 whose extraction met
+# the twin check at the sizes that the engine wrote at commit 9ee0d05, and it
+# meets it again with the guard ring and the mirror block.
+#
+# The mirror block's halves are twins about the centre line, with the
+# pull-down between them. Its dummies take their gates from IREF, because
+# dummies with their gates on VSS needed a VSS track across one half of the
+# channel, which left Q and QB 0.2 fF apart on every seed tried.
 if {[catch {
     source layout/lib/build.tcl
     komlayout::build komdelay_8n \
