@@ -491,23 +491,10 @@ proc ::komdelay::bias::table_text {samples currents source command} {
 # A table measured at other currents or missing a point fails, because it
 # belongs to other sizes; run size with --extracted again.
 proc ::komdelay::bias::read_table {path points currents} {
-    if {[catch {open $path r} channel]} {
+    if {![file readable $path]} {
         fail "cannot read the element's corner table $path"
     }
-    set text [read $channel]
-    close $channel
-    set interp [interp create -safe]
-    set status [catch {$interp eval $text} message]
-    set values [dict create]
-    foreach name {source currents_ua delays} {
-        if {[$interp eval [list info exists $name]]} {
-            dict set values $name [$interp eval [list set $name]]
-        }
-    }
-    interp delete $interp
-    if {$status} {
-        fail "$path does not read: $message"
-    }
+    set values [komdelay::sizes::variables $path {source currents_ua delays}]
     foreach name {source currents_ua delays} {
         if {![dict exists $values $name]} {
             fail "$path sets no '$name'"

@@ -280,26 +280,45 @@ proc ::komdelay::check::row_text {row} {
         [expr {[dict get $row error] * 100.0}] $verdict]
 }
 
+# Number of runs at a time from an option, KOMDELAY_JOBS where it is empty
+proc ::komdelay::check::job_count {jobs} {
+    return [expr {$jobs eq "" ? [komdelay::jobs::default_count] : $jobs}]
+}
+
+# Corners to run: the named ones, every locked corner where none is named
+proc ::komdelay::check::corners_of {who locked names limits} {
+    if {[llength $names] == 0} {
+        return [dict keys $locked]
+    }
+    foreach name $names {
+        if {![dict exists $locked $name]} {
+            throw [list KOMDELAY [string toupper $who]] "$who: no corner '$name' in $limits"
+        }
+    }
+    return $names
+}
+
+# Empty a run folder, which must lie under build/, and return its full path
+proc ::komdelay::check::clear_folder {who path} {
+    set folder [file normalize [komdelay::extract::path $path]]
+    set build [file normalize [komdelay::extract::path build]]
+    if {[string first $build/ $folder/] != 0 || $folder eq $build} {
+        throw [list KOMDELAY [string toupper $who]] "$who: the run folder $folder does not lie under $build"
+    }
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
 # Run the check and return its rows and the corners' figures
 proc ::komdelay::check::run {args} {
     variable defaults
     if {[catch {komdelay::tools::options check $defaults $args} options]} {
         throw {KOMDELAY CHECK} $options
     }
-    set jobs [dict get $options -jobs]
-    if {$jobs eq ""} {
-        set jobs [komdelay::jobs::default_count]
-    }
+    set jobs [job_count [dict get $options -jobs]]
     set locked [komdelay::corners::read [komdelay::extract::path [dict get $options -limits]]]
-    set corners [dict get $options -corners]
-    if {[llength $corners] == 0} {
-        set corners [dict keys $locked]
-    }
-    foreach name $corners {
-        if {![dict exists $locked $name]} {
-            fail "no corner '$name' in [dict get $options -limits]"
-        }
-    }
+    set corners [corners_of check $locked [dict get $options -corners] [dict get $options -limits]]
 
     # read the sizes, the wiring and the netlist
     set sizes_path [dict get $options -sizes]
@@ -315,14 +334,7 @@ proc ::komdelay::check::run {args} {
     set netlist [komdelay::extract::path [dict get $options -netlist]]
     set mirror [mirror_vector $netlist]
 
-    # clear the run folder, which must lie under build/
-    set folder [file normalize [komdelay::extract::path [dict get $options -folder]]]
-    set build [file normalize [komdelay::extract::path build]]
-    if {[string first $build/ $folder/] != 0 || $folder eq $build} {
-        fail "the run folder $folder does not lie under $build"
-    }
-    file delete -force $folder
-    file mkdir $folder
+    set folder [clear_folder check [dict get $options -folder]]
     set cell_path [komdelay::fit::write_cell [file join $folder cell.spice] $netlist [dict get $state wiring]]
 
     # extract each corner's figures

@@ -127,22 +127,11 @@ proc ::komdelay::silicon::run {args} {
     if {[catch {komdelay::tools::options silicon $defaults $args} options]} {
         throw {KOMDELAY SILICON} $options
     }
-    set jobs [dict get $options -jobs]
-    if {$jobs eq ""} {
-        set jobs [komdelay::jobs::default_count]
-    }
+    set jobs [komdelay::check::job_count [dict get $options -jobs]]
     set limits_path [komdelay::extract::path [dict get $options -limits]]
     set locked [komdelay::corners::read $limits_path]
     set limit [limit $limits_path $row]
-    set corners [dict get $options -corners]
-    if {[llength $corners] == 0} {
-        set corners [dict keys $locked]
-    }
-    foreach name $corners {
-        if {![dict exists $locked $name]} {
-            fail "no corner '$name' in [dict get $options -limits]"
-        }
-    }
+    set corners [komdelay::check::corners_of silicon $locked [dict get $options -corners] [dict get $options -limits]]
     set flat_figures [dict create]
     if {[dict get $options -flat] ne ""} {
         set flat_figures [flat [komdelay::extract::path [dict get $options -flat]] $row]
@@ -160,14 +149,7 @@ proc ::komdelay::silicon::run {args} {
     set bench [read $channel]
     close $channel
 
-    # clear the run folder, which must lie under build/
-    set folder [file normalize [komdelay::extract::path [dict get $options -folder]]]
-    set build [file normalize [komdelay::extract::path build]]
-    if {[string first $build/ $folder/] != 0 || $folder eq $build} {
-        fail "the run folder $folder does not lie under $build"
-    }
-    file delete -force $folder
-    file mkdir $folder
+    set folder [komdelay::check::clear_folder silicon [dict get $options -folder]]
 
     # every corner at every temperature, the resistor bodies scaled for it
     set temperatures $komdelay::margins::temperatures
