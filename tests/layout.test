@@ -171,12 +171,12 @@ foreach {name block message} {
 # Magic writes a cell in lambda unless it needs the finer grid
 source [file join $::project layout lib devices.tcl]
 test layout-mag-scale "a cell in lambda reads twice as large as one in half lambda, in internal units" -body {
-    list [dict get [komlayout::read_mag [file join $::cases lambda.mag]] ndiff] \
-        [dict get [komlayout::read_mag [file join $::cases half_lambda.mag]] ndiff]
+    list [dict get [komlayout::read_mag [file join $::cases lambda_cell.txt]] ndiff] \
+        [dict get [komlayout::read_mag [file join $::cases half_lambda_cell.txt]] ndiff]
 } -result {{{-20 -40 20 40}} {{-10 -20 10 20}}}
 
 test layout-mag-odd-scale "a scale off the internal grid fails" -body {
-    komlayout::read_mag [file join $::cases odd_scale.mag]
-} -returnCodes error -match glob -result {*odd_scale.mag has a scale of 1/3 lambda, off the internal grid}
+    komlayout::read_mag [file join $::cases odd_scale_cell.txt]
+} -returnCodes error -match glob -result {*odd_scale_cell.txt has a scale of 1/3 lambda, off the internal grid}
 
 cleanupTests
