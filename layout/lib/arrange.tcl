@@ -743,7 +743,8 @@ proc komlayout::arrange {rows netlist shapes options} {
         }
     }
     set block_names [dict get $options -block]
-    set columns [komlayout::pair_columns $rows $groups $netlist $twins $sides $supply $ground $block_names]
+    set solo [concat $block_names [lmap name $block_names {dict get $twins $name}]]
+    set columns [komlayout::pair_columns $rows $groups $netlist $twins $sides $supply $ground $solo]
     set weights [dict create]
     foreach {net weight} [dict get $options -weights] {
         if {$net ni [komlayout::net_names $netlist]} {
