@@ -74,7 +74,7 @@ proc komlayout::build {cell args} {
                 || [dict get [lindex $rows $upper] rail] ne "north"} {
             error "option -ring must name an NMOS row and the PMOS row above it that face one channel"
         }
-        dict set reserves $upper [list [komlayout::ring_reserve below] [komlayout::ring_reserve above]]
+        dict set reserves $upper [list [komlayout::ring_reserve] [komlayout::ring_reserve]]
         variable ring_side
         set side_room $ring_side
     }

@@ -365,9 +365,9 @@ proc komlayout::draw_ring {plan lower upper} {
     set width [dict get $plan width]
     set rows [dict get $plan rows]
     set channel $upper
-    set bottom [expr {[lindex [dict get $plan bases] $channel] - [komlayout::ring_reserve below]}]
+    set bottom [expr {[lindex [dict get $plan bases] $channel] - [komlayout::ring_reserve]}]
     set top [expr {[lindex [dict get $plan bases] $channel] + [lindex [dict get $plan heights] $channel] \
-        + [komlayout::ring_reserve above]}]
+        + [komlayout::ring_reserve]}]
     set outer_left 40
     set outer_right [expr {$width - 40}]
     set inner_left [expr {$outer_left + $ring_tap}]
@@ -403,11 +403,11 @@ proc komlayout::draw_ring {plan lower upper} {
     }
 }
 
-# Room that the ring takes in its channel, below the tracks or above them
+# Room that the ring takes in its channel, the same below the tracks and above them
 #
 # The well that encloses the upper strip reaches down among the tracks,
 # which are on metal2 and do not mind it.
-proc komlayout::ring_reserve {side} {
+proc komlayout::ring_reserve {} {
     variable ring_gap
     variable ring_tap
     return [expr {$ring_gap + $ring_tap}]
