@@ -17,27 +17,35 @@ proc ::komdelay::ngspice::run {folder deck} {
     file copy -force [file join [komdelay::tools::kit ngspice] libs.tech combined spinit] \
         [file join $folder .spiceinit]
 
+    # Keep stderr in its own file, because ngspice's notes there can land in the
+    # middle of a printed figure when both streams share one file.
     set log [file join $folder run.log]
+    set errors [file join $folder run.err]
     set status [catch {
-        exec -ignorestderr /bin/sh -c "cd [list $folder] && exec timeout $timeout_seconds ngspice -b deck.sp >run.log 2>&1"
+        exec -ignorestderr /bin/sh -c "cd [list $folder] && exec timeout $timeout_seconds ngspice -b deck.sp >run.log 2>run.err"
     } message]
-    set text ""
-    if {[file readable $log]} {
-        set channel [open $log r]
-        set text [read $channel]
-        close $channel
+    set texts [dict create $log "" $errors ""]
+    foreach path [list $log $errors] {
+        if {[file readable $path]} {
+            set channel [open $path r]
+            dict set texts $path [read $channel]
+            close $channel
+        }
     }
     if {$status != 0} {
-        error "ngspice: run in $folder failed ([string trim $message]); see $log"
+        error "ngspice: run in $folder failed ([string trim $message]); see $log and $errors"
     }
+
     # ngspice goes on after some faults with only a warning, so those fail the run too.
     foreach pattern {{(?im)^\s*error\M} {(?i)fatal} {(?i)timestep too small} {(?i)simulation\(s\) aborted}
             {(?i)not a valid} {(?i)ignored!} {(?i)could not find} {(?i)undefined (parameter|variable|vector)}} {
-        if {[regexp $pattern $text line]} {
-            error "ngspice: run in $folder reports '[string trim $line]'; see $log"
+        dict for {path text} $texts {
+            if {[regexp $pattern $text line]} {
+                error "ngspice: run in $folder reports '[string trim $line]'; see $path"
+            }
         }
     }
-    return $text
+    return [dict get $texts $log]
 }
 
 # Read every 'name = number' line of a log

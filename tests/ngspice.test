@@ -56,4 +56,23 @@ test ngspice-numbers "named figures are read, and a missing, garbled or non-posi
         [catch {komdelay::ngspice::numbers "a = 1.5\nb = -2" {a b} here 1} message] $message
 } -result {{a 1.5 b -2} 1 {figure b was not printed in here} 1 {ngspice: figure c is not a number: '3x' in here} 1 {figure b is not a positive number: '-2' in here}}
 
+# Run a deck with a stand-in ngspice from tests/cases/ngspice
+proc run_stand_in {folder name} {
+    set saved $::env(PATH)
+    set ::env(PATH) [join [list [file join $::project tests cases ngspice $folder] [file dirname [komdelay::tools::find timeout]]] :]
+    set status [catch {komdelay::ngspice::run [file join $::project build tests $name] "* stand-in\n.end"} result]
+    set ::env(PATH) $saved
+    return [list $status $result]
+}
+
+test run-stderr-apart "a note on stderr stays out of the figures" -body {
+    lassign [run_stand_in noisy ngspice_noisy] status log
+    list $status [komdelay::ngspice::figures $log]
+} -result {0 {half_v 1.000000e+00}}
+
+test run-stderr-error "an error printed only on stderr fails the run" -body {
+    lassign [run_stand_in failing ngspice_failing] status message
+    list $status [string match {ngspice: run in * reports 'Error'; see *run.err} $message]
+} -result {1 1}
+
 cleanupTests
