@@ -11,7 +11,7 @@ The bias reference
      - Function
    * - IREF
      - output
-     - Current into the element's mirror input, 21.2 µA at tt
+     - Current into the element's mirror input, 17.6 µA at tt
    * - PD
      - input
      - Power-down, asserted high. It opens both resistor branches at their VDD ends (MPRS and MPSS), pulls G to VDD and B, D and the start-up sense to VSS, and holds the start-up off
@@ -36,7 +36,7 @@ Sizing
 The corner rule
 ---------------
 
-ngspice holds res_xhigh_po flat over temperature, while in silicon its body falls by about 2470 ppm/°C. With ICTRL set through that resistor, the delay's temperature coefficient in silicon lies about 2000 ppm/°C below the one that ngspice gives, so B3 cannot hold both ways. The reference is sized for silicon. A candidate is a width of MS from ``sense_widths``, a share of IREF for the subtracting branch from ``subtract_shares`` (0.1 to 0.3) and a share of the element's current for IREF from ``current_shares`` (0.96 to 1.08). For every candidate the engine predicts the B1 delays, sv and st at all ten locked corners, once with the resistor flat and once with each body's length scaled by the kit's tc1 and tc2 at the point's temperature and the corner's sheet resistance. Each row's margin is its smallest over the corners and ways that count for it:
+ngspice holds res_xhigh_po flat over temperature, while in silicon its body falls by about 2470 ppm/°C. With ICTRL set through that resistor, the delay's temperature coefficient in silicon lies about 2000 ppm/°C below the one that ngspice gives, so B3 cannot hold both ways. The reference is sized for silicon. A candidate is a width of MS from ``sense_widths``, a share of IREF for the subtracting branch from ``subtract_shares`` (0.1 to 0.45) and a share of the element's current for IREF from ``current_shares`` (0.96 to 1.08). For every candidate the engine predicts the B1 delays, sv and st at all ten locked corners, once with the resistor flat and once with each body's length scaled by the kit's tc1 and tc2 at the point's temperature and the corner's sheet resistance. Each row's margin is its smallest over the corners and ways that count for it:
 
 - B1 and B2 both ways, because signoff judges them with the resistor flat and silicon runs with it scaled.
 - B3 with the kit's coefficients only. The flat figure is printed beside it and is not weighed.
@@ -47,22 +47,29 @@ The prediction takes IREF from an operating point of the reference at each of th
 
 ``size --extracted FILE`` measures the table on signoff's extraction and writes it, and a run without ``--extracted`` reads the committed one, so that ``make`` without a layout repeats the last choice. The element's own rows with the wiring and a fixed layout offset would not do here. The offset's temperature dependence is left out, and for MS of W 39 µm at the element's own current the rule on the schematic saw st at fs 132 ppm/°C lower and the longest flat delay (ss_hot) 0.58 ns shorter than on the extraction. After the layout changes, run ``komdelay-sizer size --delay 8n --extracted build/signoff/komdelay/netlists/komdelay_8n.spice``, or add ``--only reference`` to keep the element's sizes.
 
-``make`` on the committed inputs, with the table measured on the guarded layout, prints for each width its kept candidate (the left-out column is the B2 row's worst margin):
+``size --delay 8n --extracted`` on the extraction of the co-sized layout, with ``--keep-node``, prints for each width its kept candidate. Every row is met by some candidate, so no row is left out:
 
 .. code-block:: text
 
    MS W  sub. share IREF uA  nA/sq  tau ns  B1 ns flat  B1 ns kit  st ppm/C kit      st ppm/C flat     smallest margin                left out
-       3   0.3  1.08  23.436 100.89   0.5   6.47  9.08   6.37  9.04   1413 fs           1555 sf            -41 % B3 fs silicon             -39 %
-       9   0.3  1.06  22.951  33.56   1.3   6.56  9.24   6.53  9.20   1064 fs           2150 sf             -6 % B3 fs silicon             -35 %
-      15 0.275   1.0  21.626  20.12   2.0   6.83  9.65   6.80  9.60    943 fs           2432 sf             +6 % B3 fs silicon             -20 %
-      18 0.275  0.98  21.185  16.76   2.3   6.92  9.81   6.89  9.77    873 fs           2570 sf             +9 % B1 ff_high_rc flat        -16 %
-      21 0.275  0.98  21.233  14.39   2.6   6.91  9.84   6.88  9.75    822 fs           2685 sf             +8 % B1 ss_hot flat            -16 %
-      27 0.275   1.0  21.669  11.20   3.3   6.81  9.77   6.78  9.61    706 fs           2881 sf            +11 % B1 ss_hot flat            -21 %
-      42 0.275  1.02  22.105   7.20   4.8   6.71  9.77   6.69  9.48    751 sf           3297 sf            +11 % B1 ss_hot flat            -30 %
-      57  0.25  1.02  22.109   5.31   6.2   6.71  9.87   6.69  9.47    922 sf           3499 sf             +6 % B1 ss_hot flat            -37 %
-   left out of the floor, met by no candidate: B2, best margin -11 %
+       3   0.4  1.08  18.263  79.16   0.6   6.28  9.13   6.23  9.08   1596 fs           1734 sf            -60 % B3 fs silicon                 -
+       6 0.375  1.08  18.265  39.56   1.1   6.29  9.11   6.27  9.06   1380 fs           2086 sf            -38 % B3 fs silicon                 -
+       9  0.35  1.06  17.928  26.38   1.6   6.38  9.22   6.36  9.17   1270 fs           2293 sf            -27 % B3 fs silicon                 -
+      12 0.325  1.06  17.930  19.78   2.0   6.39  9.20   6.37  9.15   1177 fs           2429 sf            -18 % B3 fs silicon                 -
+      15 0.325  1.06  17.931  15.83   2.4   6.39  9.20   6.37  9.15   1081 fs           2604 sf             -8 % B3 fs silicon                 -
+      18   0.3  1.04  17.593  13.19   2.8   6.48  9.32   6.46  9.27   1056 fs           2663 sf             -6 % B3 fs silicon                 -
+      21   0.3  1.04  17.595  11.31   3.2   6.48  9.34   6.46  9.27    983 fs           2804 sf             +2 % B3 fs silicon                 -
+      24   0.3  1.04  17.595   9.89   3.6   6.48  9.38   6.45  9.28    932 fs           2925 sf             +6 % B2 ff_high_rc flat            -
+      27 0.275  1.04  17.595   8.79   4.0   6.49  9.42   6.46  9.26    919 fs           2937 sf             +8 % B3 fs silicon                 -
+      30 0.275  1.04  17.595   7.92   4.4   6.49  9.46   6.46  9.26    873 fs           3036 sf            +13 % B3 fs silicon                 -
+      33 0.275  1.04  17.596   7.20   4.8   6.48  9.48   6.46  9.27    830 fs           3129 sf            +17 % B3 fs silicon                 -
+      36 0.275  1.04  17.596   6.60   5.2   6.48  9.51   6.46  9.27    791 fs           3217 sf            +18 % B2 ff_high_rc flat            -
+      39  0.25  1.04  17.597   6.09   5.5   6.50  9.55   6.47  9.24    796 fs           3189 sf            +20 % B1 tt silicon                 -
+      42  0.25  1.04  17.598   5.66   5.9   6.49  9.57   6.47  9.24    762 fs           3264 sf            +19 % B2 ss_low_rc silicon          -
+      57 0.225  1.04  17.600   4.18   7.7   6.50  9.67   6.48  9.24    865 sf           3492 sf            +13 % B2 ss_low_rc silicon          -
+   dropped 118 candidates whose current leaves the element's table, first MS W 9, subtracted 0.45, share 1.08: bias: the current 2.72e-05 A lies outside the samples from 8.463e-06 A to 2.708e-05 A
 
-MS of W 18 µm with 27.5 % of IREF subtracted and IREF at 0.98 of the element's current (21.23 µA at tt) was chosen. B1 and B3 keep at least 9 % of their limits, and B2 misses by 16 % (sv of 0.348 predicted at ff_high_rc and 0.340 at ss_low_rc). A wider MS lowers the silicon coefficient at fs but lengthens the flat delay at ss_hot, because the flat resistor leaves IREF to fall with Vgs alone. More subtracted current lowers sv at the slow, low-resistance corners and raises it at the fast and high-resistance ones, and a larger share of the current shortens the delays and raises sv. The flat st of the chosen design is above 1000 ppm/°C at every corner, so signoff's B3 row fails while the silicon figure meets it (see "Temperature in silicon" in ``doc/sizing.rst``). The earlier rule at tt alone, which weighed the flat and the silicon coefficient equally, chose W 6 µm and left the silicon figure at 1457 ppm/°C at fs. The attempts on B2 are recorded in ``doc/attempts.md``.
+MS of W 39 µm with 25 % of IREF subtracted and IREF at 1.04 of the element's current (17.61 µA at tt) was chosen, with every row at least 20 % inside its limit in the prediction (B1 at tt with the kit's coefficients the nearest). A wider MS lowers the silicon coefficient at fs but lengthens the flat delay at ss_hot, because the flat resistor leaves IREF to fall with Vgs alone. More subtracted current lowers sv at the slow, low-resistance corners and raises it at the fast and high-resistance ones, and a larger share of the current shortens the delays and raises sv. The flat st of the chosen design is above 1000 ppm/°C at every corner, so signoff's B3 row fails while the silicon figure meets it (see "Temperature in silicon" in ``doc/sizing.rst``). Before the node was co-sized (M1 2.76 µm, four capacitor fingers) no candidate met B2, and the best missed by 11 %. The attempts on B2 are recorded in ``doc/attempts.md``.
 
 Figures
 -------

@@ -28,7 +28,7 @@ First review
    * - R3
      - Removing the Q_CHARGE device may move the falling delay by only 0.25 to 0.31 ns, inside the ±0.4 ns window, so the fault may go uncaught.
      - serious
-     - With R2's timing the restore device supplies CS's charge on the falling edge. ``studies/qcharge_window.tcl`` on the extracted guarded element at tt, with the stand-in current, removes the device at the chosen t'd and at both ends of the t'd window: the falling delay moves from 8.212 ns by -3.195 ns at the chosen t'd (5.698 ns), by -3.173 ns at the window's upper end (6.789 ns, 34.6 fF added on ENABLE_2), and by -4.126 ns at 4.642 ns, the shortest t'd that the enable chain gives with every inverter at L 0.15 µm, above the window's lower end of 4.053 ns. The fault leaves the B1 window at every t'd tried.
+     - With R2's timing the restore device supplies CS's charge on the falling edge. ``studies/qcharge_window.tcl`` on the extracted co-sized element at tt, with the stand-in current, removes the device at the chosen t'd and at both ends of the t'd window: the falling delay moves from 8.002 ns by -4.038 ns at the chosen t'd (5.512 ns), by -4.075 ns at the window's upper end (6.998 ns, 47.4 fF added on ENABLE_2), and by -4.221 ns at 4.359 ns, the shortest t'd that the enable chain gives with every inverter at L 0.15 µm, above the window's lower end of 3.854 ns. On the guarded layout before the co-sizing the shifts were -3.195, -3.173 and -4.126 ns. The fault leaves the B1 window at every t'd tried.
      - The fault entry qcharge_removed, caught by signoff's faults check on B1_fall_tt/schematic; ``tests/qcharge.test``.
    * - R4
      - With NMOS gate capacitors alone, the charging node's window at 1.62 V lies below the NMOS threshold, and S_V reaches 0.38 to 0.48.
@@ -73,7 +73,7 @@ First review
    * - R12
      - The Q_CHARGE fault is caught only for a short t'd.
      - serious
-     - As for R3: the shifts at the chosen t'd and at both reachable ends of its window are -3.195, -3.173 and -4.126 ns, each well outside the ±0.4 ns window.
+     - As for R3: the shifts at the chosen t'd and at both reachable ends of its window are -4.038, -4.075 and -4.221 ns, each well outside the ±0.4 ns window.
      - The fault entry qcharge_removed; ``studies/qcharge_window.tcl``.
    * - R13
      - Printing skew as a magnitude hides a B4 failure. A zero-mean skew with σ = 0.17 ns passes as a magnitude and fails signed.
@@ -380,7 +380,7 @@ Found while building the reference
    * - N15
      - B1 at its longest corner with the resistor flat, B2 and B3 at fs with the kit's coefficient pull the reference three ways. A wider MS lowers B3 at fs and lengthens the flat delay at ss_hot, more subtracted current lowers sv at the slow, low-resistance corners and raises it at the fast and high-resistance ones, and a larger share of the current shortens the delays and raises sv. On the layout without the guard ring the best candidate kept +1 %, and signoff gave sv of 0.3004 at ss_low_rc. On the guarded layout no candidate meets B2 (best -11 %).
      - serious
-     - The corner rule chooses the width, the subtracting branch's share and IREF's share together, takes each row's margin over its corners and ways, and leaves out a row that no candidate meets. It then keeps B1 and B3 at least 5 % inside their limits and takes the candidate whose B2 misses least, counting misses within 2 % of the limit as equal. B2 stays unmet with its figure in ``signoff/pending``. A split of ICTRL between the resistor and another reference, and the node capacitor's make-up, which the plan names for B2 and B3, are not built.
+     - The corner rule chooses the width, the subtracting branch's share and IREF's share together, takes each row's margin over its corners and ways, and leaves out a row that no candidate meets. It then keeps B1 and B3 at least 5 % inside their limits and takes the candidate whose B2 misses least, counting misses within 2 % of the limit as equal. That left B2 at 0.349. The co-sizing of M1 and the node capacitor (H1 to H6) then brought B2 to 0.228 with B3 at 825 ppm/°C in silicon. A split of ICTRL between the resistor and another reference is not built.
      - Signoff's B1, B2 and B3 rows; ``make check-silicon``; the table that ``size`` prints; ``doc/attempts.md``, attempts 4 to 6; ``tests/bias.test``, the choose cases.
 
 Found while drawing the matched layout
@@ -433,3 +433,53 @@ The guard ring and the common-centroid mirror were built from the plan's section
      - None yet. Metal1 columns and metal2 tracks cross the strips, so a strap needs a route of its own. The element's substrate currents are of the order of its switching currents, tens of µA, which lift the middle of a strip by tens of mV.
      - Not covered by a test or check.
 
+
+Co-sizing M1 and the node capacitor
+-----------------------------------
+
+The co-sizing of M1 and the node capacitor changes how the engine sizes the thyristor nodes. One reviewer who had no part in it read the change and the node study's candidate before the sizes were committed, and ran the candidate through the benches in decks of its own. H1, H3 and H4 are its findings. H2 it found in the study, and the others were found while building.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - H1
+     - The node study's best S_V candidate (M1 W 5.5 µm, one capacitor finger of 1.3 µm, IREF at 0.667 of the current, RS 49 µm) gives a worst S_V of 0.226 but fails B3 with the kit's coefficients, 1381 ppm/°C at fs against 921 for the committed design. On an ideal current the element alone gives 992 to 1013 ppm/°C at tt, fs and ss_cold, against 621 to 755 for the committed element. With MS at 12 to 27 µm fs stays at 1218 to 1556 ppm/°C, and only MS at 45 to 60 µm brings it under 1000.
+     - serious
+     - The co-sizing runs the reference's corner rule for every candidate, with B3 counted only with the kit's coefficients, so a candidate that gains S_V by losing B3 does not win. The chosen design is checked with ``make check-silicon``.
+     - The candidate table of ``size --extracted`` in ``sizes/komdelay_8n_node.tcl``; ``make check-silicon`` in CI.
+   * - H2
+     - The node study wrote RS's length as ``l=``, and the reference's temperature scaling reads only ``L=``, so the study's reference could not be scaled for temperature.
+     - minor
+     - The study keeps each key's case.
+     - ``tests/node_capacitor.test``, capacitor-bias-silicon.
+   * - H3
+     - The README gave 12 ns as the least clock phase. With the reference at ss_hot the delay after a 12 ns high phase was 6.384 ns against 9.819 ns (-35 %), and after a 12 ns low phase 7.457 ns against 9.729 ns (-23 %), because the delay plus t'd at ss_hot is longer than 12 ns. On the co-sized element it is -46 % and -28 %. At 14 ns both are within 0.1 %.
+     - serious
+     - The README gives 14 ns. The 12 ns cases stay as listed misses.
+     - ``tests/extracted.test``, short-high and short-low at 12 and 14 ns at ss_hot; ``tests/misses.txt``.
+   * - H4
+     - At a crossing that the locked corners leave out, ff with high passives at 1.98 V, B1 passes 10 ns: 10.23 and 10.26 ns at 0 °C with the kit's coefficients, and 11.50 ns at 85 °C with the resistor flat, on the committed design.
+     - serious
+     - None yet. The crossing study of ``study:crossings`` is where it is run again and either mended or added as a corner.
+     - ``signoff/pending``, study:crossings.
+   * - H5
+     - With every candidate's corner table taken at the committed current (21.7 µA times 0.5, 1.0 and 1.6), the candidates with one capacitor finger need about 14 µA, and the reference's currents at the slow corners fell below the table, so the corner rule dropped every one of them.
+     - serious
+     - Each candidate's current at tt is found first from three runs, and its corner table is then taken at 0.5, 1.0 and 1.6 times that current.
+     - The candidate table of ``size --extracted``.
+   * - H6
+     - With a smaller capacitor and a lower current, the engine's M1 rule shrank M1 to its regeneration bound (1.46 µm), and the corner rule's best worst S_V became 0.385 instead of the study's 0.274.
+     - serious
+     - The co-sizing sets M1's least width, and the engine keeps M1 at least that wide.
+     - ``tests/node.test``; the engine's round table.
+   * - H7
+     - ngspice prints notes such as "Starting dynamic gmin stepping" on stderr, and with stderr and stdout in one file a note landed in the middle of a printed figure, which then did not read.
+     - minor
+     - Every ngspice run keeps stderr in ``run.err`` beside ``run.log``, and both are searched for errors.
+     - ``tests/ngspice.test``, run-stderr-apart and run-stderr-error.

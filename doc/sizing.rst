@@ -16,7 +16,7 @@ Commands
    * - ``fit``
      - Runs the delay bench at tt, ss_cold and ff_hot_lowv and the idle bench at tt on the committed netlist, with the last extraction's wiring on Q and QB, and prints δt, the middle of the four tt delays less the two model terms.
    * - ``size --delay 8n [--extracted FILE] [--only reference]``
-     - Sizes in rounds, then writes the sizes, the ideal current that the element-only benches include (``benches/element/komdelay_8n_iref.sp``), the schematic and the netlist. ``--extracted`` takes signoff's extracted netlist of the committed sizes. It then sizes the bias reference for the element's current and writes ``sizes/komdelay_bias.tcl``, its schematic and its netlist (see ``doc/bias.rst``). With ``--extracted`` it also writes the element's corner table ``sizes/komdelay_8n_corners.tcl``, from which the reference's corner rule works. ``--only reference`` keeps the element's committed sizes and sizes the reference alone.
+     - Sizes in rounds, then writes the sizes, the ideal current that the element-only benches include (``benches/element/komdelay_8n_iref.sp``), the schematic and the netlist. ``--extracted`` takes signoff's extracted netlist of the committed sizes, and first co-sizes M1 and the node capacitor on it (see "Co-sizing M1 and the node capacitor"), writing ``sizes/komdelay_8n_node.tcl``. ``--keep-node`` keeps the committed node sizes instead. It then sizes the bias reference for the element's current and writes ``sizes/komdelay_bias.tcl``, its schematic and its netlist (see ``doc/bias.rst``). With ``--extracted`` it also writes the element's corner table ``sizes/komdelay_8n_corners.tcl``, from which the reference's corner rule works. ``--only reference`` keeps the element's committed sizes and sizes the reference alone.
    * - ``schematic [--build]``
      - Fills ``xschem/komdelay_8n_template.sch`` with the committed sizes, draws the reference's schematic from its inputs and sizes, and netlists both with xschem. ``--build`` writes under ``build/sizer/schematic/`` only, which is what ``make netlist`` and signoff's rebuilt check use.
    * - ``predict --ictrl 21u``
@@ -41,9 +41,9 @@ How a round sizes the element
    * - ICTRL
      - Equation (8) with the tt figures, C1 and C2 including the wiring on QB and Q, and the last δt, solved between 1 µA and 60 µA. A target outside that range fails and names the current that stops it.
    * - M1
-     - The larger of two widths at L = 0.5 µm. The mismatch rule keeps 3σ of one edge under 0.08 ns from the gate area, with A_Vt of 5.9 mV·µm. The regeneration rule keeps the second term under 30 % of the target, with κ scaled by the width.
+     - The largest of three widths at L = 0.5 µm. The mismatch rule keeps 3σ of one edge under 0.08 ns from the gate area, with A_Vt of 5.9 mV·µm. The regeneration rule keeps the second term under 30 % of the target, with κ scaled by the width. The co-sizing sets the third.
    * - Node capacitor
-     - The width that brings C1 with QB's wiring to 88 fF, from the node capacitor's own windowed capacitance.
+     - Set by the co-sizing. An inputs file without node sizes (the 4 ns and 16 ns variants) gives a node capacitance instead, and the capacitor takes the width that brings C1 with QB's wiring to it, from its own windowed capacitance.
    * - Mirror
      - Candidates at L of 0.5 to 4 µm at 6.33 µA a square are measured at ss_cold. The shortest wins whose current ratio (QB at the end of the first window against QB when Q reaches Vtn, the instants of finding R11) is at least 0.40, whose output copies ICTRL within 3 %, and whose drain charge is worth less than 1 ns at ICTRL. Where none is left, the run stops and names the rule and the shortfall.
    * - t'd
@@ -54,6 +54,35 @@ The rounds stop when the delay is within 0.1 ns of the target, with no more than
 The schematic-level delay runs about 1.2 ns short of the extracted one, because the layout adds wiring to the release, logic and output nets as well as to Q and QB. ``size --extracted`` therefore measures the extracted element and the schematic with Q and QB's wiring at the committed sizes, and keeps the difference as an offset that every later round adds. Run it again after each layout change that moves the sizes.
 
 The model term of the source node's step is measured and printed but not taken from \|Vtp\|. The step is measured with the restore device released, while in the element the restore device refills the source node before it releases, so subtracting it would bend the model's 1/ICTRL slope. The prediction check below bears this out.
+
+Co-sizing M1 and the node capacitor
+-----------------------------------
+
+The node capacitor and M1 set how much of the delay is the first term of equation (8), which scales with 1/ICTRL and follows the reference, and how much is regeneration and logic, which falls with VDD. They therefore move S_V at every corner, and the reference's corner rule alone cannot mend a node that gives it too much of the second kind. ``size --extracted`` co-sizes them before it sizes the element's rounds.
+
+Every pair of an M1 width and a count of capacitor fingers from ``node_candidates`` in the inputs is a candidate, tried from the smallest gate area up. For each, M1 and the capacitor's fingers are rewritten in a copy of signoff's extracted element, so the layout's wiring stays as it is. The copy is run at tt at 0.5, 1.0 and 1.6 times the committed current, and the current that puts the middle of its rising and falling delays on the target is found by bisection. Its corner table is then taken at 0.5, 1.0 and 1.6 times that current, and the reference's corner rule sizes MS, the subtracted share and IREF's share for it. The candidate's margin is its smallest over B1 and B2 (both ways) and B3 (with the kit's coefficients) at every corner. The smallest candidate whose margin lies within the reference's margin tie (2 %) of the best wins, because area and supply current fall with the node, and ``sizes/komdelay_8n_node.tcl`` keeps M1's least width, the capacitor and every candidate's row. The element's rounds then keep M1 at least that wide and the capacitor as chosen, and the reference is sized on the chosen candidate's copy of the extraction.
+
+On the extraction of the layout before the co-sizing (M1 2.76 µm, four fingers), ``size --delay 8n --extracted`` tried twelve candidates in 18 min 46 s, eight runs at a time on a machine of eight cores:
+
+.. code-block:: text
+
+   M1 W   capacitor    ICTRL uA  MS W   sub.   share  smallest margin  where
+   2.76   W 1.3 nf 1   14.451    21     0.325  0.98   +5 %             B1 at ss_hot, flat
+   4      W 1.3 nf 1   14.108    33     0.3    1.04   +14 %            B2 at ss_low_rc, silicon
+   2.76   W 2.6 nf 2   16.872    18     0.3    0.96   +3 %             B1 at ss_hot, flat
+   5.5    W 1.3 nf 1   14.045    39     0.3    1.04   +17 %            B3 at fs, silicon
+   4      W 2.6 nf 2   16.410    33     0.275  1.02   +16 %            B1 at ss_hot, flat
+   7      W 1.3 nf 1   14.157    42     0.3    1.04   +17 %            B3 at sf, silicon
+   5.5    W 2.6 nf 2   16.268    42     0.275  1.04   +20 %            B1 at ss_hot, flat
+   7      W 2.6 nf 2   16.331    42     0.275  1.04   +17 %            B3 at fs, silicon
+   2.76   W 5.2 nf 4   21.887    18     0.275  0.98   -18 %            B2 at ss_low_rc, silicon
+   4      W 5.2 nf 4   21.152    30     0.2    0.98   +7 %             B1 at ss_hot, flat
+   5.5    W 5.2 nf 4   20.830    57     0.2    1.04   +18 %            B2 at ss_low_rc, silicon
+   7      W 5.2 nf 4   20.784    57     0.2    1.04   +20 %            B1 at ss_hot, flat
+
+It kept M1 5.5 µm with two fingers, the smallest candidate within 2 % of the best (M1 7 µm with four fingers), and the element's rounds set ICTRL to 16.472 µA and the mirror to 3.9/1.5. Two ``size --extracted --keep-node`` runs on the layouts drawn from those sizes moved ICTRL to 16.925 µA and the mirror to 4/1.5, and the next kept every size. The sign-off of that layout gave S_V of 0.228 at worst (ss_low_rc), against 0.349 before, and ``make check-silicon`` gave 825 ppm/°C at worst (fs).
+
+The capacitor's fingers are nfet_01v8, as wide as the committed ones. ``studies/node_capacitor.tcl makeup`` compares nfet_01v8_lvt, pfet_01v8 and MIM, each as half and as all of the capacitor, on the extracted element with its reference (``doc/attempts.md``, attempt 7). Each of them lowers S_V at ff_high_rc and raises it at ss_low_rc, where it was already worst, so they are not candidates.
 
 Sizing the 8 ns element
 -----------------------

@@ -546,7 +546,7 @@ proc ::komdelay::bias::size {target args} {
     set options [dict merge [dict create -inputs sizes/komdelay_bias.inputs.tcl -sizes sizes/komdelay_bias.tcl \
         -element sizes/komdelay_8n.tcl -netlist netlist/komdelay_8n.spice -folder build/sizer/bias -jobs 2 \
         -limits signoff/komdelay.limits.toml -benches benches/element -extracted "" \
-        -table sizes/komdelay_8n_corners.tcl] $args]
+        -table sizes/komdelay_8n_corners.tcl -measured ""] $args]
     if {![komdelay::sizes::finite $target] || $target <= 0} {
         fail "the target current is not a positive current: '$target'"
     }
@@ -588,34 +588,18 @@ proc ::komdelay::bias::size {target args} {
     set points [komdelay::margins::points $locked]
     set samples [lmap scale [dict get $budgets current_samples] {expr {$scale * $current}}]
     set extracted [dict get $options -extracted]
-    if {$extracted eq ""} {
+    if {[dict get $options -measured] ne ""} {
+        set measured [dict get $options -measured]
+        set samples [dict get $measured samples]
+        set element_samples [dict get $measured element_samples]
+        set source [dict get $measured source]
+    } elseif {$extracted eq ""} {
         set table [read_table [komdelay::extract::path [dict get $options -table]] $points $samples]
         set element_samples [dict get $table samples]
         set source [dict get $table source]
     } else {
-        set cell_path [komdelay::fit::write_cell [file join $folder element.spice] [komdelay::extract::path $extracted] {Q 0 QB 0}]
-        set bench_path [komdelay::extract::path [file join [dict get $options -benches] delay.sp]]
-        set runs {}
-        dict for {key point} $points {
-            foreach sample $samples {
-                set amps [format %.6gu [expr {$sample * 1e6}]]
-                lappend runs [list ${key}_$amps [file join $folder element_${key}_$amps] [join [list \
-                    "* komdelay bias sizing, element at $key on $amps" \
-                    [komdelay::corners::header $point] ".include $cell_path" [komdelay::stimulus::bench $bench_path $amps]] \n]]
-            }
-        }
-        komdelay::engine::say "running the extracted element at [dict size $points] points and [llength $samples] currents"
-        set figures [komdelay::jobs::run $runs -jobs $jobs -result figures -who bias]
-        set element_samples [dict create]
-        dict for {key point} $points {
-            foreach edge {rise fall} {
-                dict set element_samples $key $edge [lmap sample $samples {
-                    set picked [komdelay::ngspice::pick [dict get $figures ${key}_[format %.6gu [expr {$sample * 1e6}]]] \
-                        [list td_${edge}_ns]]
-                    list $sample [format %.4f [dict get $picked td_${edge}_ns]]
-                }]
-            }
-        }
+        set element_samples [element_table $extracted $points $samples $folder $jobs \
+            [komdelay::extract::path [file join [dict get $options -benches] delay.sp]]]
         set source $extracted
     }
 
@@ -720,6 +704,7 @@ proc ::komdelay::bias::size {target args} {
     set left_out [unreachable [lmap row $rows {dict get $row margins}]]
     set candidates {}
     set table [dict create]
+    set by_key [dict create]
     foreach row $rows {
         set least [smallest [dict get $row margins] [dict keys $left_out]]
         dict set row smallest $least
@@ -732,6 +717,7 @@ proc ::komdelay::bias::size {target args} {
         }
         dict set row left_out_worst $worst
         lappend candidates [list [dict get $row width] [dict get $row subtract] [dict get $row share]] [lindex $least 0] $worst
+        dict set by_key [list [dict get $row width] [dict get $row subtract] [dict get $row share]] [dict get $row margins]
         dict lappend table [dict get $row width] $row
     }
     set floor [dict get $budgets margin_floor]
@@ -768,7 +754,35 @@ proc ::komdelay::bias::size {target args} {
     }
     return [dict create role_size $role_size inputs $inputs iref [expr {[dict get $chosen iref_ua] * 1e-6}] \
         target $target share $share subtract $subtract width $width table $table chosen $chosen element_samples $element_samples \
-        samples $samples source $source left_out $left_out dropped $dropped]
+        samples $samples source $source left_out $left_out dropped $dropped \
+        margins [dict get $by_key [list $width $subtract $share]]]
+}
+
+# Delays of an extracted element at every point of the locked corners' sweeps, at each held current
+proc ::komdelay::bias::element_table {extracted points samples folder jobs bench_path} {
+    set cell_path [komdelay::fit::write_cell [file join $folder element.spice] [komdelay::extract::path $extracted] {Q 0 QB 0}]
+    set runs {}
+    dict for {key point} $points {
+        foreach sample $samples {
+            set amps [format %.6gu [expr {$sample * 1e6}]]
+            lappend runs [list ${key}_$amps [file join $folder element_${key}_$amps] [join [list \
+                "* komdelay bias sizing, element at $key on $amps" \
+                [komdelay::corners::header $point] ".include $cell_path" [komdelay::stimulus::bench $bench_path $amps]] \n]]
+        }
+    }
+    komdelay::engine::say "running the extracted element at [dict size $points] points and [llength $samples] currents"
+    set figures [komdelay::jobs::run $runs -jobs $jobs -result figures -who bias]
+    set element_samples [dict create]
+    dict for {key point} $points {
+        foreach edge {rise fall} {
+            dict set element_samples $key $edge [lmap sample $samples {
+                set picked [komdelay::ngspice::pick [dict get $figures ${key}_[format %.6gu [expr {$sample * 1e6}]]] \
+                    [list td_${edge}_ns]]
+                list $sample [format %.4f [dict get $picked td_${edge}_ns]]
+            }]
+        }
+    }
+    return $element_samples
 }
 
 # Solve RREF and RS of each width at tt for a current and its subtracted share

@@ -3,7 +3,7 @@
 namespace eval ::komdelay::engine {
     variable sized_roles {m1 cap_n mirror}
     variable budget_keys {
-        node_capacitance avt_p m1_mismatch regeneration mirror_ratio mirror_accuracy mirror_square_current
+        avt_p m1_mismatch regeneration mirror_ratio mirror_accuracy mirror_square_current
         mirror_lengths drain_charge ictrl_least ictrl_most rounds tolerance settling half_period enable_share
     }
 }
@@ -37,14 +37,20 @@ proc ::komdelay::engine::inputs {path} {
     set label [file tail $path]
     set sizes [komdelay::sizes::read $path $path]
 
-    set values [komdelay::sizes::variables $path {cell template budgets role_size device_role}]
+    set values [komdelay::sizes::variables $path {cell template budgets role_size device_role node_sizes}]
 
     foreach name {cell template budgets} {
         if {![dict exists $values $name]} {
             error "size: $path sets no '$name'"
         }
     }
-    komdelay::sizes::budgets [dict get $values budgets] $budget_keys "size: $path"
+
+    # Without a co-sized node the capacitor is sized to a node capacitance.
+    set keys $budget_keys
+    if {![dict exists $values node_sizes]} {
+        lappend keys node_capacitance
+    }
+    komdelay::sizes::budgets [dict get $values budgets] $keys "size: $path"
     komdelay::sizes::starting [expr {[dict exists $values role_size] ? [dict get $values role_size] : {}}] \
         $sized_roles "size: $path"
     dict set values sizes $sizes
@@ -164,11 +170,19 @@ proc ::komdelay::engine::size_round {inputs role_size figures instants wiring dt
         error "size: [string map {"model: " ""} $ictrl]"
     }
 
-    # M1 and the node capacitors
+    # M1 and the node capacitors, M1 no narrower than the co-sizing chose
     set m1 [komdelay::rules::m1 $tt $ictrl [dict get $role_size m1] $budgets]
+    if {[dict exists $inputs node] && [dict get $m1 size W] < [dict get $inputs node m1_width]} {
+        dict set m1 size [komdelay::rules::device M1 [dict get $inputs node m1_width] [dict get $m1 size L]]
+        dict set m1 binding co-sizing
+    }
     dict set role_size m1 [dict get $m1 size]
-    set capacitor [komdelay::rules::node_capacitor [expr {[dict get $budgets node_capacitance] * 1e-15}] \
-        [dict get $wiring QB] [dict get $figures tt c1] [dict get $figures tt c1_capacitor] [dict get $role_size cap_n]]
+    if {[dict exists $inputs node]} {
+        set capacitor [dict create size [dict merge {nf 1} [dict get $inputs node capacitor]]]
+    } else {
+        set capacitor [komdelay::rules::node_capacitor [expr {[dict get $budgets node_capacitance] * 1e-15}] \
+            [dict get $wiring QB] [dict get $figures tt c1] [dict get $figures tt c1_capacitor] [dict get $role_size cap_n]]
+    }
     dict set role_size cap_n [dict get $capacitor size]
 
     # mirror at ss_cold, at QB's two instants
@@ -189,8 +203,18 @@ proc ::komdelay::engine::size_round {inputs role_size figures instants wiring dt
 # Size a variant to a target delay in rounds of size, schematic and fit
 proc ::komdelay::engine::size {target args} {
     set options [dict merge [dict create -inputs sizes/komdelay_8n.inputs.tcl -sizes sizes/komdelay_8n.tcl \
-        -extracted "" -folder build/sizer/size -jobs 3 -command "komdelay-sizer size"] $args]
+        -extracted "" -folder build/sizer/size -jobs 3 -command "komdelay-sizer size" -node ""] $args]
     set inputs [inputs [komdelay::extract::path [dict get $options -inputs]]]
+
+    # M1's least width and the node capacitor, from this run's co-sizing or the committed one
+    if {[dict get $options -node] ne ""} {
+        dict set inputs node [dict get $options -node]
+    } elseif {[dict exists $inputs node_sizes]} {
+        if {[catch {komdelay::node::load [komdelay::extract::path [dict get $inputs node_sizes]]} node]} {
+            error "size: [string map {"node: " ""} $node]"
+        }
+        dict set inputs node $node
+    }
     set budgets [dict get $inputs budgets]
     set cell [dict get $inputs cell]
     set sizes_path [komdelay::extract::path [dict get $options -sizes]]

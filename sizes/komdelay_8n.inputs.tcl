@@ -9,12 +9,18 @@ set cell komdelay_8n
 set template xschem/komdelay_8n_template.sch
 set iref_ua 19.0
 
-# Budgets, SI units unless named (node_capacitance is in fF)
-#
-# The node capacitance sets the element's scale: with the target it fixes
-# ICTRL, and against it the source node's charge (about 13 fC) and the wiring
-# (about 17 fF) weigh less as it grows. It stays at the first element's total
-# until the co-sizing of the capacitor's make-up chooses it.
+# M1's least width and the node capacitor are chosen by the co-sizing of
+# 'size --extracted', which writes node_sizes. It tries every M1 width and
+# count of capacitor fingers below, the fingers as wide as the committed ones,
+# and keeps the pair whose smallest margin over B1 to B3 at every corner is
+# largest once the reference's corner rule has sized the reference for it.
+set node_sizes sizes/komdelay_8n_node.tcl
+set node_candidates {
+    m1_widths         {2.76 4 5.5 7}
+    capacitor_fingers {1 2 4}
+}
+
+# Budgets, SI units unless named
 #
 # avt_p is the pfet_01v8 threshold mismatch coefficient in V um that the
 # architecture's mismatch budget uses, and m1_mismatch is the 3 sigma that
@@ -28,7 +34,6 @@ set iref_ua 19.0
 # more than the settling share. t'd must end inside enable_share of the
 # shortest half period in ns.
 set budgets {
-    node_capacitance      88
     avt_p                 5.9e-3
     m1_mismatch           0.08e-9
     regeneration          0.3

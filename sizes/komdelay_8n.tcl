@@ -3,30 +3,30 @@
 # target, regeneration time of the last fit, wiring of the last extraction and the delay
 # that the rest of that layout adds, SI units unless named
 set target_delay_ns 8
-set dt_s 1.737797e-09
-set wiring {Q 1.893525e-14 QB 1.896966e-14}
-set wiring_source {build/signoff/komdelay/netlists/komdelay_8n.spice}
-set extracted_offset_ns 1.4114
+set dt_s 1.996150e-09
+set wiring {Q 1.771235e-14 QB 1.773919e-14}
+set wiring_source {/tmp/extracted_it.spice}
+set extracted_offset_ns 1.6311
 
 # model figures at tt with the wiring, rising edge
 set figures {
     vtn      6.598394e-01
-    vtp      9.649439e-01
-    kappa    3.130302e-04
-    c1       8.792553e-14
-    c2       6.684293e-14
-    cs_step  1.378288e-01
+    vtp      9.845711e-01
+    kappa    6.500979e-04
+    c1       6.987597e-14
+    c2       6.732045e-14
+    cs_step  1.542497e-01
 }
 
 # rounds: ICTRL uA, M1 W, capacitor W, mirror W/L, C1 fF, C2 fF, dt ns, predicted ns, simulated ns
-#     0   21.658   2.76    5.2   5.12/1.5    87.93   66.84   1.738         -     8.062
+#     0   16.925    5.5    2.6      4/1.5    69.88   67.32   1.996         -     7.973
 
-set iref_ua 21.658
+set iref_ua 16.925
 
 array set role_size {
     buf_n      {W 2      L 0.15  nf 1}
     buf_p      {W 4      L 0.15  nf 1}
-    cap_n      {W 5.2    L 1     nf 4}
+    cap_n      {W 2.6    L 1     nf 2}
     clock_n    {W 0.84   L 0.15  nf 1}
     clock_p    {W 1.68   L 0.15  nf 1}
     gate_n     {W 0.42   L 0.15  nf 1}
@@ -40,11 +40,11 @@ array set role_size {
     keeper_p   {W 0.42   L 0.15  nf 1}
     latch_n    {W 2      L 0.15  nf 1}
     latch_p    {W 2      L 0.15  nf 1}
-    m1         {W 2.76   L 0.5   nf 1}
+    m1         {W 5.5    L 0.5   nf 1}
     m2         {W 2      L 0.3   nf 1}
     m3         {W 4      L 0.15  nf 1}
     m4         {W 2      L 0.15  nf 1}
-    mirror     {W 5.12   L 1.5   nf 1}
+    mirror     {W 4      L 1.5   nf 1}
     nand3_n    {W 1.26   L 0.15  nf 1}
     nand_n     {W 0.84   L 0.15  nf 1}
     nand_p     {W 0.84   L 0.15  nf 1}

@@ -44,7 +44,7 @@ set budgets {
     resistor_rounds 6
     wake_tau        60e-9
     subtract_share  0.2
-    subtract_shares {0.1 0.125 0.15 0.175 0.2 0.225 0.25 0.275 0.3}
+    subtract_shares {0.1 0.125 0.15 0.175 0.2 0.225 0.25 0.275 0.3 0.325 0.35 0.375 0.4 0.425 0.45}
     current_samples {0.5 1.0 1.6}
     current_shares  {0.96 0.98 1.0 1.02 1.04 1.06 1.08}
     margin_floor    0.05

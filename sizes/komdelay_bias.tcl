@@ -2,12 +2,12 @@
 
 # IREF at tt into the element's mirror, the element's current it was sized for, the shares of
 # that current that the corner rule chose for IREF and for the subtracting branch, and MS at tt
-set iref_ua 21.23
-set target_ua 21.658
-set current_share 0.98
-set subtract_share 0.275
-set sense_tau_ns 2.22
-set sense_density_na 17.460
+set iref_ua 17.609
+set target_ua 16.925
+set current_share 1.04
+set subtract_share 0.25
+set sense_tau_ns 5.18
+set sense_density_na 6.591
 
 array set role_size {
     clamp_n      {W 0.42   L 0.15   nf 1}
@@ -26,10 +26,10 @@ array set role_size {
     pull_n       {W 0.42   L 0.15   nf 1}
     pull_p       {W 0.42   L 0.15   nf 1}
     pullup_p     {W 0.42   L 20     nf 1}
-    reference    {W 0.69   L 129.45}
+    reference    {W 0.69   L 144.43}
     resistor_p   {W 1      L 0.5    nf 2}
-    sense        {W 18     L 0.5    nf 6}
-    subtract     {W 0.69   L 52.2}
+    sense        {W 39     L 0.5    nf 13}
+    subtract     {W 0.69   L 72.23}
     subtract_n   {W 1      L 1      nf 1}
     switch_p     {W 0.84   L 0.15   nf 1}
     zero         {W 0.69   L 40}

@@ -15,10 +15,6 @@ lappend auto_path [file join $project sizer]
 package require komdelay
 
 namespace eval ::capacitor {
-    # Gate capacitance of the kit's 4.15 nm oxide and the MIM density, in F/um2
-    variable gate_density 8.3e-15
-    variable mim_density 2.0e-15
-    variable makeups {nfet lvt pfet_half pfet mim_half mim}
     variable supplies {1.62 1.80 1.98}
 }
 
@@ -26,98 +22,19 @@ proc ::capacitor::fail {text} {
     error "capacitor study: $text"
 }
 
-# Words of a netlist line, whitespace collapsed
 proc ::capacitor::words {line} {
-    return [split [regsub -all {\s+} [string trim $line] " "] " "]
+    return [komdelay::node::words $line]
 }
 
-# Value of a name=value word on a device line
 proc ::capacitor::property {words name} {
-    foreach word $words {
-        if {[string match -nocase "$name=*" $word]} {
-            return [string range $word [string length $name]+1 end]
-        }
-    }
-    return ""
-}
-
-# Device lines of a make-up of a given gate area in um2 on one node
-#
-# The MOS make-ups keep the committed finger's length. A MIM candidate
-# is square and holds the charge of the NMOS gate area it replaces.
-proc ::capacitor::devices {makeup node area length fingers} {
-    variable gate_density
-    variable mim_density
-    if {$area <= 0 || $fingers < 1} {
-        return {}
-    }
-    set width [komdelay::rules::plain [expr {$area / $length}]]
-    set nfet "XCN$node VSS $node VSS VSS sky130_fd_pr__nfet_01v8 w=$width l=$length nf=$fingers"
-    set half_area [expr {$area / 2.0}]
-    set half_width [komdelay::rules::plain [expr {$half_area / $length}]]
-    set half_fingers [expr {max(1, $fingers / 2)}]
-    set half_nfet "XCN$node VSS $node VSS VSS sky130_fd_pr__nfet_01v8 w=$half_width l=$length nf=$half_fingers"
-    set mim_side [expr {sqrt($area * $gate_density / $mim_density)}]
-    set half_mim_side [expr {sqrt($half_area * $gate_density / $mim_density)}]
-    switch -- $makeup {
-        nfet {return [list $nfet]}
-        lvt {return [list [string map {nfet_01v8 nfet_01v8_lvt} $nfet]]}
-        pfet {return [list "XCP$node VDD $node VDD VDD sky130_fd_pr__pfet_01v8 w=$width l=$length nf=$fingers"]}
-        pfet_half {
-            return [list $half_nfet "XCP$node VDD $node VDD VDD sky130_fd_pr__pfet_01v8 w=$half_width l=$length nf=$half_fingers"]
-        }
-        mim {return [list [format "XCM%s %s VSS sky130_fd_pr__cap_mim_m3_1 w=%.2f l=%.2f" $node $node $mim_side $mim_side]]}
-        mim_half {
-            return [list $half_nfet [format "XCM%s %s VSS sky130_fd_pr__cap_mim_m3_1 w=%.2f l=%.2f" $node $node \
-                $half_mim_side $half_mim_side]]
-        }
-        default {fail "no make-up '$makeup'; give one of [join $::capacitor::makeups {, }]"}
-    }
-}
-
-# Replace the node capacitor's fingers on Q and QB in an extracted element
-#
-# A finger is an nfet_01v8 with drain, source and body on VSS, its gate on Q
-# or QB and the capacitor's length. Each node must hold exactly the
-# committed count of fingers, each of the committed finger width.
-proc ::capacitor::rewrite {text committed makeup area fingers} {
-    set length [dict get $committed L]
-    set count [dict get $committed nf]
-    set finger [expr {[dict get $committed W] / double($count)}]
-    set found [dict create q 0 qb 0]
-    set kept {}
-    foreach line [split $text \n] {
-        set words [words $line]
-        set node [string tolower [lindex $words 2]]
-        if {[string match -nocase X* [lindex $words 0]] && [string equal -nocase [lindex $words 5] sky130_fd_pr__nfet_01v8]
-                && $node in {q qb} && [lindex $words 1] eq "VSS" && [lindex $words 3] eq "VSS" && [lindex $words 4] eq "VSS"
-                && [property $words l] ne "" && abs([property $words l] - $length) < 1e-6} {
-            if {abs([property $words w] - $finger) > 1e-6} {
-                fail "a finger on $node is [property $words w] um wide, not the committed $finger um"
-            }
-            dict incr found $node
-            if {[dict get $found $node] == 1} {
-                lappend kept {*}[devices $makeup $node $area $length $fingers]
-            }
-            continue
-        }
-        if {[regexp -nocase {^\.ends} [string trim $line]] && [dict get $found q] == 0 && [dict get $found qb] == 0} {
-            fail "the element holds no finger of the node capacitor"
-        }
-        lappend kept $line
-    }
-    dict for {node number} $found {
-        if {$number != $count} {
-            fail "the element holds $number fingers of the node capacitor on $node, not $count"
-        }
-    }
-    return [join $kept \n]
+    return [komdelay::node::property $words $name]
 }
 
 # Scale IREF by a share and set RS's length in the reference's netlist
 #
 # MPO is built of fingers 0.5 um wide and MDO of one finger, so IREF
 # scales with MPO's finger count and the subtracted current with MDO's width.
+# Each key keeps its case, because the reference's temperature scaling reads L=.
 proc ::capacitor::bias {text scale subtract_length} {
     if {![string is double -strict $scale] || $scale <= 0} {
         fail "the current scale is not a positive number: '$scale'"
@@ -143,13 +60,13 @@ proc ::capacitor::bias {text scale subtract_length} {
         set name [string toupper [lindex $words 0]]
         if {$name eq "XMPO"} {
             set width [komdelay::rules::plain [expr {[property $words w] * $ratio}]]
-            set line [regsub -nocase {\mnf=\S+} [regsub -nocase {\mw=\S+} $line "w=$width"] "nf=$fingers"]
+            set line [regsub -nocase {\m(nf)=\S+} [regsub -nocase {\m(w)=\S+} $line "\\1=$width"] "\\1=$fingers"]
             dict incr done MPO
         } elseif {$name eq "XMDO"} {
-            set line [regsub -nocase {\mw=\S+} $line "w=[komdelay::rules::plain [expr {[property $words w] * $ratio}]]"]
+            set line [regsub -nocase {\m(w)=\S+} $line "\\1=[komdelay::rules::plain [expr {[property $words w] * $ratio}]]"]
             dict incr done MDO
         } elseif {$name eq "XRS" && $subtract_length ne ""} {
-            set line [regsub -nocase {\ml=\S+} $line "l=$subtract_length"]
+            set line [regsub -nocase {\m(l)=\S+} $line "\\1=$subtract_length"]
             dict incr done RS
         }
         lappend kept $line
@@ -239,8 +156,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         # candidates: name, element text, reference text
         set candidates {}
         if {$mode eq "makeup"} {
-            foreach makeup $::capacitor::makeups {
-                lappend candidates $makeup [::capacitor::rewrite $element $committed $makeup $area [dict get $committed nf]] $reference
+            foreach makeup $komdelay::node::makeups {
+                lappend candidates $makeup [komdelay::node::capacitor $element $committed $makeup $area [dict get $committed nf]] $reference
             }
         } else {
             if {[llength [dict get $options -fingers]] == 0 || [llength [dict get $options -subtract]] == 0} {
@@ -251,7 +168,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 if {![regexp {^(\d+):([0-9.]+)$} $pair -> fingers scale]} {
                     ::capacitor::fail "-fingers takes FINGERS:SCALE pairs, not '$pair'"
                 }
-                set text [::capacitor::rewrite $element $committed nfet [expr {$fingers * $finger_area}] $fingers]
+                set text [komdelay::node::capacitor $element $committed nfet [expr {$fingers * $finger_area}] $fingers]
                 foreach length [dict get $options -subtract] {
                     lappend candidates n${fingers}_x${scale}_rs$length $text [::capacitor::bias $reference $scale $length]
                 }

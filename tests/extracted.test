@@ -26,4 +26,21 @@ foreach {phase deck figure} {high short_high td_short_fall_ns low short_low td_s
     } -result 1
 }
 
+# Short clock phases at ss_hot with the reference, where the delay and t'd are longest
+foreach {phase deck figure} {high short_high td_short_fall_ns low short_low td_short_rise_ns} {
+    foreach length {12 14} {
+        test short-$phase-${length}ns-extracted-ss_hot "on the extracted element with its reference a $phase phase of $length ns at ss_hot gives the usual delay on the next edge within 2 %" -body {
+            set map [list "Iref vdd iref {stand_in_current}" \
+                ".include [file join $::project netlist komdelay_bias.spice]\nXbias iref pd vdd 0 komdelay_bias"]
+            if {$length != 12} {
+                lappend map "param t_$phase=12n" "param t_$phase=${length}n"
+            }
+            set figures [run_element ${deck}_${length}_extracted_hot ss_hot tests/cases/$deck.sp -netlist [extracted_netlist] -map $map]
+            set usual [dict get $figures td_normal_ns]
+            puts "  after the short phase [dict get $figures $figure] ns against $usual ns"
+            expr {abs([dict get $figures $figure] - $usual) < 0.02 * $usual}
+        } -result 1
+    }
+}
+
 cleanupTests

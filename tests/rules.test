@@ -323,6 +323,11 @@ test engine-inputs-budget-missing "inputs with a budget missing fail" -body {
     list [catch {komdelay::engine::inputs $path} message] $message
 } -result [list 1 "size: [file join $folder budget_missing.tcl]: budget avt_p is missing"]
 
+test engine-inputs-node-capacitance "inputs without co-sized node sizes need the node capacitance budget" -body {
+    set path [changed_copy sizes/komdelay_8n.inputs.tcl {\nset node_sizes [^\n]*} "" no_node_sizes.tcl]
+    list [catch {komdelay::engine::inputs $path} message] $message
+} -result [list 1 "size: [file join $folder no_node_sizes.tcl]: budget node_capacitance is missing"]
+
 test engine-inputs-budget-garbled "inputs with a budget that is not a number fail" -body {
     set path [changed_copy sizes/komdelay_8n.inputs.tcl {(\n\s*drain_charge\s+)[^\n]*} {\1abc} budget_garbled.tcl]
     list [catch {komdelay::engine::inputs $path} message] $message

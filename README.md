@@ -47,10 +47,10 @@ CLK must obey these rules:
 | Rule | Value | Reason |
 |---|---|---|
 | CLK rise and fall time, 10 to 90 % | at most 0.8 ns | The input inverter's threshold turns slower edges into rise-minus-fall skew |
-| CLK high time and low time | at least 12 ns | The next edge must find the other thyristor armed, which takes the delay plus t'd |
+| CLK high time and low time | at least 14 ns | The next edge must find the other thyristor armed, which takes the delay plus t'd |
 | CLK still before PD is asserted | from 20 ns before PD rises until PD falls | An edge still in progress when the mirror turns off leaves both nodes floating, and OUT would change at an undefined time |
 
-At 12 ns the next delay is within 2 % of the running delay in the schematic. On the extracted guarded element at ss_cold it is 4.4 % short after a 12 ns low phase and 2.2 % short after a 12 ns high phase, which both miss the 2 % (listed in `tests/misses.txt`). Before the guard ring they were 1.0 % and 4.3 % short, and 13 ns gave 0.2 % long; 13 ns has not been run on the guarded element. A phase shorter than 12 ns still gives one output pulse, but the edge after it may come up to about 1 ns early or late. If PD is asserted while an edge is in progress, OUT keeps its old level through the power-down and takes the new one about one delay after PD falls (9.1 ns at tt in the schematic test pd-during-edge-tt), so the edge comes out long after the clock edge that caused it.
+With the reference at ss_hot, where the delay and t'd are longest, the next delay after a 14 ns phase is within 0.1 % of the running delay, and after a 12 ns phase it is 46 % short (high phase) and 28 % short (low phase). At ss_cold on the extracted element with a fixed current, 12 ns phases leave it 7.9 % and 3.4 % short. The 12 ns cases are listed in `tests/misses.txt`. A shorter phase still gives one output pulse (8.5 ns phases at ss_cold in `tests/element.test`), but the edge after it comes early, by 4.4 ns after a 12 ns high phase at ss_hot. If PD is asserted while an edge is in progress, OUT keeps its old level through the power-down and takes the new one about one delay after PD falls (9.1 ns at tt in the schematic test pd-during-edge-tt), so the edge comes out long after the clock edge that caused it.
 
 The benches load OUT and OUTB with 50 fF each. The delays in the specification hold at that load.
 
@@ -62,9 +62,9 @@ The element contains:
 - An input inverter, then a matched clock pair (a pass gate and an inverter for CLK_I, two inverters for CLKB_I). Each precharge device releases two inverter delays after its own clock switch has closed, on both edges, so the shared source node is refilled from VDD and not from the node.
 - Restore NANDs with a third input from the sense latch, so that a clock phase shorter than the delay plus t'd cannot precharge a node that has just regenerated. The hold on each node is driven by the inverse of the other node's restore signal.
 - Keepers that tie the inner nodes of the disarmed thyristor to their rails, so that they do not float above VDD or below VSS.
-- A node capacitor of nfet_01v8 gates to VSS on each node (W 5.2 µm in four fingers, L 1 µm). Its capacitance in the discharging window grows a little with VDD, and that growth offsets the logic in the delay path, whose delay falls with VDD.
+- A node capacitor of nfet_01v8 gates to VSS on each node (W 2.6 µm in two fingers, L 1 µm), and M1 of W 5.5 µm, both chosen by the engine's co-sizing (see `doc/sizing.rst`). A wide M1 shortens regeneration, whose delay falls with VDD, and the capacitor's capacitance in the discharging window grows a little with VDD, which offsets the logic in the delay path.
 - A NAND sense latch driven through inverters, so it switches only after regeneration, followed by an enable delay and an output pair. Both outputs come from one latch node through a matched pair (a pass gate and an inverter to OUT, two inverters to OUTB), because the two latch nodes switch one NAND delay apart and OUTB taken from the other node would overlap OUT by about 0.2 ns.
-- A 1:1 mirror, W = 5.12 µm and L = 1.5 µm, with an NMOS pull-down on its gate for power-down and a dummy device of the same size whose gate is on IREF and whose drain and source are on VSS. The element is sized for 21.7 µA into IREF for 8 ns at tt, and its reference gives it 0.98 of that (see `doc/bias.rst`).
+- A 1:1 mirror, W = 4 µm and L = 1.5 µm, with an NMOS pull-down on its gate for power-down and a dummy device of the same size whose gate is on IREF and whose drain and source are on VSS. The element is sized for 16.9 µA into IREF for 8 ns at tt, and its reference gives it 1.04 of that (see `doc/bias.rst`).
 
 The layout places the mirror as a common-centroid block on the cell's mirror line: the dummy, the input and the output are each drawn as two units, in the order dummy, input, output, pull-down, output, input, dummy, so that both devices share one centroid and the end units see the same neighbours. The dummy's gate is on IREF, because a dummy with its gate on VSS needs a VSS track across one half of the routing channel, which loaded Q 0.2 fF more than QB. A guard ring surrounds the two rows that hold the thyristor pair: a closed ring of substrate tap around the NMOS row and a closed ring of n-well tap around the PMOS row, contacted and covered with local interconnect along their whole length and joined to the rails' taps. `make check-guard` proves both rings closed around the thyristor devices and contacted (see the test suite's `tests/guard_ring.test`).
 
