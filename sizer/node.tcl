@@ -26,6 +26,16 @@ proc ::komdelay::node::property {words name} {
     return ""
 }
 
+# Node, q or qb, on which a device line of a model and length has its gate, or nothing
+proc ::komdelay::node::gated {words model length} {
+    set node [string tolower [lindex $words 2]]
+    if {[string match -nocase X* [lindex $words 0]] && [string equal -nocase [lindex $words 5] $model] && $node in {q qb}
+            && [string is double -strict [property $words l]] && abs([property $words l] - $length) < 1e-6} {
+        return $node
+    }
+    return ""
+}
+
 # Device lines of a make-up of a given gate area in um2 on one node
 #
 # The MOS make-ups keep the committed finger's length. A MIM candidate
@@ -76,10 +86,8 @@ proc ::komdelay::node::capacitor {text committed makeup area fingers} {
     set kept {}
     foreach line [split $text \n] {
         set words [words $line]
-        set node [string tolower [lindex $words 2]]
-        if {[string match -nocase X* [lindex $words 0]] && [string equal -nocase [lindex $words 5] sky130_fd_pr__nfet_01v8]
-                && $node in {q qb} && [lindex $words 1] eq "VSS" && [lindex $words 3] eq "VSS" && [lindex $words 4] eq "VSS"
-                && [string is double -strict [property $words l]] && abs([property $words l] - $length) < 1e-6} {
+        set node [gated $words sky130_fd_pr__nfet_01v8 $length]
+        if {$node ne "" && [lindex $words 1] eq "VSS" && [lindex $words 3] eq "VSS" && [lindex $words 4] eq "VSS"} {
             if {abs([property $words w] - $finger) > 1e-6} {
                 fail "a capacitor finger on $node is [property $words w] um wide, not the committed $finger um"
             }
@@ -112,10 +120,8 @@ proc ::komdelay::node::m1 {text committed width} {
     set kept {}
     foreach line [split $text \n] {
         set words [words $line]
-        set node [string tolower [lindex $words 2]]
-        if {[string match -nocase X* [lindex $words 0]] && [string equal -nocase [lindex $words 5] sky130_fd_pr__pfet_01v8]
-                && $node in {q qb} && "VDD" in [list [lindex $words 1] [lindex $words 3]] && [lindex $words 4] eq "VDD"
-                && [string is double -strict [property $words l]] && abs([property $words l] - $length) < 1e-6
+        set node [gated $words sky130_fd_pr__pfet_01v8 $length]
+        if {$node ne "" && "VDD" in [list [lindex $words 1] [lindex $words 3]] && [lindex $words 4] eq "VDD"
                 && abs([property $words w] - [dict get $committed W]) < 1e-6} {
             dict incr found $node
             set line [regsub -nocase {\mw=\S+} $line "w=$width"]
