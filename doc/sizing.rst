@@ -126,6 +126,23 @@ On the guarded layout the mirror ratio of finding R11 fell below 0.45 for every 
 
 The first run took 88 ngspice runs in 85 s, and the R5 round 21 runs in 21 s, three runs at a time on a machine of eight cores.
 
+The 4 ns and 16 ns variants
+---------------------------
+
+A variant is not drawn. ``size --delay 4n`` reads ``sizes/komdelay_4n.inputs.tcl``, shares the 8 ns element's co-sized node (``sizes/komdelay_8n_node.tcl``), takes the wiring and layout delay of the 8 ns element's last extraction, and sizes ICTRL and the mirror in rounds. Its reference is the 8 ns element's, with MPO's fingers and MDO's width scaled by the ratio of the two currents, so that IREF keeps its share of ICTRL and the core keeps its temperature and supply behaviour. It writes ``sizes/komdelay_4n.tcl`` and ``sizes/komdelay_bias_4n.tcl`` with their schematics and netlists.
+
+Neither variant is sized yet:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - What stops it
+   * - 4 ns
+     - With ICTRL up to 60 µA the shortest delay is 4.5 ns, so its inputs allow 150 µA. The engine then stops at the mirror. At 6.33 µA a square no length meets R11's ratio of 0.40 at ss_cold (the best is 0.355 at L = 4 µm). At 3 µA a square only L = 4 µm meets it, and its drain holds 298 fC, 3.8 ns at ICTRL against the 1 ns budget.
+   * - 16 ns
+     - The engine's fit and the benches run a 25 MHz clock, whose 20 ns half period is shorter than 16 ns plus t'd. A clock scaled to the variant is not built, so it has no inputs file.
+
 Prediction check
 ----------------
 

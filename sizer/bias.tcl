@@ -916,3 +916,61 @@ proc ::komdelay::bias::started {iref_end iref_running injector_end {share 0.9} {
     }
     return ""
 }
+
+# Sizes text of the reference with its output branch scaled for another element's current
+#
+# MPO's fingers and MDO's width are scaled by the ratio of the element's
+# current to the one the reference was sized for, with MPO's count rounded,
+# so IREF keeps its share of the current and the core is unchanged.
+proc ::komdelay::bias::scaled {path current header} {
+    if {[catch {open $path r} channel]} {
+        fail "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    if {![komdelay::sizes::finite $current] || $current <= 0} {
+        fail "the element's current is not a positive current: '$current'"
+    }
+    set values [komdelay::sizes::variables $path {iref_ua target_ua role_size}]
+    foreach name {iref_ua target_ua role_size} {
+        if {![dict exists $values $name]} {
+            fail "$path sets no '$name'"
+        }
+    }
+    set roles [dict get $values role_size]
+    foreach role {output_p subtract_n} {
+        if {![dict exists $roles $role nf]} {
+            fail "$path gives $role no finger count"
+        }
+    }
+    set count [dict get $roles output_p nf]
+    set fingers [expr {max(1, round($count * $current * 1e6 / [dict get $values target_ua]))}]
+    set ratio [expr {$fingers / double($count)}]
+    set output [dict replace [dict get $roles output_p] W [komdelay::rules::plain [expr {[dict get $roles output_p W] * $ratio}]] nf $fingers]
+    set subtract [dict replace [dict get $roles subtract_n] \
+        W [komdelay::rules::plain [komdelay::rules::snap [expr {[dict get $roles subtract_n W] * $ratio}] nearest 0.01]]]
+
+    set lines {}
+    set found [dict create output_p 0 subtract_n 0 iref_ua 0 target_ua 0]
+    foreach line [lrange [split $text \n] 1 end] {
+        if {[regexp {^set iref_ua } $line]} {
+            set line [format "set iref_ua %s" [komdelay::rules::plain [format %.4f [expr {[dict get $values iref_ua] * $ratio}]]]]
+            dict incr found iref_ua
+        } elseif {[regexp {^set target_ua } $line]} {
+            set line [format "set target_ua %s" [komdelay::rules::plain [format %.4f [expr {$current * 1e6}]]]]
+            dict incr found target_ua
+        } elseif {[regexp {^(\s+)(output_p|subtract_n)(\s+)\{} $line -> indent role gap]} {
+            set size [expr {$role eq "output_p" ? $output : $subtract}]
+            set line "$indent$role$gap\{[join [lmap key {W L nf} {format "%s %-6s" $key [dict get $size $key]}] " "]\}"
+            set line [regsub {\s+\}$} $line "\}"]
+            dict incr found $role
+        }
+        lappend lines $line
+    }
+    dict for {name count} $found {
+        if {$count != 1} {
+            fail "$path holds $count lines of $name, not one"
+        }
+    }
+    return "[join [concat [list $header] $lines] \n]"
+}

@@ -35,9 +35,39 @@ proc ::komdelay::engine::inputs {path} {
     variable budget_keys
     variable sized_roles
     set label [file tail $path]
-    set sizes [komdelay::sizes::read $path $path]
+    if {![file readable $path]} {
+        error "sizes: cannot read $path"
+    }
+    set values [komdelay::sizes::variables $path \
+        {cell template budgets role_size device_role node_sizes layout_from base_inputs budget_changes iref_ua}]
 
-    set values [komdelay::sizes::variables $path {cell template budgets role_size device_role node_sizes}]
+    # A variant's file names the drawn element's inputs and changes only what differs.
+    if {[dict exists $values base_inputs]} {
+        set base_path [komdelay::extract::path [dict get $values base_inputs]]
+        if {![file readable $base_path]} {
+            error "size: $path takes its inputs from [dict get $values base_inputs], which cannot be read"
+        }
+        set base [komdelay::sizes::variables $base_path {template budgets role_size device_role}]
+        foreach name {template budgets role_size device_role} {
+            if {![dict exists $values $name] && [dict exists $base $name]} {
+                dict set values $name [dict get $base $name]
+            }
+        }
+        if {[dict exists $values budget_changes]} {
+            dict for {key value} [dict get $values budget_changes] {
+                if {![dict exists $values budgets $key]} {
+                    error "size: $path changes the budget $key, which [dict get $values base_inputs] does not set"
+                }
+                dict set values budgets $key $value
+            }
+        }
+        set sizes [komdelay::sizes::read $base_path [dict get $values base_inputs]]
+        if {[dict exists $values iref_ua]} {
+            dict set sizes iref_ua [dict get $values iref_ua]
+        }
+    } else {
+        set sizes [komdelay::sizes::read $path $path]
+    }
 
     foreach name {cell template budgets} {
         if {![dict exists $values $name]} {
@@ -116,7 +146,9 @@ proc ::komdelay::engine::devices {role_size device_role label} {
 #
 # Returns the tt and ss_cold figures and the fit runs of the round.
 proc ::komdelay::engine::measure {inputs role_size iref wiring folder jobs} {
-    set cell [dict get $inputs cell]
+    # Netlist every round as the benches' cell, whatever the variant, because
+    # the extraction and fit decks instantiate that name.
+    set cell $komdelay::extract::cell
     set sizes [devices $role_size [dict get $inputs device_role] "round sizes"]
     set schematic [file join $folder $cell.sch]
     komdelay::schematic::write $schematic \
@@ -188,7 +220,7 @@ proc ::komdelay::engine::size_round {inputs role_size figures instants wiring dt
     # mirror at ss_cold, at QB's two instants
     lassign $instants first second
     set sizes_path [file join $folder sizes.tcl]
-    set instances [komdelay::extract::instances [file join $folder [dict get $inputs cell].spice] \
+    set instances [komdelay::extract::instances [file join $folder $komdelay::extract::cell.spice] \
         [komdelay::sizes::read $sizes_path]]
     set corners [komdelay::corners::read [komdelay::extract::path signoff/komdelay.limits.toml]]
     set candidates [komdelay::mirror::measure [dict get $corners ss_cold] $instances $ictrl $first $second \
@@ -219,6 +251,17 @@ proc ::komdelay::engine::size {target args} {
     set cell [dict get $inputs cell]
     set sizes_path [komdelay::extract::path [dict get $options -sizes]]
     set previous [state $sizes_path]
+
+    # A variant that is not drawn takes the wiring and the layout's delay of the drawn element.
+    if {![dict exists $previous wiring] && [dict exists $inputs layout_from]} {
+        set drawn [state [komdelay::extract::path [dict get $inputs layout_from]]]
+        foreach name {wiring wiring_source extracted_offset_ns} {
+            if {![dict exists $drawn $name]} {
+                error "size: [dict get $inputs layout_from] holds no $name to take the layout from"
+            }
+            dict set previous $name [dict get $drawn $name]
+        }
+    }
     set jobs [dict get $options -jobs]
     set folder [komdelay::extract::path [dict get $options -folder]]
 

@@ -121,6 +121,26 @@ test engine-predict-hand "predict against a hand calculation from the committed 
     list $code [expr {abs($printed - $hand) < 0.0015}]
 } -result {0 1}
 
+test engine-variant-missing "a delay with no inputs file names the sized cells and exits 1" -body {
+    sizer size --delay 16n
+} -result {1 {komdelay-sizer: size: no sizes/komdelay_16n.inputs.tcl; the sized cells are komdelay_8n, komdelay_4n and komdelay_16n}}
+
+test engine-variant-extracted "a variant that is not drawn takes no extracted netlist" -body {
+    sizer size --delay 4n --extracted netlist/komdelay_8n.spice
+} -result {1 {komdelay-sizer: size: komdelay_4n is not drawn, so --extracted, --only and --keep-node are for komdelay_8n alone}}
+
+test engine-variant-layout-from "a variant whose drawn element holds no wiring fails before any run" -body {
+    set text [string map {"set layout_from sizes/komdelay_8n.tcl" "set layout_from sizes/komdelay_8n_node.tcl"} \
+        [project_file sizes/komdelay_4n.inputs.tcl]]
+    set path [file join $::project build tests engine_variant inputs.tcl]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    list [catch {komdelay::engine::size 4e-9 -inputs [string range $path [string length $::project/] end] \
+        -sizes build/tests/engine_variant/none.tcl -folder build/tests/engine_variant/run} message] $message
+} -result {1 {size: sizes/komdelay_8n_node.tcl holds no wiring to take the layout from}}
+
 test engine-files-kept "the failed runs above left the committed files as they were" -body {
     expr {[committed] eq $::before}
 } -result 1

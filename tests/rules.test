@@ -328,6 +328,22 @@ test engine-inputs-node-capacitance "inputs without co-sized node sizes need the
     list [catch {komdelay::engine::inputs $path} message] $message
 } -result [list 1 "size: [file join $folder no_node_sizes.tcl]: budget node_capacitance is missing"]
 
+test engine-inputs-variant "a variant's inputs take the 8 ns element's roles and budgets and change only theirs" -body {
+    set inputs [komdelay::engine::inputs [file join $::project sizes komdelay_4n.inputs.tcl]]
+    list [dict get $inputs cell] [dict get $inputs budgets ictrl_most] [dict get $inputs budgets ictrl_least] \
+        [dict get $inputs sizes iref_ua] [dict size [dict get $inputs device_role]]
+} -result {komdelay_4n 150 1 38.0 98}
+
+test engine-inputs-variant-unknown "a variant that changes a budget the base does not set fails" -body {
+    set path [changed_copy sizes/komdelay_4n.inputs.tcl {ictrl_most( +)150} {ictrl_mist\1150} variant_unknown.tcl]
+    list [catch {komdelay::engine::inputs $path} message] $message
+} -result [list 1 "size: [file join $folder variant_unknown.tcl] changes the budget ictrl_mist, which sizes/komdelay_8n.inputs.tcl does not set"]
+
+test engine-inputs-variant-base-missing "a variant whose base cannot be read fails" -body {
+    set path [changed_copy sizes/komdelay_4n.inputs.tcl {set base_inputs [^\n]*} "set base_inputs sizes/none.inputs.tcl" variant_base.tcl]
+    list [catch {komdelay::engine::inputs $path} message] $message
+} -result [list 1 "size: [file join $folder variant_base.tcl] takes its inputs from sizes/none.inputs.tcl, which cannot be read"]
+
 test engine-inputs-budget-garbled "inputs with a budget that is not a number fail" -body {
     set path [changed_copy sizes/komdelay_8n.inputs.tcl {(\n\s*drain_charge\s+)[^\n]*} {\1abc} budget_garbled.tcl]
     list [catch {komdelay::engine::inputs $path} message] $message
