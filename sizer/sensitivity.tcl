@@ -14,13 +14,13 @@ proc ::komdelay::sensitivity::largest {delays {relative 1}} {
     set worst 0.0
     foreach edge {0 1} {
         set reference [lindex [dict get $delays $middle] $edge]
-        if {![string is double -strict $reference] || $reference <= 0} {
+        if {![komdelay::sizes::finite $reference] || $reference <= 0} {
             error "sensitivity: delay at $middle is not a positive number: '$reference'"
         }
         foreach point [list $low $high] {
             set delay [lindex [dict get $delays $point] $edge]
-            if {![string is double -strict $delay]} {
-                error "sensitivity: delay at $point is not a number: '$delay'"
+            if {![komdelay::sizes::finite $delay] || $delay <= 0} {
+                error "sensitivity: delay at $point is not a positive number: '$delay'"
             }
             set step [expr {$relative ? ($point - $middle) / double($middle) : ($point - $middle)}]
             set value [expr {abs(($delay - $reference) / $reference / $step)}]

@@ -80,6 +80,9 @@ proc ::komdelay::silicon::flat {path name} {
         if {![komdelay::sizes::finite $value]} {
             fail "$path: $row at $where is not a number: '$value'"
         }
+        if {[dict exists $result $where]} {
+            fail "$path holds $name at $where twice"
+        }
         dict set result $where $value
     }
     if {[dict size $result] == 0} {

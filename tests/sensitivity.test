@@ -31,6 +31,13 @@ test sensitivity-two-points "two points fail" -body {
 
 test sensitivity-garbled "a delay that is not a number fails" -body {
     komdelay::sensitivity::largest {1.62 {8 x} 1.80 {8 8} 1.98 {8 8}}
-} -returnCodes error -result {sensitivity: delay at 1.62 is not a number: 'x'}
+} -returnCodes error -result {sensitivity: delay at 1.62 is not a positive number: 'x'}
+
+test sensitivity-end-not-positive "a zero, negative or infinite delay at an end of the sweep fails" -body {
+    lmap value {0 -8.0 Inf NaN} {
+        catch {komdelay::sensitivity::largest [list 1.62 [list $value 8.0] 1.80 {8.0 8.0} 1.98 {8.0 8.0}]} message
+        set message
+    }
+} -result {{sensitivity: delay at 1.62 is not a positive number: '0'} {sensitivity: delay at 1.62 is not a positive number: '-8.0'} {sensitivity: delay at 1.62 is not a positive number: 'Inf'} {sensitivity: delay at 1.62 is not a positive number: 'NaN'}}
 
 cleanupTests

@@ -48,6 +48,7 @@ foreach {name file reason} {
     short values_short.csv {CASES/values_short.csv: cannot read 'B3_temperature,tt,1163.8'}
     no-row values_no_row.csv {CASES/values_no_row.csv holds no figure of B3_temperature}
     no-header values_no_header.csv {CASES/values_no_header.csv does not start with signoff's header line}
+    twice values_twice.csv {CASES/values_twice.csv holds B3_temperature at tt twice}
     missing absent.csv {cannot read signoff's figures CASES/absent.csv; run the sign-off first}
 } {
     test silicon-flat-$name "signoff's figures that are $name fail" -body {
