@@ -11,7 +11,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 THYRISTOR_NMOS := XM2L XM2R XM4L XM4R XM7L XM7R
 THYRISTOR_PMOS := XM1L XM1R XM3L XM3R XM8L XM8R XM9L XM9R
 
-.PHONY: all size netlist schematic-picture layout signoff check-twins check-repeat check-prediction check-silicon check-guard test lock clean FORCE
+.PHONY: all size netlist schematic-picture layout signoff check-twins check-repeat check-prediction check-silicon check-guard char test lock clean FORCE
 
 # Tools and kit that each goal needs
 goals := $(or $(MAKECMDGOALS),all)
@@ -19,10 +19,10 @@ need_tool = $(if $(filter $(1),$(goals)),$(if $(shell command -v $(2)),,$(error 
 need_kit = $(if $(filter $(1),$(goals)),$(if $(wildcard $(PDK_ROOT)/sky130A/.),,$(error no sky130A under PDK_ROOT ($(PDK_ROOT)))))
 $(call need_tool,all size netlist schematic-picture layout signoff,xschem)
 $(call need_tool,all size netlist,tclsh)
-$(call need_tool,all size check-prediction check-silicon,ngspice)
+$(call need_tool,all size check-prediction check-silicon char,ngspice)
 $(call need_tool,layout signoff check-repeat,magic)
 $(call need_tool,signoff,signoff)
-$(call need_tool,test check-twins check-prediction check-silicon,tclsh)
+$(call need_tool,test check-twins check-prediction check-silicon char,tclsh)
 $(call need_tool,test,ngspice)
 $(call need_tool,lock,rsync)
 $(call need_tool,check-guard,$(PYTHON_EXE))
@@ -88,6 +88,10 @@ check-guard:
 # temperature bench with the kit's resistor coefficients on the sign-off netlist, after make signoff
 check-silicon:
 	$(SIZER) check silicon
+
+# variants that are not drawn, at schematic level with their references
+char:
+	$(SIZER) char --delay 16n
 
 test:
 	tclsh tests/all.tcl

@@ -950,8 +950,9 @@ proc ::komdelay::bias::scaled {path current header} {
     set subtract [dict replace [dict get $roles subtract_n] \
         W [komdelay::rules::plain [komdelay::rules::snap [expr {[dict get $roles subtract_n W] * $ratio}] nearest 0.01]]]
 
+    # MD and MDO share a role, so MDO takes a role of its own.
     set lines {}
-    set found [dict create output_p 0 subtract_n 0 iref_ua 0 target_ua 0]
+    set found [dict create output_p 0 subtract_n 0 iref_ua 0 target_ua 0 MDO 0]
     foreach line [lrange [split $text \n] 1 end] {
         if {[regexp {^set iref_ua } $line]} {
             set line [format "set iref_ua %s" [komdelay::rules::plain [format %.4f [expr {[dict get $values iref_ua] * $ratio}]]]]
@@ -960,10 +961,16 @@ proc ::komdelay::bias::scaled {path current header} {
             set line [format "set target_ua %s" [komdelay::rules::plain [format %.4f [expr {$current * 1e6}]]]]
             dict incr found target_ua
         } elseif {[regexp {^(\s+)(output_p|subtract_n)(\s+)\{} $line -> indent role gap]} {
-            set size [expr {$role eq "output_p" ? $output : $subtract}]
-            set line "$indent$role$gap\{[join [lmap key {W L nf} {format "%s %-6s" $key [dict get $size $key]}] " "]\}"
-            set line [regsub {\s+\}$} $line "\}"]
+            if {$role eq "output_p"} {
+                set line "$indent$role$gap\{[size_text $output]\}"
+            } else {
+                lappend lines $line
+                set line [format "%s%-12s \{%s\}" $indent subtract_out [size_text $subtract]]
+            }
             dict incr found $role
+        } elseif {[regexp {^(\s+)MDO(\s+)subtract_n$} $line -> indent gap]} {
+            set line "${indent}MDO${gap}subtract_out"
+            dict incr found MDO
         }
         lappend lines $line
     }
@@ -973,4 +980,11 @@ proc ::komdelay::bias::scaled {path current header} {
         }
     }
     return "[join [concat [list $header] $lines] \n]"
+}
+
+# Size of a role as the sizes files write it
+proc ::komdelay::bias::size_text {size} {
+    return [string trimright [join [lmap key {W L nf} {
+        expr {[dict exists $size $key] ? [format "%s %-6s" $key [dict get $size $key]] : [continue]}
+    }] " "]]
 }

@@ -380,3 +380,22 @@ proc ::komdelay::check::run {args} {
     set verdict [judge $rows [listed [komdelay::extract::path [dict get $options -pending]]] $whole]
     return [dict create rows $rows figures $figures dt $regeneration verdict $verdict currents $currents]
 }
+
+# Copy of a netlist with one subcircuit renamed, for decks that instantiate another name
+proc ::komdelay::check::renamed {path from to copy} {
+    if {[catch {open [komdelay::extract::path $path] r} channel]} {
+        fail "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    set count [regsub -all -line -nocase "^(\\.subckt\\s+)${from}(\\s)" $text "\\1${to}\\2" text]
+    if {$count != 1} {
+        fail "$path holds $count .subckt lines of $from, not one"
+    }
+    set target [komdelay::extract::path $copy]
+    file mkdir [file dirname $target]
+    set channel [open $target w]
+    puts -nonewline $channel $text
+    close $channel
+    return $copy
+}

@@ -166,7 +166,8 @@ proc ::komdelay::engine::measure {inputs role_size iref wiring folder jobs} {
             -folder [file join $folder extract_$corner] -jobs $jobs]
     }
     set vtn [dict create ss_cold [format %.4f [dict get $figures ss_cold vtn]]]
-    set fit [komdelay::fit::run $netlist $wiring [format %.6gu [expr {$iref * 1e6}]] [file join $folder fit] -jobs $jobs -vtn $vtn]
+    set fit [komdelay::fit::run $netlist $wiring [format %.6gu [expr {$iref * 1e6}]] [file join $folder fit] -jobs $jobs -vtn $vtn \
+        -half_period [dict get $inputs budgets half_period]]
     return [dict create figures $figures fit $fit netlist $netlist]
 }
 

@@ -3,10 +3,6 @@
 namespace eval ::komdelay::fit {
     variable corners {tt ss_cold ff_hot_lowv}
     variable settled 0.05
-
-    # timing of the delay bench's second cycle
-    variable rise_after 50n
-    variable fall_after 70n
 }
 
 # Cell netlist with the last extraction's wiring on Q and QB
@@ -43,10 +39,10 @@ proc ::komdelay::fit::write_cell {path netlist wiring} {
 }
 
 # Probes of the enable delay t'd and the discharged node's settling, both edges
-proc ::komdelay::fit::window_lines {vtn} {
+proc ::komdelay::fit::window_lines {vtn {half 20}} {
     variable settled
-    variable rise_after
-    variable fall_after
+    set rise_after [komdelay::rules::plain [expr {10 + 2 * $half}]]n
+    set fall_after [komdelay::rules::plain [expr {10 + 3 * $half}]]n
     set lines {}
 
     # QB when Q reaches Vtn on the rising edge, for the mirror's second instant
@@ -71,7 +67,8 @@ proc ::komdelay::fit::window_lines {vtn} {
 # Returns each corner's figures, the idle figures under tt_idle.
 proc ::komdelay::fit::run {netlist wiring current folder args} {
     variable corners
-    set options [dict merge [dict create -limits signoff/komdelay.limits.toml -benches benches/element -jobs 3 -vtn {}] $args]
+    set options [dict merge [dict create -limits signoff/komdelay.limits.toml -benches benches/element -jobs 3 -vtn {} \
+        -half_period 20] $args]
     set root [komdelay::extract::path ""]
     set locked [komdelay::corners::read [file join $root [dict get $options -limits]]]
     file delete -force $folder
@@ -79,7 +76,8 @@ proc ::komdelay::fit::run {netlist wiring current folder args} {
     set cell_path [write_cell [file join $folder cell.spice] $netlist $wiring]
 
     set benches [file join $root [dict get $options -benches]]
-    set delay [komdelay::stimulus::bench [file join $benches delay.sp] $current]
+    set delay [komdelay::stimulus::slowed [komdelay::stimulus::bench [file join $benches delay.sp] $current] \
+        [dict get $options -half_period]]
     set end [string first "\n.endc" $delay]
     if {$end < 0} {
         error "fit: no .endc in the delay bench"
@@ -92,7 +90,7 @@ proc ::komdelay::fit::run {netlist wiring current folder args} {
             error "fit: no corner '$name' in [dict get $options -limits]"
         }
         set vtn [expr {[dict exists $options -vtn $name] ? [dict get $options -vtn $name] : ""}]
-        set deck [string replace $delay $end $end "\n[join [window_lines $vtn] \n]\n"]
+        set deck [string replace $delay $end $end "\n[join [window_lines $vtn [dict get $options -half_period]] \n]\n"]
         lappend runs [list $name [file join $folder delay_$name] \
             [join [list "* komdelay fit, delay at $name" [komdelay::corners::header [dict get $locked $name]] \
                 ".include $cell_path" $deck] \n]]

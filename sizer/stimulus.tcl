@@ -169,3 +169,31 @@ proc ::komdelay::stimulus::phase_deck {phases measures current {options {}}} {
     lappend lines ".endc" ".end"
     return [join $lines \n]
 }
+
+# Bench text with its 25 MHz clock slowed to a longer half period, in ns
+#
+# The benches start the clock at 20 ns, measure the second cycle's rising
+# and falling edges 10 ns before they come and average the supply over the
+# second cycle. Each of those times moves with the half period, and a bench
+# that lacks one of them fails.
+proc ::komdelay::stimulus::slowed {text half} {
+    if {![komdelay::sizes::finite $half] || $half < 20} {
+        error "stimulus: a half period of '$half' ns is not 20 ns or longer"
+    }
+    if {$half == 20} {
+        return $text
+    }
+    set plain [list apply {{value} {komdelay::rules::plain [format %.4f $value]}}]
+    set map [list \
+        "pulse(0 {vdd} 20n 100p 100p 19.9n 40n)" "pulse(0 {vdd} 20n 100p 100p [{*}$plain [expr {$half - 0.1}]]n [{*}$plain [expr {2 * $half}]]n)" \
+        "tran 10p 100n 0 20p" "tran 10p [{*}$plain [expr {20 + 4 * $half}]]n 0 20p" \
+        "td=50n" "td=[{*}$plain [expr {10 + 2 * $half}]]n" \
+        "td=70n" "td=[{*}$plain [expr {10 + 3 * $half}]]n" \
+        "from=60n to=100n" "from=[{*}$plain [expr {20 + 2 * $half}]]n to=[{*}$plain [expr {20 + 4 * $half}]]n"]
+    foreach {from to} $map {
+        if {[string first $from $text] < 0 && $from ne "from=60n to=100n"} {
+            error "stimulus: the bench holds no '$from' to slow"
+        }
+    }
+    return [string map $map $text]
+}
