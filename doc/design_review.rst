@@ -483,3 +483,14 @@ The co-sizing of M1 and the node capacitor changes how the engine sizes the thyr
      - minor
      - Every ngspice run keeps stderr in ``run.err`` beside ``run.log``, and both are searched for errors.
      - ``tests/ngspice.test``, run-stderr-apart and run-stderr-error.
+   * - H8
+     - Found by the charge-sharing study (``doc/charge_sharing.md``). PENABLE is NENABLE through one inverter, 0.41 ns later at tt. When the right thyristor is armed, its enable switch XM4R and the keeper XMKNR are both on for that time, so Q is drained to VSS (up to 84 µA and 29.6 fC in a probe without the restore path), and with the restore path in place MPREQ supplies that current on every falling-edge arming. On the rising side XM3R lets XM1R charge QB for the same time (12.6 fC). The Q_CHARGE fault is caught mostly through this drain rather than through charge sharing.
+     - minor
+     - None yet. The skew it could cause is held by B4 (-0.166 to +0.035 ns), and the charge costs supply current. Gating the keepers from the later of the two enable edges would remove it, and is not built.
+     - Signoff's B4 row; the fault entry qcharge_removed; ``doc/charge_sharing.md``.
+   * - H9
+     - The engine adds only the wiring of Q and QB to C1 and C2. LEFT_N and LEFT_D (12.9 fF and 4.9 fF of wiring), and their twins, are joined to the node whenever it is armed, so C1 with wiring is 69.9 fF against 85.7 fF measured on the extracted element at tt, about 18 % low.
+     - minor
+     - None. The fitted δt and the layout offset take up the difference, and the prediction check holds the model within 15 % (largest error +3.4 %).
+     - ``make check-prediction``.
+

@@ -1,0 +1,11 @@
+# figures file without c1 for the charge-sharing study tests
+
+set corner tt
+set figures {
+    vtn          6.6e-01
+    vtp          9.8e-01
+    kappa        6.5e-04
+    c2           5.0e-14
+    cs_step      1.5e-01
+    cs_charge    8.0e-15
+}
