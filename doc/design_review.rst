@@ -464,10 +464,10 @@ The co-sizing of M1 and the node capacitor changes how the engine sizes the thyr
      - The README gives 14 ns. The 12 ns cases stay as listed misses.
      - ``tests/extracted.test``, short-high and short-low at 12 and 14 ns at ss_hot; ``tests/misses.txt``.
    * - H4
-     - At a crossing that the locked corners leave out, ff with high passives at 1.98 V, B1 passes 10 ns: 10.23 and 10.26 ns at 0 °C with the kit's coefficients, and 11.50 ns at 85 °C with the resistor flat, on the committed design.
+     - At a crossing that the locked corners leave out, ff with high passives at 1.98 V, B1 passed 10 ns on the design before the co-sizing: 10.23 and 10.26 ns at 0 °C with the kit's coefficients, and 11.50 ns at 85 °C with the resistor flat. On the co-sized design the crossing study gives 9.48 and 9.50 ns at 0 °C with the coefficients, and 10.99 ns at 85 °C flat, with more flat misses at high passives and 85 °C and one silicon miss of B3 (``doc/crossings.md``).
      - serious
-     - None yet. The crossing study of ``study:crossings`` is where it is run again and either mended or added as a corner.
-     - ``signoff/pending``, study:crossings.
+     - None yet. The misses are listed under ``study:crossings`` and are neither mended nor added as corners.
+     - ``studies/crossings.tcl``; ``signoff/pending``, study:crossings.
    * - H5
      - With every candidate's corner table taken at the committed current (21.7 µA times 0.5, 1.0 and 1.6), the candidates with one capacitor finger need about 14 µA, and the reference's currents at the slow corners fell below the table, so the corner rule dropped every one of them.
      - serious

@@ -1,0 +1,2 @@
+* komdelay crossing test bench, never simulated
+.end

@@ -2,7 +2,7 @@
 
 komdelay-sizer is meant to size, draw and sign off current-controlled CMOS thyristor delay elements and their bias reference on SKY130 at 1.8 V. Today it sizes, draws and signs off one element, and it sizes its bias reference, which is simulated at schematic level because its layout is a later release. The elements serve a duty-cycled sensor interface that needs non-overlapping clocks and self-timed strobes which hold over supply and temperature, draw no static current and are valid within 1 µs of wake-up.
 
-The first block is `komdelay_8n`, an 8 ns element of the charge-sharing-cancelled form described in "A Low Power Thyristor-Based CMOS Programmable Delay Element" (Section II, Fig. 4), with its current mirror. The sizing engine `bin/komdelay-sizer` writes its device sizes into `sizes/komdelay_8n.tcl`, its schematic `xschem/komdelay_8n.sch` from a template, and its netlist, and the Magic script `layout/komdelay_8n.tcl` draws its layout from the same sizes. The engine also sizes the bias reference `komdelay_bias` for the element's current and draws its schematic `xschem/komdelay_bias.sch` (see `doc/bias.rst`). The 4 ns and 16 ns variants are not built yet. `signoff/pending` lists every part that is still open.
+The first block is `komdelay_8n`, an 8 ns element of the charge-sharing-cancelled form described in "A Low Power Thyristor-Based CMOS Programmable Delay Element" (Section II, Fig. 4), with its current mirror. The sizing engine `bin/komdelay-sizer` writes its device sizes into `sizes/komdelay_8n.tcl`, its schematic `xschem/komdelay_8n.sch` from a template, and its netlist, and the Magic script `layout/komdelay_8n.tcl` draws its layout from the same sizes. The engine also sizes the bias reference `komdelay_bias` for the element's current and draws its schematic `xschem/komdelay_bias.sch` (see `doc/bias.rst`). The 16 ns variant `komdelay_16n` is sized and characterised at schematic level with its own copy of the reference and is not drawn, and the 4 ns variant stops in the engine (see "The 4 ns and 16 ns variants" in `doc/sizing.rst`). `signoff/pending` lists every part that is still open.
 
 ## Quick start
 
@@ -15,7 +15,7 @@ make test     # runs the project's own tests
 
 `make` runs `bin/komdelay-sizer extract --corner tt` and `bin/komdelay-sizer size --delay 8n`, which takes about four minutes on two cores, most of it in the 1200 operating points of the reference's corner rule. On unchanged inputs it leaves the committed files as they were. The engine, its rules and the record of the 8 ns element's sizing are described in `doc/sizing.rst`.
 
-To size for another target, edit the budgets in `sizes/komdelay_8n.inputs.tcl` if you need to and run `bin/komdelay-sizer size --delay 7.5n`. After the layout has been drawn and signed off with new sizes, run `bin/komdelay-sizer size --delay 8n --extracted build/signoff/komdelay/netlists/komdelay_8n.spice` once more, so that the engine takes the delay that the layout adds from the new extraction and the reference is sized on the extracted element. Add `--only reference` to size the reference alone and keep the element's committed sizes. `bin/komdelay-sizer predict --ictrl 21u` prints the model's delay at another current, and `bin/komdelay-sizer check margins --extracted build/signoff/komdelay/netlists/komdelay_8n.spice` predicts the delays, S_V and S_T of the element with its reference at every corner in about two minutes, without the sign-off (add `--silicon` for the figures with the kit's resistor coefficients applied). The tools need tcllib's cmdline package.
+To size for another target, edit the budgets in `sizes/komdelay_8n.inputs.tcl` if you need to and run `bin/komdelay-sizer size --delay 7.5n`. After the layout has been drawn and signed off with new sizes, run `bin/komdelay-sizer size --delay 8n --extracted build/signoff/komdelay/netlists/komdelay_8n.spice` once more, so that the engine co-sizes M1 and the node capacitor on the extracted element (about 20 minutes on eight cores), takes the delay that the layout adds from the new extraction and sizes the reference on the extracted element. Add `--keep-node` to keep the committed M1 and node capacitor, or `--only reference` to size the reference alone and keep the element's committed sizes. `bin/komdelay-sizer size --delay 16n` sizes the 16 ns variant, and `make char` runs its delay, S_V and S_T at every corner. `bin/komdelay-sizer predict --ictrl 21u` prints the model's delay at another current, and `bin/komdelay-sizer check margins --extracted build/signoff/komdelay/netlists/komdelay_8n.spice` predicts the delays, S_V and S_T of the element with its reference at every corner in about two minutes, without the sign-off (add `--silicon` for the figures with the kit's resistor coefficients applied). The tools need tcllib's cmdline package.
 
 If a tool or the PDK is missing, `make` stops at once with one line that names it, such as `Makefile:15: *** xschem is not on the path.  Stop.`
 
@@ -77,6 +77,19 @@ The schematic draws the core in the arrangement of the paper's Fig. 4. The left 
 `make test` runs `tests/all.tcl`, which runs every `tests/*.test` file, prints the reason of each failure, and ends with a line such as `229 passed, 0 failed`. Test cases that fail and stay in the suite are listed in `tests/misses.txt` with their reason, are printed as listed misses, and do not fail the run. The element tests simulate the schematic netlist in ngspice, one thread a run, each in its own folder under `build/tests/`. The tests in `tests/extracted.test` build the layout, extract it with `signoff extract` and simulate the extracted element.
 
 After the sign-off, CI runs five checks of the project's own. `make check-guard` reads the built GDS with KLayout and fails unless a closed, contacted substrate-tap ring encloses every NMOS device of the thyristor pair and a closed, contacted n-well-tap ring every PMOS device of it. `make check-twins` holds the wiring of every twin pair of nets in the extracted netlist against a tolerance derived from the skew (see `doc/twin_nets.rst`), and `make check-repeat` builds the layout a second time and compares the two GDS files byte for byte. `make check-prediction` compares the sizing engine's model with ngspice over a decade of ICTRL at every locked corner and fails on a point outside 15 % that `signoff/pending` does not list (see `doc/sizing.rst`). It takes about two and a half minutes on two cores. `make check-silicon` runs the temperature bench on signoff's extracted element with the reference at every locked corner, with every res_xhigh_po body scaled by the kit's temperature coefficients, which ngspice does not apply to it, and fails on an st_ppm above B3's limit that `signoff/pending` does not list (see "Temperature in silicon" in `doc/sizing.rst`).
+
+## Studies
+
+The studies run outside CI, each with its own report:
+
+| Study | Report |
+|---|---|
+| `studies/node_capacitor.tcl` | the node capacitor's make-up and amount (`doc/attempts.md`, attempt 7) |
+| `studies/inverter_chain.tcl` | an inverter chain matched to 8 ns beside the element (`doc/comparison.md`) |
+| `studies/charge_sharing.tcl` | the element without its restore path against equation (9) of the thyristor paper (`doc/charge_sharing.md`) |
+| `studies/crossings.tcl` | the crossings of supply, temperature, process and passives that the locked corners leave out (`doc/crossings.md`) |
+| `studies/qcharge_window.tcl` | the Q_CHARGE fault across the enable window (`doc/design_review.rst`, R3) |
+| `studies/idle_length.tcl` | idles of 10 µs to 1 ms and the infinite idle (`doc/idle_length.rst`) |
 
 ## Tools
 
