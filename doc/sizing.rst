@@ -82,6 +82,8 @@ On the extraction of the layout before the co-sizing (M1 2.76 µm, four fingers)
 
 It kept M1 5.5 µm with two fingers, the smallest candidate within 2 % of the best (M1 7 µm with four fingers), and the element's rounds set ICTRL to 16.472 µA and the mirror to 3.9/1.5. Two ``size --extracted --keep-node`` runs on the layouts drawn from those sizes moved ICTRL to 16.925 µA and the mirror to 4/1.5, and the next kept every size. The sign-off of that layout gave S_V of 0.228 at worst (ss_low_rc), against 0.349 before, and ``make check-silicon`` gave 825 ppm/°C at worst (fs).
 
+The candidate table above came from signoff's extraction of the attempt 6 layout (commit 16c5d16), copied to ``/tmp/extracted_base.spice`` for the run, which is the path that ``sizes/komdelay_8n_node.tcl`` names. The two ``--keep-node`` runs took ``/tmp/extracted_it.spice``, a copy of signoff's extraction of each new layout, which ``sizes/komdelay_8n.tcl`` names. A second co-sizing on the extraction of the co-sized layout itself (commit ab5cbf8) put M1 5.5 µm with two fingers and M1 7 µm with two fingers at +20 %, and M1 5.5 µm with one finger at +18 %, inside the 2 % tie, so it chose one finger. The choice therefore moves by one finger between the two layouts and is not yet a fixed point. The committed design keeps the first choice, two fingers, whose sign-off is recorded above, and the second run's sizes were not written.
+
 The capacitor's fingers are nfet_01v8, as wide as the committed ones. ``studies/node_capacitor.tcl makeup`` compares nfet_01v8_lvt, pfet_01v8 and MIM, each as half and as all of the capacitor, on the extracted element with its reference (``doc/attempts.md``, attempt 7). Each of them lowers S_V at ff_high_rc and raises it at ss_low_rc, where it was already worst, so they are not candidates.
 
 Sizing the 8 ns element
