@@ -11,7 +11,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 THYRISTOR_NMOS := XM2L XM2R XM4L XM4R XM7L XM7R
 THYRISTOR_PMOS := XM1L XM1R XM3L XM3R XM8L XM8R XM9L XM9R
 
-.PHONY: all size netlist schematic-picture layout signoff check-twins check-repeat check-prediction check-silicon check-guard char test lock clean FORCE
+.PHONY: all size netlist schematic-picture layout lef-view signoff check-twins check-repeat check-prediction check-silicon check-guard char test lock clean FORCE
 
 # Tools and kit that each goal needs
 goals := $(or $(MAKECMDGOALS),all)
@@ -22,7 +22,7 @@ $(call need_tool,all size netlist,tclsh)
 $(call need_tool,all size check-prediction check-silicon char,ngspice)
 $(call need_tool,layout signoff check-repeat,magic)
 $(call need_tool,signoff,signoff)
-$(call need_tool,test check-twins check-prediction check-silicon char,tclsh)
+$(call need_tool,test check-twins check-prediction check-silicon char lef-view,tclsh)
 $(call need_tool,test,ngspice)
 $(call need_tool,lock,rsync)
 $(call need_tool,check-guard,$(PYTHON_EXE))
@@ -50,8 +50,8 @@ schematic-picture:
 	   cat build/xschem/$(CELL)_schematic.svg; } > doc/$(CELL)_schematic.svg
 	@echo "schematic-picture: wrote doc/$(CELL)_schematic.svg"
 
-# layout from the Magic generator
-layout: build/gds/$(CELL).gds
+# layout from the Magic generator, and its LEF abstract
+layout: build/gds/$(CELL).gds build/lef/$(CELL).lef
 
 build/gds/$(CELL).gds: FORCE
 	@mkdir -p build/gds
@@ -59,6 +59,16 @@ build/gds/$(CELL).gds: FORCE
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(CELL).tcl </dev/null
 	@test -s $@ || { echo "layout: $@ was not written"; exit 1; }
 	@echo "layout: wrote $@"
+
+build/lef/$(CELL).lef: build/gds/$(CELL).gds
+	@rm -f $@
+	LAYOUT_CELL=$(CELL) magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl </dev/null
+	@test -s $@ || { echo "layout: $@ was not written"; exit 1; }
+	@echo "layout: wrote $@"
+
+# built LEF abstract into views/ for commit, after make layout
+lef-view:
+	tclsh layout/lef.tcl copy $(CELL) build/lef/$(CELL).lef views/$(CELL).lef
 
 signoff: netlist layout
 	signoff run signoff/komdelay.toml
