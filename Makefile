@@ -11,7 +11,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 THYRISTOR_NMOS := XM2L XM2R XM4L XM4R XM7L XM7R
 THYRISTOR_PMOS := XM1L XM1R XM3L XM3R XM8L XM8R XM9L XM9R
 
-.PHONY: all size netlist schematic-picture layout lef-view signoff check-twins check-repeat check-prediction check-silicon check-guard char test lock clean FORCE
+.PHONY: all size netlist schematic-picture layout lef-view plots signoff check-twins check-repeat check-prediction check-silicon check-guard char test lock clean FORCE
 
 # Tools and kit that each goal needs
 goals := $(or $(MAKECMDGOALS),all)
@@ -26,6 +26,7 @@ $(call need_tool,test check-twins check-prediction check-silicon char lef-view,t
 $(call need_tool,test,ngspice)
 $(call need_tool,lock,rsync)
 $(call need_tool,check-guard,$(PYTHON_EXE))
+$(call need_tool,plots test,python3)
 $(call need_kit,all size netlist schematic-picture layout signoff check-repeat check-prediction check-silicon test)
 
 all: size
@@ -98,6 +99,10 @@ check-guard:
 # temperature bench with the kit's resistor coefficients on the sign-off netlist, after make signoff
 check-silicon:
 	$(SIZER) check silicon
+
+# datasheet plots from the fixtures of the recorded runs
+plots:
+	python3 doc/plots.py
 
 # variants that are not drawn, at schematic level with their references
 char:
