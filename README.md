@@ -4,6 +4,10 @@ komdelay-sizer is meant to size, draw and sign off current-controlled CMOS thyri
 
 The first block is `komdelay_8n`, an 8 ns element of the charge-sharing-cancelled form described in "A Low Power Thyristor-Based CMOS Programmable Delay Element" (Section II, Fig. 4), with its current mirror. The sizing engine `bin/komdelay-sizer` writes its device sizes into `sizes/komdelay_8n.tcl`, its schematic `xschem/komdelay_8n.sch` from a template, and its netlist, and the Magic script `layout/komdelay_8n.tcl` draws its layout from the same sizes. The engine also sizes the bias reference `komdelay_bias` for the element's current and draws its schematic `xschem/komdelay_bias.sch` (see `doc/bias.rst`). The 16 ns variant `komdelay_16n` is sized and characterised at schematic level with its own copy of the reference and is not drawn, and the 4 ns variant stops in the engine (see "The 4 ns and 16 ns variants" in `doc/sizing.rst`). `signoff/pending` lists every part that is still open.
 
+## Install
+
+You need the tools listed under "Tools" below on the path and the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` checks them, installs the Debian packages and the Python plotting package that are missing, and runs the whole flow, so running it once on a new machine tells you what is still missing. Clone the project next to the shared folder that holds the locked specification and run `make lock` once to copy it.
+
 ## Quick start
 
 On a fresh machine with the tools listed below, two commands do all the work:
@@ -77,6 +81,20 @@ The schematic draws the core in the arrangement of the paper's Fig. 4. The left 
 `make test` runs `tests/all.tcl`, which runs every `tests/*.test` file, prints the reason of each failure, and ends with a line such as `229 passed, 0 failed`. Test cases that fail and stay in the suite are listed in `tests/misses.txt` with their reason, are printed as listed misses, and do not fail the run. The element tests simulate the schematic netlist in ngspice, one thread a run, each in its own folder under `build/tests/`. The tests in `tests/extracted.test` build the layout, extract it with `signoff extract` and simulate the extracted element.
 
 After the sign-off, CI runs five checks of the project's own. `make check-guard` reads the built GDS with KLayout and fails unless a closed, contacted substrate-tap ring encloses every NMOS device of the thyristor pair and a closed, contacted n-well-tap ring every PMOS device of it. `make check-twins` holds the wiring of every twin pair of nets in the extracted netlist against a tolerance derived from the skew (see `doc/twin_nets.rst`), and `make check-repeat` builds the layout a second time and compares the two GDS files byte for byte. `make check-prediction` compares the sizing engine's model with ngspice over a decade of ICTRL at every locked corner and fails on a point outside 15 % that `signoff/pending` does not list (see `doc/sizing.rst`). It takes about two and a half minutes on two cores. `make check-silicon` runs the temperature bench on signoff's extracted element with the reference at every locked corner, with every res_xhigh_po body scaled by the kit's temperature coefficients, which ngspice does not apply to it, and fails on an st_ppm above B3's limit that `signoff/pending` does not list (see "Temperature in silicon" in `doc/sizing.rst`).
+
+## Hand-over views
+
+These are the files that you drop into your own design:
+
+| View | File | Made by |
+|---|---|---|
+| xschem symbol | `xschem/komdelay_8n.sym` | drawn once; `tests/symbol.test` netlists it with the kit's xschemrc and the project's `xschem/` folder on the library path |
+| Netlist | `netlist/komdelay_8n.spice` | `make netlist`, from the sizes |
+| LEF abstract | `views/komdelay_8n.lef` | `make layout` writes `build/lef/komdelay_8n.lef` with Magic, and `make lef-view` copies it into `views/`; signoff's lef and rebuilt checks hold it |
+| Behavioural Verilog | `views/komdelay_8n.v` | `tclsh views/verilog.tcl` after a full sign-off, from signoff's `report.json` and `values.csv`; a `CORNER` parameter picks the delays |
+| Datasheet | `doc/datasheet.md` | written from the recorded runs; `make plots` draws its plots from `tests/fixtures/datasheet/` |
+
+The datasheet gives every specification row at every corner with its margin, the mismatch result and the studies, and it names the run that made each figure. Read its "Sign-off status" first: a figure there is met on the extracted element with the reference's schematic, and no row is signed off until the reference has its layout.
 
 ## Studies
 
