@@ -356,21 +356,12 @@ proc ::crossings::write_table {path header rows} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set started [clock milliseconds]
     if {[catch {
-        set options [dict create \
+        set options [komdelay::tools::options crossings [dict create \
             -element [file join $project build signoff komdelay netlists komdelay_8n.spice] \
             -bias [file join $project netlist komdelay_bias.spice] \
             -bench [file join $project benches delay.sp] \
             -limits [file join $project signoff komdelay.limits.toml] \
-            -folder [file join $project build studies crossings] -points *]
-        if {[llength $argv] % 2 != 0} {
-            ::crossings::fail "option '[lindex $argv end]' has no value"
-        }
-        foreach {key value} $argv {
-            if {![dict exists $options $key]} {
-                ::crossings::fail "unknown option $key"
-            }
-            dict set options $key $value
-        }
+            -folder [file join $project build studies crossings] -points *] $argv]
 
         # read the inputs
         set element [::crossings::text element [dict get $options -element]]

@@ -334,15 +334,9 @@ proc ::chain::points {corners} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
         set started [clock milliseconds]
-        set settings [dict create -values [file join $project build signoff komdelay spec values.csv] -silicon ""]
-        if {[llength $argv] % 2 != 0} {
-            ::chain::fail "options come in pairs: '$argv'"
-        }
-        foreach {key value} $argv {
-            if {![dict exists $settings $key]} {
-                ::chain::fail "unknown option $key"
-            }
-            dict set settings $key $value
+        if {[catch {komdelay::tools::options "inverter chain" \
+                [dict create -values [file join $project build signoff komdelay spec values.csv] -silicon ""] $argv} settings]} {
+            ::chain::fail [string map {"inverter chain: " ""} $settings]
         }
 
         # read the inputs before any run
