@@ -163,12 +163,12 @@ test crossings-sweeps-locked "each locked corner names the supply and temperatur
 puts "crossing study: reading the runs"
 
 test crossings-log-read "a delay bench's log gives both delays" -body {
-    ::crossings::delays [project_file tests/cases/crossings/delay.log] delay.log
+    ::crossings::delays [project_file tests/cases/crossings/delay.txt] delay.log
 } -result {rise 7.723053e+00 fall 7.782539e+00}
 
 test crossings-log-garbled "a log without a figure, or with one that is not a number, fails" -body {
-    list [crossing_error ::crossings::delays [project_file tests/cases/crossings/delay_no_fall.log] delay_no_fall.log] \
-        [crossing_error ::crossings::delays [project_file tests/cases/crossings/delay_nan.log] delay_nan.log]
+    list [crossing_error ::crossings::delays [project_file tests/cases/crossings/delay_no_fall.txt] delay_no_fall.log] \
+        [crossing_error ::crossings::delays [project_file tests/cases/crossings/delay_nan.txt] delay_nan.log]
 } -match glob -result {{crossings: figure td_fall_ns was not printed in delay_no_fall.log} {crossings: *td_rise_ns*nan*}}
 
 test crossings-command-missing "the study exits 1 with one line on a missing netlist or bench" -body {

@@ -143,27 +143,27 @@ test chain-element-missing "a missing file, a garbled value, a missing header or
 set element [::chain::element [file join $cases values.csv] {tt ss_cold}]
 
 test chain-silicon "st kit is read from a saved check-silicon table" -body {
-    ::chain::silicon [file join $cases silicon.log] {tt ss_cold} $element
+    ::chain::silicon [file join $cases silicon.txt] {tt ss_cold} $element
 } -result {tt 271 ss_cold 490}
 
 test chain-silicon-missing "a missing file, header or corner, a garbled or short row, or a table of another sign-off fails" -body {
-    list [chain_error ::chain::silicon [file join $cases none.log] tt $element] \
-        [chain_error ::chain::silicon [file join $cases silicon_no_header.log] tt $element] \
-        [chain_error ::chain::silicon [file join $cases silicon_garbled.log] tt $element] \
-        [chain_error ::chain::silicon [file join $cases silicon_short.log] tt $element] \
-        [chain_error ::chain::silicon [file join $cases silicon_no_row.log] {tt ss_cold} $element] \
-        [chain_error ::chain::silicon [file join $cases silicon_other.log] tt $element]
-} -result [list {inverter chain: cannot read the silicon table CASES/none.log} \
-    {inverter chain: CASES/silicon_no_header.log holds no table with an 'st kit' column} \
-    {inverter chain: CASES/silicon_garbled.log: st kit at tt is not a magnitude: '2x1'} \
-    {inverter chain: CASES/silicon_short.log: cannot read the row 'tt            7.741  7.689  7.656   7.805  7.748  7.709    -253    -74   -271    -87     271   2404'} \
-    {inverter chain: CASES/silicon_no_row.log holds no row of ss_cold} \
-    {inverter chain: CASES/silicon_other.log gives st flat '2405' at tt against 2403.958 in values.csv, so it is from another sign-off}]
+    list [chain_error ::chain::silicon [file join $cases none.txt] tt $element] \
+        [chain_error ::chain::silicon [file join $cases silicon_no_header.txt] tt $element] \
+        [chain_error ::chain::silicon [file join $cases silicon_garbled.txt] tt $element] \
+        [chain_error ::chain::silicon [file join $cases silicon_short.txt] tt $element] \
+        [chain_error ::chain::silicon [file join $cases silicon_no_row.txt] {tt ss_cold} $element] \
+        [chain_error ::chain::silicon [file join $cases silicon_other.txt] tt $element]
+} -result [list {inverter chain: cannot read the silicon table CASES/none.txt} \
+    {inverter chain: CASES/silicon_no_header.txt holds no table with an 'st kit' column} \
+    {inverter chain: CASES/silicon_garbled.txt: st kit at tt is not a magnitude: '2x1'} \
+    {inverter chain: CASES/silicon_short.txt: cannot read the row 'tt            7.741  7.689  7.656   7.805  7.748  7.709    -253    -74   -271    -87     271   2404'} \
+    {inverter chain: CASES/silicon_no_row.txt holds no row of ss_cold} \
+    {inverter chain: CASES/silicon_other.txt gives st flat '2405' at tt against 2403.958 in values.csv, so it is from another sign-off}]
 
 # The table prints st flat rounded to 1 ppm/C, so 2404 stands for 2403.5 and not for 2403.49.
 test chain-silicon-edge "a flat figure 0.5 ppm/C from values.csv is taken, 0.51 ppm/C fails" -body {
-    list [dict get [::chain::silicon [file join $cases silicon.log] tt [dict create tt {sv 0.129 st 2403.5}]] tt] \
-        [chain_error ::chain::silicon [file join $cases silicon.log] tt [dict create tt {sv 0.129 st 2403.49}]]
-} -result {271 {inverter chain: CASES/silicon.log gives st flat '2404' at tt against 2403.49 in values.csv, so it is from another sign-off}}
+    list [dict get [::chain::silicon [file join $cases silicon.txt] tt [dict create tt {sv 0.129 st 2403.5}]] tt] \
+        [chain_error ::chain::silicon [file join $cases silicon.txt] tt [dict create tt {sv 0.129 st 2403.49}]]
+} -result {271 {inverter chain: CASES/silicon.txt gives st flat '2404' at tt against 2403.49 in values.csv, so it is from another sign-off}}
 
 cleanupTests
