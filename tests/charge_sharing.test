@@ -149,8 +149,8 @@ test sharing-figures "a figures file gives c1 and vtp, and one without c1, with 
 } -result {{c1 5.2e-14 vtp 9.8e-01} {charge-sharing study: CASES/figures_without_c1.tcl has no figure c1} {charge-sharing study: figure vtp in CASES/figures_garbled.tcl is not a positive number: '0.98V'} {charge-sharing study: cannot read CASES/figures_none.tcl}}
 
 test sharing-delays "a delay log gives both delays, the armed levels and the source node levels, and a log without a delay fails" -body {
-    list [::sharing::delays [project_file tests/cases/charge_sharing/delay.log] delay.log] \
-        [study_error ::sharing::delays [project_file tests/cases/charge_sharing/no_delay.log] no_delay.log]
+    list [::sharing::delays [project_file tests/cases/charge_sharing/delay.txt] delay.log] \
+        [study_error ::sharing::delays [project_file tests/cases/charge_sharing/no_delay.txt] no_delay.log]
 } -result {{td_rise_ns 6.304682e+00 td_fall_ns 4.040389e+00 qb_armed_v 1.532688e+00 q_armed_v 1.020385e+00 cs_rise_v 7.563210e-01 cs_fall_v 6.532870e-01} {charge-sharing study: figure td_rise_ns was not printed in no_delay.log}}
 
 test sharing-command "the command fails with one line and status 1 on a missing netlist, a netlist without QB's precharge and a figures file without c1" -body {
