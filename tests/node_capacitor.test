@@ -67,6 +67,6 @@ test capacitor-summary-empty "no corner fails" -body {
 
 test capacitor-summary-garbled "a missing delay fails" -body {
     study_error ::capacitor::summary [dict create tt {1.62 {8.0} 1.80 {8.2 8.2} 1.98 {8.3 8.3}}]
-} -match glob -result {*not a number*}
+} -match glob -result {*not a positive number*}
 
 cleanupTests
