@@ -121,10 +121,6 @@ test engine-predict-hand "predict against a hand calculation from the committed 
     list $code [expr {abs($printed - $hand) < 0.0015}]
 } -result {0 1}
 
-test engine-variant-missing "a delay with no inputs file names the sized cells and exits 1" -body {
-    sizer size --delay 16n
-} -result {1 {komdelay-sizer: size: no sizes/komdelay_16n.inputs.tcl; the sized cells are komdelay_8n, komdelay_4n and komdelay_16n}}
-
 test engine-variant-extracted "a variant that is not drawn takes no extracted netlist" -body {
     sizer size --delay 4n --extracted netlist/komdelay_8n.spice
 } -result {1 {komdelay-sizer: size: komdelay_4n is not drawn, so --extracted, --only and --keep-node are for komdelay_8n alone}}

@@ -13,7 +13,7 @@ proc path_without {missing} {
         return $folder
     }
     file mkdir $folder
-    foreach name {xschem magic ngspice tclsh signoff rsync} {
+    foreach name {xschem magic ngspice tclsh signoff rsync python3} {
         if {$name eq $missing} {
             continue
         }
@@ -59,6 +59,8 @@ foreach {name goal missing} {
     make-layout-no-magic layout magic
     make-test-no-ngspice test ngspice
     make-test-no-tclsh test tclsh
+    make-test-no-python3 test python3
+    make-plots-no-python3 plots python3
 } {
     test $name "make $goal without $missing stops with one line that names it" -body {
         lassign [run_make [path_without $missing] $kit {*}$goal] status output
