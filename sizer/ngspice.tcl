@@ -1,19 +1,16 @@
 # ngspice runs
 
-namespace eval ::komdelay::ngspice {
-    variable timeout_seconds 900
-}
+namespace eval ::komdelay::ngspice {}
 
 # Run one deck in its own folder and return its log
 proc ::komdelay::ngspice::run {folder deck} {
-    variable timeout_seconds
     file mkdir $folder
     set channel [open [file join $folder deck.sp] w]
     puts $channel $deck
     close $channel
 
     # Use the kit's init file so that nf and the area expressions read as the kit intends.
-    komdelay::tools::require ngspice ngspice timeout
+    komdelay::tools::require ngspice ngspice
     file copy -force [file join [komdelay::tools::kit ngspice] libs.tech combined spinit] \
         [file join $folder .spiceinit]
 
@@ -22,7 +19,7 @@ proc ::komdelay::ngspice::run {folder deck} {
     set log [file join $folder run.log]
     set errors [file join $folder run.err]
     set status [catch {
-        exec -ignorestderr /bin/sh -c "cd [list $folder] && exec timeout $timeout_seconds ngspice -b deck.sp >run.log 2>run.err"
+        exec -ignorestderr /bin/sh -c "cd [list $folder] && exec ngspice -b deck.sp >run.log 2>run.err"
     } message]
     set texts [dict create $log "" $errors ""]
     foreach path [list $log $errors] {

@@ -41,7 +41,7 @@ proc path_without {tool} {
     set folder [file join $::project build tests engine_path_$tool]
     file delete -force $folder
     file mkdir $folder
-    foreach name {ngspice xschem tclsh sh timeout} {
+    foreach name {ngspice xschem tclsh sh} {
         if {$name ne $tool} {
             set found [komdelay::tools::find $name]
             if {$found ne ""} {

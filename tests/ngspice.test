@@ -25,7 +25,7 @@ test run-good "a small deck runs and prints its figure" -body {
 
 test run-no-tool "a run without ngspice on the path fails and names ngspice" -body {
     set saved $::env(PATH)
-    set ::env(PATH) [file dirname [komdelay::tools::find timeout]]
+    set ::env(PATH) [file dirname [komdelay::tools::find sh]]
     set status [catch {komdelay::ngspice::run [file join $::project build tests ngspice_absent] "* divider\nV1 a 0 1\n.end"} message]
     set ::env(PATH) $saved
     list $status $message
@@ -59,7 +59,7 @@ test ngspice-numbers "named figures are read, and a missing, garbled or non-posi
 # Run a deck with a stand-in ngspice from tests/cases/ngspice
 proc run_stand_in {folder name} {
     set saved $::env(PATH)
-    set ::env(PATH) [join [list [file join $::project tests cases ngspice $folder] [file dirname [komdelay::tools::find timeout]]] :]
+    set ::env(PATH) [join [list [file join $::project tests cases ngspice $folder] [file dirname [komdelay::tools::find sh]]] :]
     set status [catch {komdelay::ngspice::run [file join $::project build tests $name] "* stand-in\n.end"} result]
     set ::env(PATH) $saved
     return [list $status $result]

@@ -31,7 +31,7 @@ You run the study from the project folder:
 tclsh studies/crossings.tcl
 ```
 
-It takes the element from `build/signoff/komdelay/netlists/komdelay_8n.spice`, so the sign-off must have run first. The options `-element`, `-bias`, `-bench`, `-limits`, `-folder` and `-points` (a list of glob patterns over the point names) replace the defaults. The study makes 810 ngspice runs, 3 at a time with one thread each, and sets no time limit of its own. The package's ngspice runner still stops any single run after 900 s. Every run folder, and the figures in `delay.csv`, `reference.csv` and `sweeps.csv`, is written under `build/studies/crossings/`. The study prints every miss and the extremes of each bench and way. It stops with one line and exit status 1 when an input is missing, the limits file is garbled, or a run fails or prints no figure. Misses do not change its exit status.
+It takes the element from `build/signoff/komdelay/netlists/komdelay_8n.spice`, so the sign-off must have run first. The options `-element`, `-bias`, `-bench`, `-limits`, `-folder` and `-points` (a list of glob patterns over the point names) replace the defaults. The study makes 810 ngspice runs, 3 at a time with one thread each, and sets no time limit. The recorded run was made while the package's ngspice runner still stopped any single run after 900 s, which no run came near. Every run folder, and the figures in `delay.csv`, `reference.csv` and `sweeps.csv`, is written under `build/studies/crossings/`. The study prints every miss and the extremes of each bench and way. It stops with one line and exit status 1 when an input is missing, the limits file is garbled, or a run fails or prints no figure. Misses do not change its exit status.
 
 | Item | Recorded run |
 |---|---|
