@@ -494,3 +494,28 @@ The co-sizing of M1 and the node capacitor changes how the engine sizes the thyr
      - None. The fitted δt and the layout offset take up the difference, and the prediction check holds the model within 15 % (largest error +3.4 %).
      - ``make check-prediction``.
 
+The 16 ns variant
+-----------------
+
+One reviewer who had no part in it read the 16 ns variant after it was built, with decks of its own, and found V1 and V2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - The variant's reference scales MDO to W 0.43 µm against MD's 1 µm, and the narrow device carries 0.418 to 0.539 of MD's share instead of 0.4286 (0.476 at tt, 0.506 at ff_high_rc, 0.531 at sf). IREF is then 7.334 µA at tt against the 7.547 µA of its sizes file, 5.1 % low at ff_high_rc, where the delay is 0.79 ns longer than with exact scaling, and its temperature drift adds about 150 ppm/°C.
+     - minor
+     - None yet. MDO and MD built of equal unit fingers would hold the ratio, and RS would then be solved again. The variant has no specification rows.
+     - ``make char``; not covered by a test.
+   * - V2
+     - The variant's S_V of 0.320 to 0.488 comes from the reference. At ff_high_rc with the clock slowed, the element alone gives 0.093 on an ideal 7.168 µA and 0.411 on exactly scaled 8 ns reference currents, and 0.488 with its own reference. The 8 ns element's subtracted share, kept by the scaling, is about five times what the variant needs.
+     - minor
+     - None yet. The subtracted share would be solved for the variant by the reference's corner rule, which is not run for variants.
+     - ``make char``; not covered by a test.
+

@@ -131,7 +131,7 @@ The first run took 88 ngspice runs in 85 s, and the R5 round 21 runs in 21 s, th
 The 4 ns and 16 ns variants
 ---------------------------
 
-A variant is not drawn. ``size --delay 16n`` reads ``sizes/komdelay_16n.inputs.tcl``, which takes the 8 ns element's inputs and changes only the budgets that differ. The variant shares the 8 ns element's co-sized node (``sizes/komdelay_8n_node.tcl``), takes the wiring and layout delay of the 8 ns element's last extraction, and sizes ICTRL, M1 and the mirror in rounds. Its reference is the 8 ns element's, with MPO's fingers and MDO's width scaled by the ratio of the two currents, so that IREF keeps its share of ICTRL and the core keeps its temperature and supply behaviour. MDO takes a role of its own for this, because MD shares its role. The size step writes ``sizes/komdelay_16n.tcl`` and ``sizes/komdelay_bias_16n.tcl`` with their schematics and netlists.
+A variant is not drawn. ``size --delay 16n`` reads ``sizes/komdelay_16n.inputs.tcl``, which takes the 8 ns element's inputs and changes only the budgets that differ. The variant shares the 8 ns element's co-sized node (``sizes/komdelay_8n_node.tcl``), takes the wiring and layout delay of the 8 ns element's last extraction, and sizes ICTRL, M1 and the mirror in rounds. Its reference is the 8 ns element's, with MPO's fingers and MDO's width scaled by the ratio of the two currents, so that the core keeps its operating point. IREF does not keep its share of ICTRL exactly, because MDO at 0.43 µm carries 0.42 to 0.54 of MD's current instead of 0.43 (case V1 of the design review). MDO takes a role of its own for this, because MD shares its role. The size step writes ``sizes/komdelay_16n.tcl`` and ``sizes/komdelay_bias_16n.tcl`` with their schematics and netlists.
 
 16 ns plus t'd does not fit in the 20 ns half period of a 25 MHz clock, so the 16 ns variant is sized and characterised at 12.5 MHz. The engine's fit and the characterisation slow the benches' clock to the variant's ``half_period`` budget and move every measurement time with it. It landed at ICTRL 7.168 µA, M1 11.72 µm (the mismatch rule binds, because the first term doubles) and mirror 1.7/1.5.
 
@@ -151,7 +151,7 @@ A variant is not drawn. ``size --delay 16n`` reads ``sizes/komdelay_16n.inputs.t
    sf             14.070   14.111   0.431       3508        455
    fs             14.114   14.144   0.370       1702       1258
 
-The variant's supply sensitivity is larger than the 8 ns element's (0.320 to 0.488 against 0.110 to 0.228), because the reference's subtracted share was chosen for the 8 ns element's balance of first term and fixed delay. ``komdelay-sizer check prediction --delay 16n`` ran the prediction check on the variant in a copy of its netlist named as the benches expect. Its 100 rows were within 15 %, with the largest error +5.3 % (ff_hot, 2.27 µA).
+The variant's supply sensitivity is larger than the 8 ns element's (0.320 to 0.488 against 0.110 to 0.228). It comes from the reference, whose subtracted share was chosen for the 8 ns element: on an ideal current the element alone gives 0.093 at ff_high_rc (case V2 of the design review). ``komdelay-sizer check prediction --delay 16n`` ran the prediction check on the variant in a copy of its netlist named as the benches expect. Its 100 rows were within 15 %, with the largest error +5.3 % (ff_hot, 2.27 µA).
 
 The 4 ns variant is not sized. ``size --delay 4n`` reads ``sizes/komdelay_4n.inputs.tcl``. With ICTRL up to 60 µA its shortest delay is 4.5 ns, so its inputs allow 150 µA, and the engine then stops at the mirror. At 6.33 µA a square no length meets R11's ratio of 0.40 at ss_cold (the best is 0.355 at L = 4 µm). At 3 µA a square only L = 4 µm meets it, and its drain holds 298 fC, 3.8 ns at ICTRL against the 1 ns budget.
 
