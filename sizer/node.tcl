@@ -165,20 +165,6 @@ proc ::komdelay::node::current_for {samples delay {steps 60}} {
     return [expr {sqrt($low * $high)}]
 }
 
-# Smallest of a candidate's row margins over every row, with its row, corner and way
-proc ::komdelay::node::least {margins} {
-    set least ""
-    dict for {row entry} $margins {
-        if {$least eq "" || [lindex $entry 0] < [lindex $least 0]} {
-            set least [list [lindex $entry 0] $row {*}[lrange $entry 1 end]]
-        }
-    }
-    if {$least eq ""} {
-        fail "a candidate has no row margin"
-    }
-    return $least
-}
-
 # Choose M1's width and the node capacitor with the reference's corner rule
 #
 # Each candidate rewrites M1 and the node capacitor in a copy of the
@@ -281,7 +267,7 @@ proc ::komdelay::node::cosize {target_delay args} {
             lappend rows $row
             continue
         }
-        dict set row least [least [dict get $result margins]]
+        dict set row least [komdelay::bias::smallest [dict get $result margins]]
         dict set row bias [dict create width [dict get $result width] subtract [dict get $result subtract] \
             share [dict get $result share]]
         lappend rows $row

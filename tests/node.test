@@ -75,7 +75,7 @@ test node-m1-twice "an element with two M1 devices on QB fails" -body {
     node_error komdelay::node::m1 "$element\nX9 left_p qb VDD VDD sky130_fd_pr__pfet_01v8 w=2.76 l=0.5" {W 2.76 L 0.5 nf 1} 5.5
 } -result {node: the element holds 2 M1 devices with their gate on qb, not one}
 
-puts "node sizing: finding the current and the smallest margin"
+puts "node sizing: finding the current"
 
 # Delays that go as 1/I are fitted exactly: the middle is 8.2 ns uA / I, so 5 ns needs 1.64 uA
 set power_law {rise {{1e-6 8.0} {2e-6 4.0} {4e-6 2.0}} fall {{1e-6 8.4} {2e-6 4.2} {4e-6 2.1}}}
@@ -90,15 +90,6 @@ test node-current-outside "a delay the samples do not reach fails, just past eit
 test node-current-garbled "a garbled sample fails" -body {
     node_error komdelay::node::current_for {rise {{1e-6 8.0} {2e-6 x} {4e-6 2.0}} fall {{1e-6 8.4} {2e-6 4.2} {4e-6 2.1}}} 5.0
 } -match glob -result {*not a positive number*}
-
-test node-least "the smallest margin over every row is found in either order" -body {
-    list [komdelay::node::least {B1 {0.20 tt flat} B2 {-0.10 ss_low_rc flat} B3 {0.05 fs silicon}}] \
-        [komdelay::node::least {B3 {0.05 fs silicon} B2 {-0.10 ss_low_rc flat} B1 {0.20 tt flat}}]
-} -result {{-0.10 B2 ss_low_rc flat} {-0.10 B2 ss_low_rc flat}}
-
-test node-least-empty "a candidate without margins fails" -body {
-    node_error komdelay::node::least {}
-} -result {node: a candidate has no row margin}
 
 puts "node sizing: writing and reading the node sizes"
 
