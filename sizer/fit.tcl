@@ -41,8 +41,9 @@ proc ::komdelay::fit::write_cell {path netlist wiring} {
 # Probes of the enable delay t'd and the discharged node's settling, both edges
 proc ::komdelay::fit::window_lines {vtn {half 20}} {
     variable settled
-    set rise_after [komdelay::rules::plain [expr {10 + 2 * $half}]]n
-    set fall_after [komdelay::rules::plain [expr {10 + 3 * $half}]]n
+    lassign [komdelay::stimulus::second_cycle $half] rise_after fall_after
+    append rise_after n
+    append fall_after n
     set lines {}
 
     # QB when Q reaches Vtn on the rising edge, for the mirror's second instant

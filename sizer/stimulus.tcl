@@ -170,12 +170,18 @@ proc ::komdelay::stimulus::phase_deck {phases measures current {options {}}} {
     return [join $lines \n]
 }
 
+# Times in ns at which the benches measure the second cycle's rising and falling edges
+#
+# The benches start the clock at 20 ns and look for each edge 10 ns before it comes.
+proc ::komdelay::stimulus::second_cycle {half} {
+    return [list [komdelay::rules::plain [expr {10 + 2 * $half}]] [komdelay::rules::plain [expr {10 + 3 * $half}]]]
+}
+
 # Bench text with its 25 MHz clock slowed to a longer half period, in ns
 #
-# The benches start the clock at 20 ns, measure the second cycle's rising
-# and falling edges 10 ns before they come and average the supply over the
-# second cycle. Each of those times moves with the half period, and a bench
-# that lacks one of them fails.
+# The clock, the stop time and the second cycle's measurements move with
+# the half period, and so does the supply average where a bench takes one.
+# A bench that lacks the clock, the stop time or a measurement fails.
 proc ::komdelay::stimulus::slowed {text half} {
     if {![komdelay::sizes::finite $half] || $half < 20} {
         error "stimulus: a half period of '$half' ns is not 20 ns or longer"
@@ -184,16 +190,17 @@ proc ::komdelay::stimulus::slowed {text half} {
         return $text
     }
     set plain [list apply {{value} {komdelay::rules::plain [format %.4f $value]}}]
-    set map [list \
+    lassign [second_cycle $half] rise_after fall_after
+    set required [list \
         "pulse(0 {vdd} 20n 100p 100p 19.9n 40n)" "pulse(0 {vdd} 20n 100p 100p [{*}$plain [expr {$half - 0.1}]]n [{*}$plain [expr {2 * $half}]]n)" \
         "tran 10p 100n 0 20p" "tran 10p [{*}$plain [expr {20 + 4 * $half}]]n 0 20p" \
-        "td=50n" "td=[{*}$plain [expr {10 + 2 * $half}]]n" \
-        "td=70n" "td=[{*}$plain [expr {10 + 3 * $half}]]n" \
-        "from=60n to=100n" "from=[{*}$plain [expr {20 + 2 * $half}]]n to=[{*}$plain [expr {20 + 4 * $half}]]n"]
-    foreach {from to} $map {
-        if {[string first $from $text] < 0 && $from ne "from=60n to=100n"} {
+        "td=50n" "td=${rise_after}n" \
+        "td=70n" "td=${fall_after}n"]
+    foreach {from to} $required {
+        if {[string first $from $text] < 0} {
             error "stimulus: the bench holds no '$from' to slow"
         }
     }
-    return [string map $map $text]
+    set average [list "from=60n to=100n" "from=[{*}$plain [expr {20 + 2 * $half}]]n to=[{*}$plain [expr {20 + 4 * $half}]]n"]
+    return [string map [concat $required $average] $text]
 }
