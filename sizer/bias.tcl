@@ -921,7 +921,8 @@ proc ::komdelay::bias::started {iref_end iref_running injector_end {share 0.9} {
 #
 # MPO's fingers and MDO's width are scaled by the ratio of the element's
 # current to the one the reference was sized for, with MPO's count rounded,
-# so IREF keeps its share of the current and the core is unchanged.
+# and the core is unchanged. A narrow MDO does not hold that ratio exactly
+# (case V1 of the design review).
 proc ::komdelay::bias::scaled {path current header} {
     if {[catch {open $path r} channel]} {
         fail "cannot read $path"
