@@ -519,3 +519,21 @@ One reviewer who had no part in it read the 16 ns variant after it was built, wi
      - None yet. The subtracted share would be solved for the variant by the reference's corner rule, which is not run for variants.
      - ``make char``; not covered by a test.
 
+
+Hand-over views
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - The view made edges after PD fell that the element loses while its reference restarts, and took delays with the resistor flat.
+     - minor
+     - OUT is x for each corner's wake-up time, and the delays come from ``make check-silicon``.
+     - ``tests/view_element.test``

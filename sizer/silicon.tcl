@@ -8,6 +8,7 @@ namespace eval ::komdelay::silicon {
         -element build/signoff/komdelay/netlists/komdelay_8n.spice
         -bias netlist/komdelay_bias.spice
         -bench benches/delay.sp
+        -wakeup benches/wakeup.sp
         -flat build/signoff/komdelay/spec/values.csv
         -folder build/check/silicon
         -jobs {}
@@ -139,7 +140,7 @@ proc ::komdelay::silicon::run {args} {
     if {[dict get $options -flat] ne ""} {
         set flat_figures [flat [komdelay::extract::path [dict get $options -flat]] $row]
     }
-    foreach name {-element -bias -bench} {
+    foreach name {-element -bias -bench -wakeup} {
         if {![file readable [komdelay::extract::path [dict get $options $name]]]} {
             fail "cannot read [dict get $options $name]"
         }
@@ -150,6 +151,9 @@ proc ::komdelay::silicon::run {args} {
     close $channel
     set channel [open [komdelay::extract::path [dict get $options -bench]] r]
     set bench [read $channel]
+    close $channel
+    set channel [open [komdelay::extract::path [dict get $options -wakeup]] r]
+    set wakeup [read $channel]
     close $channel
 
     set folder [komdelay::check::clear_folder silicon [dict get $options -folder]]
@@ -166,6 +170,12 @@ proc ::komdelay::silicon::run {args} {
                 [komdelay::bias::silicon $bias_text $temperature $coefficients]]
             lappend runs [list $name:$temperature $run_folder [deck $corner $temperature $bias_path $element $bench]]
         }
+
+        # wake-up at the corner's own point
+        set own [dict get $corner temp]
+        set run_folder [file join $folder ${name}_wakeup]
+        set bias_path [komdelay::bias::save $run_folder bias.spice [komdelay::bias::silicon $bias_text $own $coefficients]]
+        lappend runs [list $name:wakeup $run_folder [deck $corner $own $bias_path $element $wakeup]]
     }
     komdelay::engine::say "running [llength $runs] points, $jobs at a time"
     set logs [komdelay::jobs::run $runs -jobs $jobs -who silicon]
@@ -182,6 +192,11 @@ proc ::komdelay::silicon::run {args} {
             dict set delays $temperature [dict create rise [dict get $values td_rise_ns] fall [dict get $values td_fall_ns]]
         }
         set figures [corner_figures $temperatures $delays]
+        set where [file join $folder ${name}_wakeup run.log]
+        if {[catch {komdelay::ngspice::numbers [dict get $logs $name:wakeup] t_wake_ns $where 1} values]} {
+            fail $values
+        }
+        set wake [dict get $values t_wake_ns]
         set flat_value ""
         if {[dict size $flat_figures] > 0} {
             if {![dict exists $flat_figures $name]} {
@@ -189,14 +204,38 @@ proc ::komdelay::silicon::run {args} {
             }
             set flat_value [dict get $flat_figures $name]
         }
-        lappend rows [dict create corner $name key $prefix:$name delays $delays st [dict get $figures st] \
+        lappend rows [dict create corner $name key $prefix:$name delays $delays wake $wake \
+            own [dict get $locked $name temp] st [dict get $figures st] \
             segments [dict get $figures segments] flat $flat_value limit $limit \
             miss [expr {[dict get $figures st] > $limit}]]
     }
     set whole [expr {[llength $corners] == [dict size $locked]}]
     set verdict [komdelay::check::judge $rows \
         [komdelay::check::listed [komdelay::extract::path [dict get $options -pending]] $prefix] $whole]
-    return [dict create rows $rows verdict $verdict limit $limit temperatures $temperatures]
+    write [file join $folder values.csv] $rows $temperatures
+    return [dict create rows $rows verdict $verdict limit $limit temperatures $temperatures \
+        values [file join [dict get $options -folder] values.csv]]
+}
+
+# Figures file of the check, one figure a line
+#
+# Each corner gives its delays at every temperature and its wake-up time at
+# its own temperature, where the behavioural view takes them.
+proc ::komdelay::silicon::write {path rows temperatures} {
+    set lines [list "corner,temperature,figure,value,unit"]
+    foreach row $rows {
+        set corner [dict get $row corner]
+        foreach temperature $temperatures {
+            foreach edge {rise fall} {
+                lappend lines "$corner,$temperature,td_$edge,[dict get $row delays $temperature $edge],ns"
+            }
+        }
+        lappend lines "$corner,[dict get $row own],t_wake,[dict get $row wake],ns"
+    }
+    set channel [open $path.new w]
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $path.new $path
 }
 
 # Text of one table row

@@ -149,11 +149,11 @@ test silicon-resistor-hand "the flat body stays within 0.2 % and the scaled one 
 
 # one point against the prediction
 
-test silicon-against-margins-tt "at tt the check's st and delays agree with check margins --silicon within 30 ppm/C and 0.02 ns" -body {
-    set netlist [extracted_netlist]
-    set result [komdelay::silicon::run -corners tt -flat "" -element $netlist -folder build/tests/silicon_check]
-    set row [lindex [dict get $result rows] 0]
+set netlist [extracted_netlist]
+set result [komdelay::silicon::run -corners tt -flat "" -element $netlist -folder build/tests/silicon_check]
+set row [lindex [dict get $result rows] 0]
 
+test silicon-against-margins-tt "at tt the check's st and delays agree with check margins --silicon within 30 ppm/C and 0.02 ns" -body {
     set folder [file join $project build tests silicon_margins]
     file delete -force $folder
     file mkdir $folder
@@ -168,5 +168,29 @@ test silicon-against-margins-tt "at tt the check's st and delays agree with chec
     list [expr {abs([dict get $row st] - [dict get $predicted st]) < 30}] \
         [expr {abs([dict get $row delays 27 rise] - $rise) < 0.02}] [expr {abs([dict get $row delays 27 fall] - $fall) < 0.02}]
 } -result {1 1 1}
+
+# The kit's coefficients scale the resistor by -0.5 % at 27 C, and the wake-up time steps by one clock phase of 20 ns.
+test silicon-wake-tt "at tt the wake-up time agrees with signoff's flat B6 figure of the datasheet's run within one clock phase" -body {
+    set flat [dict get [komdelay::silicon::flat [file join $project tests fixtures datasheet spec values.csv] B6_wakeup] tt]
+    puts [format "    check: %.1f ns with the kit's coefficients; signoff: %.1f ns flat" [dict get $row wake] $flat]
+    list [dict get $row own] [expr {abs([dict get $row wake] - $flat) <= 20.5}]
+} -result {27 1}
+
+test silicon-write-run "the run's figures file gives each temperature's delays and the wake-up time at the corner's own point" -body {
+    set lines [split [string trim [project_file build/tests/silicon_check/values.csv]] \n]
+    list [llength $lines] [lindex $lines 0] [lmap line [lrange $lines 1 end] {join [lrange [split $line ,] 0 2] ,}] \
+        [expr {[lindex [split [lindex $lines end] ,] 3] == [dict get $row wake]}]
+} -result {8 corner,temperature,figure,value,unit {tt,0,td_rise tt,0,td_fall tt,27,td_rise tt,27,td_fall tt,85,td_rise tt,85,td_fall tt,27,t_wake} 1}
+
+test silicon-write-order "two corners are written in the order of the rows, each with its own temperature" -body {
+    set path [file join $project build tests silicon_write.csv]
+    set rows [list \
+        [dict create corner ss_hot own 85 wake 548.1 delays {0 {rise 8.5 fall 8.6} 85 {rise 8.2 fall 8.3}}] \
+        [dict create corner ff_cold own 0 wake 247.0 delays {0 {rise 7.1 fall 7.2} 85 {rise 7.0 fall 7.05}}]]
+    komdelay::silicon::write $path $rows {0 85}
+    list [string trim [project_file build/tests/silicon_write.csv]] [file exists $path.new]
+} -result [list [join {corner,temperature,figure,value,unit ss_hot,0,td_rise,8.5,ns ss_hot,0,td_fall,8.6,ns\
+    ss_hot,85,td_rise,8.2,ns ss_hot,85,td_fall,8.3,ns ss_hot,85,t_wake,548.1,ns ff_cold,0,td_rise,7.1,ns\
+    ff_cold,0,td_fall,7.2,ns ff_cold,85,td_rise,7.0,ns ff_cold,85,td_fall,7.05,ns ff_cold,0,t_wake,247.0,ns} \n] 0]
 
 cleanupTests

@@ -1,15 +1,14 @@
 # Verilog view of komdelay_8n
 
 package require json
-package require csv
 
 set project [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $project sizer]
 package require komdelay
 
 namespace eval ::views {
-    variable edges {rise B1_rise_corners fall B1_fall_corners}
-    variable header row,where,value,unit,netlist
+    variable header corner,temperature,figure,value,unit
+    variable names {td_rise td_fall t_wake}
 }
 
 # Fail with one line
@@ -28,9 +27,9 @@ proc ::views::shown {path} {
 }
 
 # Read one text file or fail
-proc ::views::text {path what} {
+proc ::views::text {path what command} {
     if {[catch {open $path r} channel]} {
-        fail "cannot read $what [shown $path]; run the sign-off first"
+        fail "cannot read $what [shown $path]; run $command first"
     }
     set text [read $channel]
     close $channel
@@ -45,109 +44,65 @@ proc ::views::field {report path keys} {
     return [dict get $report {*}$keys]
 }
 
-# Run, items and worst figures of one report
+# Signoff's version, verdict and GDS from one report whose extraction ran and passed
 proc ::views::report {path} {
-    variable edges
-    set text [text $path "signoff's report"]
+    set text [text $path "signoff's report" "the sign-off"]
     if {![json::validate $text] || [catch {json::json2dict $text} report] || [catch {dict size $report}]} {
         fail "[shown $path] is not signoff's JSON report"
     }
     if {[field $report $path name] ne "komdelay"} {
         fail "[shown $path] is the report of '[dict get $report name]', not of komdelay"
     }
-    if {"spec" in [field $report $path not_run]} {
-        fail "[shown $path] is of a run that left out the spec check (SIGNOFF [field $report $path verdict]), so it holds no delays"
+    if {"pex" in [field $report $path not_run] || [field $report $path {checks pex status}] ne "pass"} {
+        fail "[shown $path] is of a run whose extraction did not pass (SIGNOFF [field $report $path verdict])"
     }
-    set result [dict create \
+    return [dict create \
         version [field $report $path version] \
         verdict [field $report $path verdict] \
         gds [string range [field $report $path {inputs build/gds/komdelay_8n.gds}] 0 11]]
-
-    # find the schematic-reference item of each row
-    set items [field $report $path {checks spec items}]
-    foreach {edge row} $edges {
-        set name $row/schematic
-        set item ""
-        foreach entry $items {
-            if {![catch {dict get $entry name} found] && $found eq $name} {
-                set item $entry
-            }
-        }
-        if {$item eq ""} {
-            fail "[shown $path] holds no item $name"
-        }
-        if {[dict get $item status] ne "pass"} {
-            fail "[shown $path]: item $name did not pass ([dict get $item status])"
-        }
-        if {![regexp {^(\S+) ns .* at (\S+); (\d+) values from (\S+) to (\S+)$} [dict get $item text] \
-                -> worst where count least greatest]} {
-            fail "[shown $path]: cannot read the text of item $name: '[dict get $item text]'"
-        }
-        set figure [field $report $path [list figures spec.$row.schematic]]
-        if {![komdelay::sizes::finite $figure] || $figure != $worst} {
-            fail "[shown $path]: figure spec.$row.schematic '$figure' is not the item's $worst"
-        }
-        dict set result $edge [dict create row $row worst $worst where $where count $count \
-            least $least greatest $greatest]
-    }
-    return $result
 }
 
-# Every corner's figure of both rows from signoff's values.csv
-proc ::views::figures {path run corner_names} {
-    variable edges
+# Delays and wake-up time of every locked corner at its own point, from the silicon check's figures
+proc ::views::figures {path corners} {
     variable header
-    set lines [split [string trim [text $path "signoff's figures"]] \n]
+    variable names
+    set lines [split [string trim [text $path "the silicon check's figures" "make check-silicon"]] \n]
     if {[lindex $lines 0] ne $header} {
-        fail "[shown $path] does not start with signoff's header line"
-    }
-    set rows [dict create]
-    foreach {edge row} $edges {
-        dict set rows $row $edge
+        fail "[shown $path] does not start with the silicon check's header line"
     }
 
-    # take the schematic-reference rows of both edges
-    set result [dict create]
+    # every figure by corner, temperature and name
+    set read [dict create]
     foreach line [lrange $lines 1 end] {
-        if {[catch {csv::split $line} fields] || [llength $fields] != 5} {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
             fail "[shown $path]: cannot read '$line'"
         }
-        lassign $fields row where value unit netlist
-        if {![dict exists $rows $row] || $netlist ne "schematic"} {
-            continue
+        lassign $fields corner temperature name value unit
+        if {![dict exists $corners $corner]} {
+            fail "[shown $path] holds a figure at '$corner', which is not a locked corner"
         }
-        set edge [dict get $rows $row]
-        if {$where ni $corner_names} {
-            fail "[shown $path] holds $row at '$where', which is not a locked corner"
-        }
-        if {$unit ne "ns"} {
-            fail "[shown $path]: $row at $where is in '$unit', not ns"
+        if {$name ni $names || $unit ne "ns" || ![string is integer -strict $temperature]} {
+            fail "[shown $path]: cannot read '$line'"
         }
         if {![komdelay::sizes::finite $value] || [format %.3f $value] <= 0} {
-            fail "[shown $path]: $row at $where is not a positive delay: '$value'"
+            fail "[shown $path]: $name of $corner at $temperature C is not a positive time: '$value'"
         }
-        if {[dict exists $result $edge $where]} {
-            fail "[shown $path] holds $row at $where twice"
+        if {[dict exists $read $corner $temperature $name]} {
+            fail "[shown $path] holds $name of $corner at $temperature C twice"
         }
-        dict set result $edge $where $value
+        dict set read $corner $temperature $name $value
     }
 
-    # every locked corner, and the report's own worst and range
-    foreach {edge row} $edges {
-        foreach name $corner_names {
-            if {![dict exists $result $edge $name]} {
-                fail "[shown $path] holds no $row figure at $name"
+    # the figures at each corner's own temperature
+    set result [dict create]
+    dict for {corner settings} $corners {
+        set own [dict get $settings temp]
+        foreach name $names {
+            if {![dict exists $read $corner $own $name]} {
+                fail "[shown $path] holds no $name of $corner at its own $own C"
             }
-        }
-        set values [dict values [dict get $result $edge]]
-        set item [dict get $run $edge]
-        set worst [dict get $item worst]
-        set where [dict get $item where]
-        if {[dict get $item count] != [llength $values] || [dict get $result $edge $where] != $worst \
-                || [format %.5g [tcl::mathfunc::min {*}$values]] != [dict get $item least] \
-                || [format %.5g [tcl::mathfunc::max {*}$values]] != [dict get $item greatest]} {
-            fail "[shown $path] is not of the report's run: its $row figures do not give $worst ns at $where,\
-                [dict get $item count] values from [dict get $item least] to [dict get $item greatest]"
+            dict set result $name $corner [dict get $read $corner $own $name]
         }
     }
     return $result
@@ -162,17 +117,18 @@ proc ::views::commit {} {
 }
 
 # Text of the model
-proc ::views::verilog {report_path run delays corner_names} {
+proc ::views::verilog {figures_path report_path run figures corner_names} {
     set lines [list \
-        "// Generated by 'tclsh views/verilog.tcl' from [shown $report_path], do not edit" \
+        "// Generated by 'tclsh views/verilog.tcl' from [shown $figures_path] and [shown $report_path], do not edit" \
         "// komdelay_8n behavioural model" \
         "//" \
-        "// Signoff [dict get $run version] wrote the report (SIGNOFF [dict get $run verdict], GDS sha256\
+        "// Signoff [dict get $run version] extracted the element (SIGNOFF [dict get $run verdict], GDS sha256\
             [dict get $run gds]...), and the model was generated at [commit]." \
-        "// The delays are the figures of the items B1_rise_corners/schematic and B1_fall_corners/schematic," \
-        "// which simulate the extracted element with the reference's schematic netlist, because komdelay_bias" \
-        "// has no layout yet. They hold with 50 fF on each output and the element fed by komdelay_bias." \
-        "// IREF, VDD and VSS have no function in the model." \
+        "// The delays and wake-up times are those of make check-silicon at each corner's own supply and" \
+        "// temperature. It simulates the extracted element with the reference's schematic netlist, because" \
+        "// komdelay_bias has no layout yet, and scales each res_xhigh_po body by the kit's temperature" \
+        "// coefficients, which ngspice does not apply. They hold with 50 fF on each output and the element" \
+        "// fed by komdelay_bias. IREF, VDD and VSS have no function in the model." \
         "" \
         "`timescale 1ns / 1ps" \
         "" \
@@ -188,21 +144,20 @@ proc ::views::verilog {report_path run delays corner_names} {
         "    // locked corner" \
         "    parameter CORNER = \"tt\";" \
         "" \
-        "    // delays by corner, ns"]
+        "    // delays and wake-up times by corner, ns"]
     foreach name $corner_names {
-        foreach edge {rise fall} {
-            lappend lines [format "    parameter real TD_%s_%s = %.3f;" [string toupper $edge] [string toupper $name] \
-                [dict get $delays $edge $name]]
+        foreach figure {td_rise td_fall t_wake} label {TD_RISE TD_FALL T_WAKE} digits {3 3 1} {
+            lappend lines [format "    parameter real %s_%s = %.*f;" $label [string toupper $name] $digits \
+                [dict get $figures $figure $name]]
         }
     }
     lappend lines "" "    // clock rules, ns" \
         "    parameter real MIN_PHASE = 14.0;" \
         "    parameter real PD_SETUP = 20.0;" ""
-    foreach edge {rise fall} {
-        set name [string toupper $edge]
-        lappend lines "    localparam real TD_$name ="
+    foreach label {TD_RISE TD_FALL T_WAKE} {
+        lappend lines "    localparam real $label ="
         foreach corner $corner_names {
-            lappend lines "        CORNER == \"$corner\" ? TD_${name}_[string toupper $corner] :"
+            lappend lines "        CORNER == \"$corner\" ? ${label}_[string toupper $corner] :"
         }
         lappend lines "        -1.0;"
     }
@@ -213,23 +168,30 @@ proc ::views::verilog {report_path run delays corner_names} {
 set ::views::body {
     // edge bookkeeping, set before time 0
     reg level = 1'bx;
+    reg shown = 1'bx;
     reg [32:0] arrival;
     integer launched = 0;
     integer applied = 0;
     integer cancelled = 0;
+    integer wakes = 0;
+    integer woken = 0;
+    real awake = 0.0;
     real last_edge = -1.0e9;
     reg clk_last = 1'bx;
     reg pd_last = 1'bx;
 
-    assign OUT = level;
-    assign OUTB = ~level;
+    assign OUT = shown;
+    assign OUTB = ~shown;
 
-    // Stop on a corner that is not locked, because its delays would be negative.
+    // Stop on a corner that is not locked, because its figures would be negative.
     initial begin
-        if (TD_RISE < 0.0 || TD_FALL < 0.0) begin
+        if (TD_RISE < 0.0 || TD_FALL < 0.0 || T_WAKE < 0.0) begin
             $display("%m: CORNER \"%0s\" is not a locked corner", CORNER);
             $finish;
         end
+        awake = T_WAKE;
+        wakes = 1;
+        woken <= #(T_WAKE) 1;
     end
 
     // The delays are transport delays, so every edge of a clock whose phases are
@@ -248,27 +210,42 @@ set ::views::body {
         end
     end
 
-    // apply the newest edge not cancelled
+    // apply the newest edge not cancelled, and show it once awake
     always @(arrival) begin
         if (arrival[31:0] > applied && arrival[31:0] > cancelled) begin
             applied = arrival[31:0];
             level = arrival[32];
+            if ($realtime >= awake)
+                shown = level;
         end
     end
 
-    // An edge in flight when PD rises, or arriving while PD is high, comes out one
-    // delay after PD falls, as the element's node discharges only with the mirror on.
+    // OUT is x from time 0 and from PD falling until T_WAKE later, because the
+    // element loses, shortens or glitches edges until its reference has restarted.
+    // It then shows the level if no edge is in flight, or else waits for that edge.
+    // An edge cut by PD, or arriving while PD is high, is launched when PD falls,
+    // so it comes out within the same wait.
     always @(PD) begin
         if (PD === 1'b0) begin
+            shown = 1'bx;
+            awake = $realtime + T_WAKE;
+            wakes = wakes + 1;
+            woken <= #(T_WAKE) wakes;
             if (CLK !== level) begin
                 launched = launched + 1;
                 arrival <= #((CLK === 1'b1) ? TD_RISE : TD_FALL) {CLK, launched[31:0]};
             end
         end else begin
             cancelled = launched;
-            if (PD !== 1'b1)
+            if (PD !== 1'b1) begin
                 level = 1'bx;
+                shown = 1'bx;
+            end
         end
+    end
+    always @(woken) begin
+        if (woken == wakes && PD === 1'b0 && (launched == applied || launched == cancelled))
+            shown = level;
     end
 
     // Warn only on edges between known levels, so the start-up from x is quiet.
@@ -296,7 +273,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[catch {
         set settings [dict create \
             -report [file join $project build signoff komdelay report.json] \
-            -values "" \
+            -figures [file join $project build check silicon values.csv] \
             -limits [file join $project signoff komdelay.limits.toml] \
             -output [file join $project views komdelay_8n.v]]
         if {[llength $argv] % 2 != 0} {
@@ -309,10 +286,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             dict set settings $key $value
         }
         set report_path [dict get $settings -report]
-        set values_path [dict get $settings -values]
-        if {$values_path eq ""} {
-            set values_path [file join [file dirname $report_path] spec values.csv]
-        }
+        set figures_path [dict get $settings -figures]
 
         # read every input before writing
         if {[catch {komdelay::corners::read [dict get $settings -limits]} corners]} {
@@ -320,8 +294,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         }
         set names [dict keys $corners]
         set run [::views::report $report_path]
-        set delays [::views::figures $values_path $run $names]
-        set text [::views::verilog $report_path $run $delays $names]
+        set figures [::views::figures $figures_path $corners]
+        set text [::views::verilog $figures_path $report_path $run $figures $names]
 
         # write through a temporary file
         set output [dict get $settings -output]
@@ -340,11 +314,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
 
     # report what was written
-    puts "verilog view: [::views::shown $report_path], SIGNOFF [dict get $run verdict], [llength $names] corners"
-    foreach edge {rise fall} {
-        puts [format "verilog view: %s %.3f ns at tt, %.3f to %.3f ns" $edge [dict get $delays $edge tt] \
-            [tcl::mathfunc::min {*}[dict values [dict get $delays $edge]]] \
-            [tcl::mathfunc::max {*}[dict values [dict get $delays $edge]]]]
+    puts "verilog view: [::views::shown $figures_path] and [::views::shown $report_path], SIGNOFF [dict get $run verdict], [llength $names] corners"
+    foreach figure {td_rise td_fall t_wake} digits {3 3 1} {
+        set values [dict values [dict get $figures $figure]]
+        puts [format "verilog view: %s %.*f ns at tt, %.*f to %.*f ns" $figure $digits [dict get $figures $figure tt] \
+            $digits [tcl::mathfunc::min {*}$values] $digits [tcl::mathfunc::max {*}$values]]
     }
     puts "verilog view: wrote [::views::shown $output]"
 }

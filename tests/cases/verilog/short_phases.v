@@ -27,11 +27,11 @@ module testbench;
     end
 
     initial begin
-        // release PD with CLK low
+        // release PD with CLK low, and wait past the wake-up time
         #5 PD = 1'b0;
 
         // send a 3 ns high phase
-        #35 CLK = 1'b1;
+        #1035 CLK = 1'b1;
         #3 CLK = 1'b0;
         #37 $display("pulse_width = %0.6f", out_fall - out_rise);
 

@@ -80,7 +80,7 @@ The schematic draws the core in the arrangement of the paper's Fig. 4. The left 
 
 `make test` runs `tests/all.tcl`, which runs every `tests/*.test` file, prints the reason of each failure, and ends with a line such as `229 passed, 0 failed`. Test cases that fail and stay in the suite are listed in `tests/misses.txt` with their reason, are printed as listed misses, and do not fail the run. The element tests simulate the schematic netlist in ngspice, one thread a run, each in its own folder under `build/tests/`. The tests in `tests/extracted.test` build the layout, extract it with `signoff extract` and simulate the extracted element.
 
-After the sign-off, CI runs five checks of the project's own. `make check-guard` reads the built GDS with KLayout and fails unless a closed, contacted substrate-tap ring encloses every NMOS device of the thyristor pair and a closed, contacted n-well-tap ring every PMOS device of it. `make check-twins` holds the wiring of every twin pair of nets in the extracted netlist against a tolerance derived from the skew (see `doc/twin_nets.rst`), and `make check-repeat` builds the layout a second time and compares the two GDS files byte for byte. `make check-prediction` compares the sizing engine's model with ngspice over a decade of ICTRL at every locked corner and fails on a point outside 15 % that `signoff/pending` does not list (see `doc/sizing.rst`). It takes about two and a half minutes on two cores. `make check-silicon` runs the temperature bench on signoff's extracted element with the reference at every locked corner, with every res_xhigh_po body scaled by the kit's temperature coefficients, which ngspice does not apply to it, and fails on an st_ppm above B3's limit that `signoff/pending` does not list (see "Temperature in silicon" in `doc/sizing.rst`).
+After the sign-off, CI runs five checks of the project's own. `make check-guard` reads the built GDS with KLayout and fails unless a closed, contacted substrate-tap ring encloses every NMOS device of the thyristor pair and a closed, contacted n-well-tap ring every PMOS device of it. `make check-twins` holds the wiring of every twin pair of nets in the extracted netlist against a tolerance derived from the skew (see `doc/twin_nets.rst`), and `make check-repeat` builds the layout a second time and compares the two GDS files byte for byte. `make check-prediction` compares the sizing engine's model with ngspice over a decade of ICTRL at every locked corner and fails on a point outside 15 % that `signoff/pending` does not list (see `doc/sizing.rst`). It takes about two and a half minutes on two cores. `make check-silicon` runs the temperature bench on signoff's extracted element with the reference at every locked corner, with every res_xhigh_po body scaled by the kit's temperature coefficients, which ngspice does not apply to it, and fails on an st_ppm above B3's limit that `signoff/pending` does not list (see "Temperature in silicon" in `doc/sizing.rst`). It also runs the wake-up bench at each corner's own supply and temperature, and writes every delay and wake-up time to `build/check/silicon/values.csv`.
 
 ## Hand-over views
 
@@ -91,8 +91,10 @@ These are the files that you drop into your own design:
 | xschem symbol | `xschem/komdelay_8n.sym` | drawn once; `tests/symbol.test` netlists it with the kit's xschemrc and the project's `xschem/` folder on the library path |
 | Netlist | `netlist/komdelay_8n.spice` | `make netlist`, from the sizes |
 | LEF abstract | `views/komdelay_8n.lef` | `make layout` writes `build/lef/komdelay_8n.lef` with Magic, and `make lef-view` copies it into `views/`; signoff's lef and rebuilt checks hold it |
-| Behavioural Verilog | `views/komdelay_8n.v` | `tclsh views/verilog.tcl` after a full sign-off, from signoff's `report.json` and `values.csv`; a `CORNER` parameter picks the delays |
+| Behavioural Verilog | `views/komdelay_8n.v` | `tclsh views/verilog.tcl` after a full sign-off and `make check-silicon`, from the silicon check's `values.csv` and signoff's `report.json`; a `CORNER` parameter picks the delays and the wake-up time |
 | Datasheet | `doc/datasheet.md` | written from the recorded runs; `make plots` draws its plots from `tests/fixtures/datasheet/` |
+
+The Verilog view delays each CLK edge by the element's delay at the chosen corner's own supply and temperature, with the kit's resistor coefficients applied as in silicon. After PD falls, and from time 0, OUT and OUTB are x for that corner's wake-up time (247 ns at ff_cold to 548 ns at ss_hot), because until the reference has restarted the element loses edges, shortens them or makes a short pulse. OUT then takes the level of the newest edge, or waits for an edge still in flight. An edge cut by PD therefore comes out at the end of that time and not one delay after PD falls.
 
 The datasheet gives every specification row at every corner with its margin, the mismatch result and the studies, and it names the run that made each figure. Read its "Sign-off status" first: a figure there is met on the extracted element with the reference's schematic, and no row is signed off until the reference has its layout.
 
