@@ -54,7 +54,7 @@ CLK must obey these rules:
 | CLK high time and low time | at least 14 ns | The next edge must find the other thyristor armed, which takes the delay plus t'd |
 | CLK still before PD is asserted | from 20 ns before PD rises until PD falls | An edge still in progress when the mirror turns off leaves both nodes floating, and OUT would change at an undefined time |
 
-With the reference at ss_hot, where the delay and t'd are longest, the next delay after a 14 ns phase is within 0.1 % of the running delay, and after a 12 ns phase it is 46 % short (high phase) and 28 % short (low phase). At ss_cold on the extracted element with a fixed current, 12 ns phases leave it 7.9 % and 3.4 % short. The 12 ns cases are listed in `tests/misses.txt`. A shorter phase still gives one output pulse (8.5 ns phases at ss_cold in `tests/element.test`), but the edge after it comes early, by 4.4 ns after a 12 ns high phase at ss_hot. If PD is asserted while an edge is in progress, OUT keeps its old level through the power-down and takes the new one about one delay after PD falls (9.1 ns at tt in the schematic test pd-during-edge-tt), so the edge comes out long after the clock edge that caused it.
+With the reference at ss_hot, where the delay and t'd are longest, the next delay after a 14 ns phase is within 0.1 % of the running delay, and after a 12 ns phase it is 46 % short (high phase) and 28 % short (low phase). At ss_cold on the extracted element with a fixed current, 12 ns phases leave it 7.9 % and 3.4 % short. The 12 ns cases are listed in `tests/misses.txt`. A shorter phase still gives one output pulse (8.5 ns phases at ss_cold in `tests/element.test`), but the edge after it comes early, by 4.4 ns after a 12 ns high phase at ss_hot. If PD is asserted while an edge is in progress, OUT keeps its old level through the power-down and takes the new one once the mirror has current again. With a fixed current into IREF that is about one delay after PD falls (9.1 ns at tt in the schematic test pd-during-edge-tt). With `komdelay_bias` on the same PD it is only after the reference has restarted, several delays later (79 ns at tt, 148 ns at ss_hot and 43 ns at ff_cold in the cut cases of `tests/view_element.test`, on the extracted element with the kit's resistor coefficients). Either way the edge comes out long after the clock edge that caused it.
 
 The benches load OUT and OUTB with 50 fF each. The delays in the specification hold at that load.
 

@@ -113,6 +113,8 @@ Note that the flat sweep at ff_high_rc reaches 10.7 ns at 85 °C, above B1's 10 
 
 B4 is the rising delay less the falling delay over 40 Monte Carlo samples of the kit's device mismatch at tt, on the extracted element with the reference's schematic. Signoff gives mean − 3σ of −0.166 ns and mean + 3σ of +0.035 ns, that is a mean of −0.066 ns and σ of 0.034 ns. Both lie well inside the ±0.5 ns limit. Mismatch was run at tt only, as the specification sets it.
 
+B1 is specified and met without mismatch. Under the kit's device mismatch the delay of a single part spreads far more than its rise-minus-fall difference, because the reference's output current follows the mismatch of its mirror and subtracting devices, and both edges take the same current. Over the 40 samples of the sign-off run of the working tree of commit 3e1fd75 (2026-12-23), whose B4 figures equal those above to every digit, the rising delay has a mean of 7.659 ns and σ of 0.78 ns, and the falling delay a mean of 7.724 ns and σ of 0.77 ns. 29 of the 40 samples have a delay outside 7.6 to 8.4 ns. The delays range from 6.38 to 9.35 ns, so in this run no sample lies outside 6 to 10 ns, but a normal spread of that σ puts about 2 % of parts below 6 ns.
+
 ## Delay against ICTRL and the model
 
 `make check-prediction` runs the element alone on an ideal stand-in current at five points spaced evenly on a log scale over a decade around its operating current, 16.9 µA, at every locked corner. The element is the schematic netlist with the extracted wiring of Q and QB. The rest of the layout adds about 1.6 ns at tt, which the sizing engine keeps as an offset, so these delays are shorter than the ones in the specification. The plots use the current measured in the mirror output. At the top of the decade the mirror carries less than the stand-in current (48.9 µA at tt and 40.6 µA at ss_cold for 53.5 µA), because the shared source node leaves it little headroom.
