@@ -199,7 +199,9 @@ proc unmatched {view element element_start start stop tolerance} {
 
 # View parameter of one edge at one corner
 proc view_delay {model edge corner} {
-    set text [project_file [string range $model [string length $::project/] end]]
+    set channel [open $model r]
+    set text [read $channel]
+    close $channel
     set name TD_[string toupper $edge]_[string toupper $corner]
     if {![regexp -line "^    parameter real $name = (\\S+);$" $text -> value]} {
         error "the view has no parameter $name"
@@ -285,8 +287,7 @@ puts "view against the element: delays with the kit's resistor coefficients"
 
 foreach name [dict keys $corners] {
     test view-delay-$name "at $name the view's delays agree within 2 % with the element at the corner's own point, the kit's coefficients applied" -body {
-        set figures [komdelay::ngspice::figures [project_file \
-            [string range [file join $folder delay_$name run.log] [string length $project/] end]]]
+        set figures [komdelay::ngspice::figures [project_file build/tests/view_element/delay_$name/run.log]]
         lmap edge {rise fall} {
             set simulated [dict get $figures td_${edge}_ns]
             set modelled [view_delay $view $edge $name]
