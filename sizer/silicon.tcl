@@ -3,6 +3,7 @@
 namespace eval ::komdelay::silicon {
     variable prefix check:silicon_temperature
     variable row B3_temperature
+    variable header corner,temperature,figure,value,unit
     variable defaults {
         -corners {}
         -element build/signoff/komdelay/netlists/komdelay_8n.spice
@@ -222,7 +223,8 @@ proc ::komdelay::silicon::run {args} {
 # Each corner gives its delays at every temperature and its wake-up time at
 # its own temperature, where the behavioural view takes them.
 proc ::komdelay::silicon::write {path rows temperatures} {
-    set lines [list "corner,temperature,figure,value,unit"]
+    variable header
+    set lines [list $header]
     foreach row $rows {
         set corner [dict get $row corner]
         foreach temperature $temperatures {

@@ -7,7 +7,7 @@ set view [file join $project views komdelay_8n.v]
 set tolerance_ns 10.0
 set window_ns 1000.0
 
-# Kit buffer that drives CLK and PD in the element's deck
+# Text of the kit buffer that drives CLK and PD in the element's deck
 proc kit_buffer {} {
     set path [file join [komdelay::tools::kit view] libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
     if {[catch {open $path r} channel]} {
@@ -48,7 +48,7 @@ set stimuli {
 # Deck of the element with its reference, CLK and PD each through a kit buffer
 proc element_deck {corner stimulus bias_path element_path} {
     set lines [list "* komdelay view against the element, $stimulus at [dict get $corner name]" \
-        [komdelay::corners::header $corner] ".include $bias_path" ".include $element_path" [kit_buffer] \
+        [komdelay::corners::header $corner] ".include $bias_path" ".include $element_path" $::buffer \
         ".options method=gear" "Vdd vdd 0 {vdd}" "Vhalf half 0 {vdd/2}" \
         {*}[dict get $::stimuli $stimulus lines] \
         "Xpdbuf pdin 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2" \
@@ -242,21 +242,26 @@ puts "view against the element: runs"
 
 set netlist [file join $project [extracted_netlist]]
 set bias_text [project_file netlist/komdelay_bias.spice]
+set buffer [kit_buffer]
 file delete -force $folder
+
+# the reference scaled for each corner's own temperature
+set bias_paths [dict create]
+dict for {name corner} $corners {
+    dict set bias_paths $name [komdelay::bias::save [file join $folder bias_$name] bias.spice \
+        [komdelay::bias::silicon $bias_text [dict get $corner temp] [komdelay::bias::coefficients $corner]]]
+}
+
 set runs {}
 foreach name {tt ss_hot ff_cold} {
-    set corner [dict get $corners $name]
-    set bias_path [komdelay::bias::save [file join $folder bias_$name] bias.spice \
-        [komdelay::bias::silicon $bias_text [dict get $corner temp] [komdelay::bias::coefficients $corner]]]
     foreach stimulus [dict keys $stimuli] {
         lappend runs [list $stimulus:$name [file join $folder ${stimulus}_$name] \
-            [element_deck $corner $stimulus $bias_path $netlist]]
+            [element_deck [dict get $corners $name] $stimulus [dict get $bias_paths $name] $netlist]]
     }
 }
 foreach name [dict keys $corners] {
     set corner [dict get $corners $name]
-    set bias_path [komdelay::bias::save [file join $folder bias_$name] bias.spice \
-        [komdelay::bias::silicon $bias_text [dict get $corner temp] [komdelay::bias::coefficients $corner]]]
+    set bias_path [dict get $bias_paths $name]
     lappend runs [list delay:$name [file join $folder delay_$name] \
         [komdelay::silicon::deck $corner [dict get $corner temp] $bias_path $netlist [project_file benches/delay.sp]]]
 }
